@@ -1,0 +1,239 @@
+# ==============================================================================
+# offset.py : input offset of one sense slice by bisection
+# ==============================================================================
+
+import pathlib
+import re
+
+from . import spice
+
+# ------------------------------------------------------------------------------
+# Firing timing (ns)
+# ------------------------------------------------------------------------------
+
+SAE_RISE   = 0.20       # start of the 100 ps edge at the driver's input
+SAE_FALL   = 1.00
+STOP       = 1.30       # q is read here, with the StrongARM reset again
+WINDOW     = 0.15       # storage nodes are checked here, before sae rises
+RESOLUTION = 1e-4       # bisection ends when the bracket is this narrow (V)
+
+# A 20 ps step moved the decision point by several mV from run to run, so the
+# step is held to 5 ps, where 2 ps gives the same offset to 0.1 mV.
+STEP = 5
+
+# Nodes of the slice instance xsl that must sit at a rail when the window opens.
+STORAGE = ["q", "xsl.qb", "xsl.lp", "xsl.ln"]
+
+DIGITAL = ["pre_n", "sel0_n", "sel1_n", "t0", "t1", "t2", "t3", "t4", "half"]
+
+FIGURE = re.compile(r"^\s*(?:const\.)?(\w+)\s*=\s*(\S+)\s*$")
+
+
+# ngspice goes on after these, with a stale or missing vector
+SILENT = re.compile(r"(?i)(^\s*error|not available|no such vector|failed|invalid)")
+
+
+class OffsetError(RuntimeError):
+    pass
+
+
+# ------------------------------------------------------------------------------
+# Bench netlist
+# ------------------------------------------------------------------------------
+
+def netlist(vdd, code=16, half=0, precharge=False):
+    """One slice with its bitlines driven through the kit's resistors.
+
+    Column 0 is selected. The decision is q; every digital input comes from a
+    source through the bench driver, so a control script can alter the source.
+    """
+    level = {"pre_n": 0 if precharge else vdd, "sel0_n": 0, "sel1_n": vdd, "half": vdd * half}
+    for bit in range(5):
+        level[f"t{bit}"] = vdd * ((code >> bit) & 1)
+
+    lines = [
+        "* A fully off PMOS with all four terminals at VDD leaves its noise node",
+        "* without a path in some samples, and ngspice stops on the singular",
+        "* matrix, so every node gets 1 Tohm to ground.",
+        ".option rshunt=1e12",
+        "",
+        "* supplies",
+        f"vdd      vdd      0 {vdd}",
+        "vss      vss      0 0",
+        "",
+        "* bitlines through about 100 ohm of rsil each",
+        f"vbl      bl_src   0 dc {vdd}",
+        f"vblb     blb_src  0 dc {vdd}",
+        f"vidle    idle_src 0 dc {vdd}",
+        "xrbl0    bl_src   bl0  vss rsil w=0.5u l=7u",
+        "xrblb0   blb_src  blb0 vss rsil w=0.5u l=7u",
+        "xrbl1    idle_src bl1  vss rsil w=0.5u l=7u",
+        "xrblb1   idle_src blb1 vss rsil w=0.5u l=7u",
+        "",
+        "* static inputs through the bench driver",
+    ]
+    for name in DIGITAL:
+        lines.append(f"v{name:<8} {name}_src 0 dc {level[name]}")
+        lines.append(f"xd{name:<7} {name}_src {name} vdd vss drive")
+    lines += [
+        "",
+        "* sense enable",
+        f"vsae     sae_src 0 pwl(0 0 {SAE_RISE}n 0 {SAE_RISE + 0.1:.2f}n {vdd} "
+        f"{SAE_FALL}n {vdd} {SAE_FALL + 0.1:.2f}n 0)",
+        "xdsae    sae_src sae vdd vss drive",
+        "",
+        "* slice, q loaded with 5 fF and a buffer",
+        "xsl      bl0 blb0 bl1 blb1 pre_n sel0_n sel1_n sae t0 t1 t2 t3 t4 half q vdd vss sense_slice",
+        "xcq      q vss cap_cmim w=1.8u l=1.8u",
+        "xdq      q q_buf vdd vss drive",
+        "xdq2     q_buf q_load vdd vss drive",
+        "",
+        f".ic v(q)=0 v(xsl.qb)={vdd}",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+# ------------------------------------------------------------------------------
+# Control script pieces
+# ------------------------------------------------------------------------------
+
+def firing(vdd, storage=STORAGE):
+    """Lines that run one firing and leave const.decision at 1 for q = 1."""
+    low, high = 0.1 * vdd, 0.9 * vdd
+    lines = [f"tran {STEP}p {STOP}n"]
+    for node in storage:
+        name = "w_" + re.sub(r"\W", "_", node)
+        lines += [
+            f"meas tran {name} find v({node}) at={WINDOW}n",
+            f"if {name} gt {low}",
+            f"  if {name} lt {high}",
+            f"    echo error: {node} between 10% and 90% of VDD when the window opens",
+            "    quit",
+            "  end",
+            "end",
+        ]
+    lines += [
+        "let qend = v(q)[length(v(q)) - 1]",
+        f"if qend gt {low}",
+        f"  if qend lt {high}",
+        "    echo error: q between 10% and 90% of VDD when read",
+        "    quit",
+        "  end",
+        "end",
+        "set qend = \"$&qend\"",
+        "destroy $curplot",
+        "setplot const",
+        f"let decision = $qend gt {vdd / 2}",
+    ]
+    return lines
+
+
+def set_dv(vdd):
+    """Lines that lower one bitline source by |dv|: blb for dv > 0, bl otherwise."""
+    return [
+        "if dv gt 0",
+        f"  alter vbl dc = {vdd}",
+        f"  let level = {vdd} - dv",
+        "  alter vblb dc = level",
+        "else",
+        f"  let level = {vdd} + dv",
+        "  alter vbl dc = level",
+        f"  alter vblb dc = {vdd}",
+        "end",
+    ]
+
+
+def bisection(label, vdd, low, high, resolution=RESOLUTION, fire=firing):
+    """Lines that bisect dv between low and high (V) and print LABEL_mv.
+
+    The decision must be q = 0 at low and q = 1 at high, else the run fails,
+    so a dead or inverted latch never converges to a bracket end.
+    """
+    lines = [f"* bisection {label}", "setplot const"]
+    for end, want in ((low, 0), (high, 1)):
+        lines += [f"let dv = {end}"] + set_dv(vdd) + fire(vdd) + [
+            f"if decision ne {want}",
+            f"  echo error: {label} decision at dv = {end} V is not q = {want}",
+            "  quit",
+            "end",
+        ]
+    lines += [
+        f"let lo = {low}",
+        f"let hi = {high}",
+        f"while hi - lo gt {resolution}",
+        "  let dv = (lo + hi) / 2",
+    ]
+    lines += ["  " + line for line in set_dv(vdd) + fire(vdd)]
+    lines += [
+        "  if decision gt 0.5",
+        "    let hi = dv",
+        "  else",
+        "    let lo = dv",
+        "  end",
+        "end",
+        f"let {label}_mv = 500 * (lo + hi)",
+        f"print {label}_mv",
+    ]
+    return lines
+
+
+def set_code(vdd, code, half):
+    """Lines that set the trim code and the half-step input sources."""
+    lines = [f"alter vt{bit} dc = {vdd * ((code >> bit) & 1)}" for bit in range(5)]
+    return lines + [f"alter vhalf dc = {vdd * half}"]
+
+
+# ------------------------------------------------------------------------------
+# Reading the log
+# ------------------------------------------------------------------------------
+
+def read(text, labels):
+    """Return {label: mV} from an ngspice log; a missing or garbled value raises."""
+    if not text or not text.strip():
+        raise OffsetError("empty ngspice output")
+    for line in text.splitlines():
+        if SILENT.search(line):
+            raise OffsetError(f"ngspice reported: {line.strip()}")
+    found = {}
+    for line in text.splitlines():
+        match = FIGURE.match(line)
+        if match and match.group(1).endswith("_mv"):
+            found[match.group(1)[:-3]] = match.group(2)
+    values = {}
+    for label in labels:
+        if label not in found:
+            raise OffsetError(f"no offset printed for {label}")
+        try:
+            values[label] = float(found[label])
+        except ValueError:
+            raise OffsetError(f"garbled offset for {label}: {found[label]!r}") from None
+        if values[label] != values[label]:
+            raise OffsetError(f"offset for {label} is not a number")
+    return values
+
+
+# ------------------------------------------------------------------------------
+# Offset at one code
+# ------------------------------------------------------------------------------
+
+def root():
+    return pathlib.Path(__file__).resolve().parent.parent
+
+
+def deck(vdd, code=16, half=0, span=0.1):
+    drive = root() / "benches/lib/drive.sp"
+    control = ["save q xsl.qb xsl.lp xsl.ln"] + set_code(vdd, code, half) \
+        + bisection("offset", vdd, -span, span)
+    return ("* sense slice offset by bisection\n" + spice.header() + f".include {drive}\n"
+            + netlist(vdd, code, half) + "\n.control\n" + "\n".join(control) + "\n.endc\n.end\n")
+
+
+def main():
+    found = spice.corner()
+    spice.run(deck(found["vdd"]), "offset", expect=["offset_mv"])
+    log = (pathlib.Path(found["dir"]) / "offset.log").read_text()
+    print(f"offset_mv = {read(log, ['offset'])['offset']:.2f}")
+
+
+if __name__ == "__main__":
+    main()

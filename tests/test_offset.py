@@ -1,0 +1,87 @@
+# ==============================================================================
+# test_offset.py : offset bisection against known comparators
+# ==============================================================================
+
+import pathlib
+
+import pytest
+
+from huiret import offset, spice
+
+CASES = pathlib.Path(__file__).parent / "cases"
+VDD = 1.2
+
+
+def comparator_deck(output):
+    """Bisection deck around a behavioural comparator whose q is OUTPUT."""
+    fire = lambda vdd: offset.firing(vdd, storage=["q"])
+    control = offset.bisection("offset", VDD, -0.08, 0.08, fire=fire)
+    return ("* synthetic comparator\n"
+            f"vbl  bl0  0 dc {VDD}\n"
+            f"vblb blb0 0 dc {VDD}\n"
+            f"bq   q    0 v = {output}\n"
+            "rq   q    0 1k\n"
+            ".control\n" + "\n".join(control) + "\n.endc\n.end\n")
+
+
+def measure(tmp_path, output):
+    spice.run(comparator_deck(output), "comparator", folder=tmp_path, expect=["offset_mv"])
+    return offset.read((tmp_path / "comparator.log").read_text(), ["offset"])["offset"]
+
+
+# ------------------------------------------------------------------------------
+# Known offsets
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("known_mv", [12.3, -27.6])
+def test_bisection_finds_known_offset(tmp_path, known_mv):
+    output = f"(v(bl0) - v(blb0)) > {known_mv / 1000} ? {VDD} : 0"
+    assert measure(tmp_path, output) == pytest.approx(known_mv, abs=0.1)
+
+
+def test_dead_comparator_fails(tmp_path):
+    with pytest.raises(spice.SimulationError, match="not q = 1"):
+        measure(tmp_path, "0")
+
+
+def test_inverted_comparator_fails(tmp_path):
+    output = f"(v(bl0) - v(blb0)) > 0.005 ? 0 : {VDD}"
+    with pytest.raises(spice.SimulationError, match="not q = 0"):
+        measure(tmp_path, output)
+
+
+def test_mid_rail_output_fails(tmp_path):
+    with pytest.raises(spice.SimulationError, match="between 10% and 90%"):
+        measure(tmp_path, f"{VDD / 2}")
+
+
+# ------------------------------------------------------------------------------
+# Reading the log
+# ------------------------------------------------------------------------------
+
+def test_read_known_values():
+    text = "untrimmed_mv = -1.23047e+01\nfinal_mv = 1.46484e+00\n"
+    assert offset.read(text, ["untrimmed", "final"]) == {"untrimmed": -12.3047, "final": 1.46484}
+
+
+def test_read_missing_value():
+    text = (CASES / "trim_good.log").read_text()
+    with pytest.raises(offset.OffsetError, match="no offset printed for middle"):
+        offset.read(text, ["middle"])
+
+
+def test_read_garbled_value():
+    text = (CASES / "trim_garbled.log").read_text()
+    with pytest.raises(offset.OffsetError, match="garbled"):
+        offset.read(text, ["final"])
+
+
+def test_read_stale_vector():
+    text = (CASES / "offset_stale.log").read_text()
+    with pytest.raises(offset.OffsetError, match="not available"):
+        offset.read(text, ["offset"])
+
+
+def test_read_empty_output():
+    with pytest.raises(offset.OffsetError, match="empty"):
+        offset.read("", ["offset"])
