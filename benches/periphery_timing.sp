@@ -231,6 +231,10 @@ let write_swing_ns = (t_bl_w - t_wen_w)*1e9
 if t_wle_w_off > t_wen_w_off
   let errors = errors + 1
 end
+if t_far_w_off > t_wen_w_off
+  let errors = errors + 1
+end
+let wen_off_after_wl_ns = (t_wen_w_off - t_far_w_off)*1e9
 if t_wen_w_off > t_pre_w_on
   let errors = errors + 1
 end
@@ -306,6 +310,7 @@ echo "read_idle_ns = $&read_idle_ns"
 echo "write_wl_ns = $&write_wl_ns"
 echo "write_wen_ns = $&write_wen_ns"
 echo "write_swing_ns = $&write_swing_ns"
+echo "wen_off_after_wl_ns = $&wen_off_after_wl_ns"
 echo "write_idle_ns = $&write_idle_ns"
 wrdata periphery_timing.txt v(clk) v(wle) v(far15) v(pre_n) v(sel0_n) v(sel1_n) v(wen0) v(wen1) v(sae) v(bl71) v(blb71) v(ready) v(fire) v(xdut.busy)
 .endc

@@ -15,6 +15,7 @@ SAE_RISE   = 0.20       # start of the 100 ps edge at the driver's input
 SAE_FALL   = 1.00
 STOP       = 1.30       # q is read here, with the StrongARM reset again
 WINDOW     = 0.15       # storage nodes are checked here, before sae rises
+LONG_FALL  = 5.00       # sae fall of the repeat firing when q was undecided
 RESOLUTION = 1e-4       # bisection ends when the bracket is this narrow (V)
 
 # A 20 ps step moved the decision point by several mV from run to run, so the
@@ -28,7 +29,6 @@ DIGITAL = ["pre_n", "sel0_n", "sel1_n", "t0", "t1", "t2", "t3", "t4", "half"]
 
 FIGURE = re.compile(r"^\s*(?:const\.)?(\w+)\s*=\s*(\S+)\s*$")
 
-
 # ngspice goes on after these, with a stale or missing vector
 SILENT = re.compile(r"(?i)(^\s*error|not available|no such vector|failed|invalid)")
 
@@ -41,13 +41,13 @@ class OffsetError(RuntimeError):
 # Bench netlist
 # ------------------------------------------------------------------------------
 
-def netlist(vdd, code=16, half=0, precharge=False):
+def netlist(vdd, code=16, half=0):
     """One slice with its bitlines driven through the kit's resistors.
 
     Column 0 is selected. The decision is q; every digital input comes from a
     source through the bench driver, so a control script can alter the source.
     """
-    level = {"pre_n": 0 if precharge else vdd, "sel0_n": 0, "sel1_n": vdd, "half": vdd * half}
+    level = {"pre_n": vdd, "sel0_n": 0, "sel1_n": vdd, "half": vdd * half}
     for bit in range(5):
         level[f"t{bit}"] = vdd * ((code >> bit) & 1)
 
@@ -78,11 +78,10 @@ def netlist(vdd, code=16, half=0, precharge=False):
     lines += [
         "",
         "* sense enable",
-        f"vsae     sae_src 0 pwl(0 0 {SAE_RISE}n 0 {SAE_RISE + 0.1:.2f}n {vdd} "
-        f"{SAE_FALL}n {vdd} {SAE_FALL + 0.1:.2f}n 0)",
+        f"vsae     sae_src 0 pwl({sae_pwl(vdd, SAE_FALL)})",
         "xdsae    sae_src sae vdd vss drive",
         "",
-        "* slice, q loaded with 5 fF and a buffer",
+        "* slice, q loaded with 5 fF and a buffer that drives another",
         "xsl      bl0 blb0 bl1 blb1 pre_n sel0_n sel1_n sae t0 t1 t2 t3 t4 half q vdd vss sense_slice",
         "xcq      q vss cap_cmim w=1.8u l=1.8u",
         "xdq      q q_buf vdd vss drive",
@@ -97,10 +96,39 @@ def netlist(vdd, code=16, half=0, precharge=False):
 # Control script pieces
 # ------------------------------------------------------------------------------
 
-def firing(vdd, storage=STORAGE):
-    """Lines that run one firing and leave const.decision at 1 for q = 1."""
+def firing(vdd, storage=STORAGE, strict=True):
+    """Lines that run one firing and leave const.decision at 1 for q = 1.
+
+    A q between 10% and 90% of VDD when read fails the run if strict. Else
+    the firing is repeated with sae held for LONG_FALL, as the controller
+    holds it for a whole cycle, and a q still undecided leaves
+    const.undecided at 1 and the decision taken at VDD / 2, as the
+    controller's input bridge takes it.
+    """
+    lines = [f"tran {STEP}p {STOP}n"] + check(vdd, storage) + read_q(vdd)
+    if strict:
+        return lines + [
+            "if undecided gt 0.5",
+            "  echo error: q between 10% and 90% of VDD when read",
+            "  quit",
+            "end",
+        ]
+    short = sae_pwl(vdd, SAE_FALL)
+    long = sae_pwl(vdd, LONG_FALL)
+    repeat = [f"alter @vsae[pwl] = [ {long} ]", f"tran {STEP}p {LONG_FALL + STOP - SAE_FALL:.2f}n"] \
+        + check(vdd, storage) + read_q(vdd) + [f"alter @vsae[pwl] = [ {short} ]"]
+    return lines + ["if undecided gt 0.5"] + ["  " + line for line in repeat] + ["end"]
+
+
+def sae_pwl(vdd, fall):
+    """Points of the sense-enable source, rising at SAE_RISE, falling at FALL."""
+    return f"0 0 {SAE_RISE}n 0 {SAE_RISE + 0.1:.2f}n {vdd} {fall}n {vdd} {fall + 0.1:.2f}n 0"
+
+
+def check(vdd, storage):
+    """Lines that fail the run where a storage node is mid-rail at the window."""
     low, high = 0.1 * vdd, 0.9 * vdd
-    lines = [f"tran {STEP}p {STOP}n"]
+    lines = []
     for node in storage:
         name = "w_" + re.sub(r"\W", "_", node)
         lines += [
@@ -112,20 +140,20 @@ def firing(vdd, storage=STORAGE):
             "  end",
             "end",
         ]
-    lines += [
+    return lines
+
+
+def read_q(vdd):
+    """Lines that read q at the end of the firing into const.decision."""
+    low, high = 0.1 * vdd, 0.9 * vdd
+    return [
         "let qend = v(q)[length(v(q)) - 1]",
-        f"if qend gt {low}",
-        f"  if qend lt {high}",
-        "    echo error: q between 10% and 90% of VDD when read",
-        "    quit",
-        "  end",
-        "end",
         "set qend = \"$&qend\"",
         "destroy $curplot",
         "setplot const",
         f"let decision = $qend gt {vdd / 2}",
+        f"let undecided = ($qend gt {low}) and ($qend lt {high})",
     ]
-    return lines
 
 
 def set_dv(vdd):
@@ -147,7 +175,9 @@ def bisection(label, vdd, low, high, resolution=RESOLUTION, fire=firing):
     """Lines that bisect dv between low and high (V) and print LABEL_mv.
 
     The decision must be q = 0 at low and q = 1 at high, else the run fails,
-    so a dead or inverted latch never converges to a bracket end.
+    so a dead or inverted latch never converges to a bracket end. A firing
+    that leaves q undecided is at the balance point itself, so the bisection
+    ends there.
     """
     lines = [f"* bisection {label}", "setplot const"]
     for end, want in ((low, 0), (high, 1)):
@@ -163,12 +193,17 @@ def bisection(label, vdd, low, high, resolution=RESOLUTION, fire=firing):
         f"while hi - lo gt {resolution}",
         "  let dv = (lo + hi) / 2",
     ]
-    lines += ["  " + line for line in set_dv(vdd) + fire(vdd)]
+    lines += ["  " + line for line in set_dv(vdd) + fire(vdd, strict=False)]
     lines += [
-        "  if decision gt 0.5",
+        "  if undecided gt 0.5",
+        "    let lo = dv",
         "    let hi = dv",
         "  else",
-        "    let lo = dv",
+        "    if decision gt 0.5",
+        "      let hi = dv",
+        "    else",
+        "      let lo = dv",
+        "    end",
         "  end",
         "end",
         f"let {label}_mv = 500 * (lo + hi)",

@@ -32,7 +32,8 @@ def search(vdd):
 
     Precharge and equalize are on, column 0 is selected and the half step is
     on. Each trial bit is set, the slice fired once, and the bit cleared when
-    q = 1, MSB first from the mid code. The code is left in const.code.
+    q = 1 at VDD / 2, MSB first from the mid code. The code is left in
+    const.code.
     """
     lines = [
         "* trim search",
@@ -43,7 +44,7 @@ def search(vdd):
         f"alter vhalf dc = {vdd}",
     ] + offset.set_code(vdd, MID, 1) + ["let code = 0"]
     for bit in range(4, -1, -1):
-        lines += [f"alter vt{bit} dc = {vdd}"] + offset.firing(vdd) + [
+        lines += [f"alter vt{bit} dc = {vdd}"] + offset.firing(vdd, strict=False) + [
             "if decision gt 0.5",
             f"  alter vt{bit} dc = 0",
             "else",

@@ -10,6 +10,14 @@ import pathlib
 AMPS = 8
 BITS = 5
 ROWS = 16
+CRITICAL_ROW = ROWS - 1
+
+# Wire estimates until the array is drawn: cell pitch and Metal1/Metal2 load.
+CELL_WIDTH_UM = 4.5
+CELL_HEIGHT_UM = 2.4
+WIRE_FF_PER_UM = 0.2
+
+ACCESS = "w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u"
 HERE = pathlib.Path(__file__).resolve().parent
 
 
@@ -79,5 +87,132 @@ def trim_ctrl_cosim():
     write("trim_ctrl_cosim.sp", lines)
 
 
+# ------------------------------------------------------------------------------
+# Column of one bit
+# ------------------------------------------------------------------------------
+
+def wordlines():
+    return [f"wl{row}" for row in range(ROWS)]
+
+
+def column_body(lumped_rows_odd):
+    """Two columns of one bit: transistor cells on the critical row, lumped
+    cells elsewhere; the odd column may be all transistor cells."""
+    lines = []
+    wire = CELL_HEIGHT_UM * ROWS * WIRE_FF_PER_UM
+    for side, (bl, blb) in enumerate([("bl0", "blb0"), ("bl1", "blb1")]):
+        transistor_rows = [CRITICAL_ROW] if (side == 0 or lumped_rows_odd) else list(range(ROWS))
+        lumped = ROWS - len(transistor_rows)
+        lines.append(f"* column {side}: {len(transistor_rows)} transistor cells, {lumped} lumped")
+        for row in transistor_rows:
+            lines.append(f"xcell{side}_{row} {bl} {blb} wl{row} vdd vss bitcell")
+        if lumped:
+            lines += [
+                "* lumped cells store 0 on the bl side, which leaks most against a read of 1",
+                f"xlump{side}_bl  {bl}  vss vss vss sg13_lv_nmos {ACCESS} m={2 * lumped}",
+                f"xlump{side}_blb {blb} vss vdd vss sg13_lv_nmos {ACCESS} m={2 * lumped}",
+            ]
+        lines += [
+            f"cwire{side}_bl  {bl}  vss {wire:.2f}f",
+            f"cwire{side}_blb {blb} vss {wire:.2f}f",
+            "",
+        ]
+    lines += [
+        "xsense bl0 blb0 bl1 blb1 pre_n sel0_n sel1_n sae t0 t1 t2 t3 t4 half q vdd vss sense_slice",
+        "xwrite d wen0 wen1 bl0 blb0 bl1 blb1 vdd vss write_driver",
+    ]
+    return lines
+
+
+def column():
+    ports = " ".join(wordlines() + ["pre_n", "sel0_n", "sel1_n", "sae", "t0", "t1", "t2", "t3", "t4",
+                                    "half", "d", "wen0", "wen1", "q", "vdd", "vss"])
+    lines = banner("column.sp", "one bit: two bitline pairs, sense slice, write driver")
+    lines += ["* Bitline wire estimate: %d cells of %.1f um at %.1f fF/um."
+              % (ROWS, CELL_HEIGHT_UM, WIRE_FF_PER_UM)]
+    lines += ruled("Bits 0 to 6")
+    lines += [f".subckt column {ports}"] + column_body(True) + [".ends column"]
+    lines += ruled("Bit 7, whose odd column is the critical column")
+    lines += [f".subckt column_edge {ports}"] + column_body(False) + [".ends column_edge"]
+    write("column.sp", lines)
+
+
+# ------------------------------------------------------------------------------
+# Array, periphery and top
+# ------------------------------------------------------------------------------
+
+def trim_of(amp):
+    return [f"t{amp}_{bit}" for bit in range(BITS)]
+
+
+def array():
+    ports = wordlines() + ["pre_n", "sel0_n", "sel1_n", "sae"] + trim_names() + ["half"] \
+        + [f"d{bit}" for bit in range(AMPS)] + ["wen0", "wen1"] + [f"q{bit}" for bit in range(AMPS)] + ["vdd", "vss"]
+    wire = CELL_WIDTH_UM * 2 * AMPS * WIRE_FF_PER_UM
+    lines = banner("array.sp", "16 x 16 cells with eight column periphery slices")
+    lines += [f".subckt array {' '.join(ports)}", ""]
+    for bit in range(AMPS):
+        kind = "column_edge" if bit == AMPS - 1 else "column"
+        nodes = wordlines() + ["pre_n", "sel0_n", "sel1_n", "sae"] + trim_of(bit) \
+            + ["half", f"d{bit}", "wen0", "wen1", f"q{bit}", "vdd", "vss"]
+        lines.append(f"xbit{bit} {' '.join(nodes)} {kind}")
+    lines += ruled("Word-line load")
+    lines += ["* Four access gates of each lumped cell, drain and source at vdd, and the",
+              "* wire estimate of %d cells of %.1f um at %.1f fF/um." % (2 * AMPS, CELL_WIDTH_UM, WIRE_FF_PER_UM)]
+    for row in range(ROWS):
+        transistor_cells = 2 * AMPS if row == CRITICAL_ROW else 1
+        lumped = 2 * AMPS - transistor_cells
+        if lumped:
+            lines.append(f"xlump_wl{row} vdd wl{row} vdd vss sg13_lv_nmos {ACCESS} m={4 * lumped}")
+        lines.append(f"cwire_wl{row} wl{row} vss {wire:.2f}f")
+    lines += ["", ".ends array"]
+    write("array.sp", lines)
+
+
+def datapath_ports():
+    return (["clk", "rst_n", "en", "we"] + [f"a{bit}" for bit in range(5)] + [f"d{bit}" for bit in range(AMPS)]
+            + [f"dout{bit}" for bit in range(AMPS)] + [f"q{bit}" for bit in range(AMPS)]
+            + trim_names() + ["half", "fire", "ready", "vdd", "vss"])
+
+
+def datapath():
+    lines = banner("datapath.sp", "the macro without its trim controller")
+    lines += [f".subckt datapath {' '.join(datapath_ports())}", ""]
+    registered_data = [f"dr{bit}" for bit in range(AMPS)]
+    timing = (["clk", "rst_n", "en", "we"] + [f"a{bit}" for bit in range(5)] + [f"d{bit}" for bit in range(AMPS)]
+              + ["ready", "fire", "ra1", "ra2", "ra3", "ra4", "wle", "pre_n", "sel0_n", "sel1_n", "wen0", "wen1", "sae"]
+              + registered_data + ["vdd", "vss"])
+    lines.append(f"xtiming {' '.join(timing)} timing")
+    rows = [f"row{row}" for row in range(ROWS)]
+    lines.append(f"xdecoder ra1 ra2 ra3 ra4 wle {' '.join(rows)} vdd vss row_decoder")
+    for row in range(ROWS):
+        lines.append(f"xwl{row} row{row} wl{row} vdd vss wl_driver")
+    nodes = wordlines() + ["pre_n", "sel0_n", "sel1_n", "sae"] + trim_names() + ["half"] + registered_data \
+        + ["wen0", "wen1"] + [f"q{bit}" for bit in range(AMPS)] + ["vdd", "vss"]
+    lines.append(f"xarray {' '.join(nodes)} array")
+    for bit in range(AMPS):
+        lines.append(f"xdout{bit} q{bit} dout{bit} vdd vss dout_buffer")
+    lines += ["", ".ends datapath"]
+    write("datapath.sp", lines)
+
+
+def huiret():
+    ports = (["clk", "rst_n", "en", "we"] + [f"a{bit}" for bit in range(5)] + [f"d{bit}" for bit in range(AMPS)]
+             + [f"dout{bit}" for bit in range(AMPS)] + ["ready", "vdd", "vss"])
+    lines = banner("huiret.sp", "the macro with its cosimulated trim controller")
+    lines += [f".subckt huiret {' '.join(ports)}", ""]
+    inner = [name if name != "ready" else "ready_core" for name in datapath_ports()]
+    lines.append(f"xdatapath {' '.join(inner)} datapath")
+    controller = ["clk", "rst_n"] + [f"q{bit}" for bit in range(AMPS)] + trim_names() + ["half", "fire", "ready_core", "vdd", "vss"]
+    lines.append(f"xcontrol {' '.join(controller)} trim_ctrl_cosim")
+    lines.append("xready ready_core ready vdd vss dout_buffer")
+    lines += ["", ".ends huiret"]
+    write("huiret.sp", lines)
+
+
 if __name__ == "__main__":
     trim_ctrl_cosim()
+    column()
+    array()
+    datapath()
+    huiret()

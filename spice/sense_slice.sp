@@ -7,12 +7,12 @@
 * ------------------------------------------------------------------------------
 
 .subckt sense_column bl blb pre_n sel_n inp inn vdd vss
-* restores 16 cells of bitline within the precharge phase, leaks nothing in standby
+* 1 um against a bitline of 16 cells and its wire
 xpre_bl  bl  pre_n vdd vdd sg13_lv_pmos w=1.0u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xpre_blb blb pre_n vdd vdd sg13_lv_pmos w=1.0u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-* equalize only removes the residual split, so half the precharge width
+* equalize only removes the remaining split, so half the precharge width
 xeq      bl  pre_n blb vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-* PMOS pass the near-VDD common mode with no threshold loss
+* PMOS pass the common mode at VDD, 1 um because 2 um did not resolve faster
 xmux_p   bl  sel_n inp vdd sg13_lv_pmos w=1.0u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xmux_n   blb sel_n inn vdd sg13_lv_pmos w=1.0u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 .ends sense_column
@@ -24,9 +24,10 @@ xmux_n   blb sel_n inn vdd sg13_lv_pmos w=1.0u l=0.13u as=0.34p ad=0.34p ps=2.68
 * Each bit is an NMOS capacitor from an integration node (gate) to a code line
 * (source and drain). It is inverted, and loads its node, while its code line
 * is low. A set bit loads sn and slows the - side, a clear bit loads sp, so the
-* total load never changes with the code. Bit 0 is half a step. The fixed unit
-* on sp cancels the half-unit excess of code 16, and the half unit loads sp to
-* pull toward q = 0 during the search. Nothing conducts at DC.
+* total load never changes with the code. A unit of 0.15 um by 0.17 um is half
+* a step, with L set for a reach of 40 mV at sf. The fixed unit on sp cancels
+* the half-unit excess of code 16, and the half unit loads sp to pull toward
+* q = 0 during the search. Nothing conducts at DC.
 .subckt sense_trim_dac sp sn t0 t1 t2 t3 t4 half vdd vss
 * Code lines, both polarities from inverters. Both devices are scaled with
 * the capacitor on their line, so every line bounces alike when sp and sn
@@ -62,35 +63,34 @@ xio_n one    zero   vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=
 * finger has the same edges. Bits 3 and 4 are split into devices of 4 fingers
 * because the kit's 2 nm length mismatch is drawn once a device, so a single
 * 16-finger MSB would carry its whole error into the mid-code step.
-xn0    t0_n   sn t0_n   vss sg13_lv_nmos w=0.15u ng=1 l={lcap} as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xn1    t1_n   sn t1_n   vss sg13_lv_nmos w=0.3u ng=2 l={lcap} as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xn2    t2_n   sn t2_n   vss sg13_lv_nmos w=0.6u ng=4 l={lcap} as=0.204p ad=0.204p ps=1.88u pd=1.88u
-xn3a   t3_n   sn t3_n   vss sg13_lv_nmos w=0.6u ng=4 l={lcap} as=0.204p ad=0.204p ps=1.88u pd=1.88u
-xn3b   t3_n   sn t3_n   vss sg13_lv_nmos w=0.6u ng=4 l={lcap} as=0.204p ad=0.204p ps=1.88u pd=1.88u
-xn4a   t4_n   sn t4_n   vss sg13_lv_nmos w=0.6u ng=4 l={lcap} as=0.204p ad=0.204p ps=1.88u pd=1.88u
-xn4b   t4_n   sn t4_n   vss sg13_lv_nmos w=0.6u ng=4 l={lcap} as=0.204p ad=0.204p ps=1.88u pd=1.88u
-xn4c   t4_n   sn t4_n   vss sg13_lv_nmos w=0.6u ng=4 l={lcap} as=0.204p ad=0.204p ps=1.88u pd=1.88u
-xn4d   t4_n   sn t4_n   vss sg13_lv_nmos w=0.6u ng=4 l={lcap} as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xn0    t0_n   sn t0_n   vss sg13_lv_nmos w=0.15u ng=1  l=0.17u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xn1    t1_n   sn t1_n   vss sg13_lv_nmos w=0.3u  ng=2  l=0.17u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xn2    t2_n   sn t2_n   vss sg13_lv_nmos w=0.6u  ng=4  l=0.17u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xn3a   t3_n   sn t3_n   vss sg13_lv_nmos w=0.6u  ng=4  l=0.17u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xn3b   t3_n   sn t3_n   vss sg13_lv_nmos w=0.6u  ng=4  l=0.17u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xn4a   t4_n   sn t4_n   vss sg13_lv_nmos w=0.6u  ng=4  l=0.17u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xn4b   t4_n   sn t4_n   vss sg13_lv_nmos w=0.6u  ng=4  l=0.17u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xn4c   t4_n   sn t4_n   vss sg13_lv_nmos w=0.6u  ng=4  l=0.17u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xn4d   t4_n   sn t4_n   vss sg13_lv_nmos w=0.6u  ng=4  l=0.17u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 
 * on sp while the bit is clear
-xp0    t0_p   sp t0_p   vss sg13_lv_nmos w=0.15u ng=1 l={lcap} as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xp1    t1_p   sp t1_p   vss sg13_lv_nmos w=0.3u ng=2 l={lcap} as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xp2    t2_p   sp t2_p   vss sg13_lv_nmos w=0.6u ng=4 l={lcap} as=0.204p ad=0.204p ps=1.88u pd=1.88u
-xp3a   t3_p   sp t3_p   vss sg13_lv_nmos w=0.6u ng=4 l={lcap} as=0.204p ad=0.204p ps=1.88u pd=1.88u
-xp3b   t3_p   sp t3_p   vss sg13_lv_nmos w=0.6u ng=4 l={lcap} as=0.204p ad=0.204p ps=1.88u pd=1.88u
-xp4a   t4_p   sp t4_p   vss sg13_lv_nmos w=0.6u ng=4 l={lcap} as=0.204p ad=0.204p ps=1.88u pd=1.88u
-xp4b   t4_p   sp t4_p   vss sg13_lv_nmos w=0.6u ng=4 l={lcap} as=0.204p ad=0.204p ps=1.88u pd=1.88u
-xp4c   t4_p   sp t4_p   vss sg13_lv_nmos w=0.6u ng=4 l={lcap} as=0.204p ad=0.204p ps=1.88u pd=1.88u
-xp4d   t4_p   sp t4_p   vss sg13_lv_nmos w=0.6u ng=4 l={lcap} as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xp0    t0_p   sp t0_p   vss sg13_lv_nmos w=0.15u ng=1  l=0.17u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xp1    t1_p   sp t1_p   vss sg13_lv_nmos w=0.3u  ng=2  l=0.17u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xp2    t2_p   sp t2_p   vss sg13_lv_nmos w=0.6u  ng=4  l=0.17u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xp3a   t3_p   sp t3_p   vss sg13_lv_nmos w=0.6u  ng=4  l=0.17u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xp3b   t3_p   sp t3_p   vss sg13_lv_nmos w=0.6u  ng=4  l=0.17u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xp4a   t4_p   sp t4_p   vss sg13_lv_nmos w=0.6u  ng=4  l=0.17u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xp4b   t4_p   sp t4_p   vss sg13_lv_nmos w=0.6u  ng=4  l=0.17u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xp4c   t4_p   sp t4_p   vss sg13_lv_nmos w=0.6u  ng=4  l=0.17u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xp4d   t4_p   sp t4_p   vss sg13_lv_nmos w=0.6u  ng=4  l=0.17u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 
 * offset-binary centre and half step, one unit each on sp
-xfix   zero   sp zero   vss sg13_lv_nmos w=0.15u l={lcap} as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xhalf  half_n sp half_n vss sg13_lv_nmos w=0.15u l={lcap} as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xfix   zero   sp zero   vss sg13_lv_nmos w=0.15u ng=1  l=0.17u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xhalf  half_n sp half_n vss sg13_lv_nmos w=0.15u ng=1  l=0.17u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 
 * two units held off on sn, so both nodes carry 17 off units at code 16
-xbal0  one    sn one    vss sg13_lv_nmos w=0.15u l={lcap} as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xbal1  one    sn one    vss sg13_lv_nmos w=0.15u l={lcap} as=0.051p ad=0.051p ps=0.98u pd=0.98u
-.param lcap=0.17u
+xbal0  one    sn one    vss sg13_lv_nmos w=0.15u ng=1  l=0.17u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xbal1  one    sn one    vss sg13_lv_nmos w=0.15u ng=1  l=0.17u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 .ends sense_trim_dac
 
 * ------------------------------------------------------------------------------
@@ -103,15 +103,15 @@ xbal1  one    sn one    vss sg13_lv_nmos w=0.15u l={lcap} as=0.051p ad=0.051p ps
 * fixed 2 nm length mismatch
 xin_p  sp  inp tail vss sg13_lv_nmos w=4.0u l=0.3u  as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xin_n  sn  inn tail vss sg13_lv_nmos w=4.0u l=0.3u  as=1.36p ad=1.36p ps=8.68u pd=8.68u
-* tail wide enough to keep the input pair in saturation at 1.08 V
+* tail of 6 um for the resolve time at ss
 xtail  tail sae vss vss sg13_lv_nmos w=6.0u l=0.13u as=2.04p ad=2.04p ps=12.68u pd=12.68u
-* cross-coupled pair, minimum L for regeneration speed, its mismatch is
-* divided by the input pair's gain
+* cross-coupled pair at minimum L for regeneration, the PMOS lighter because
+* a 2 um pair was slower from 30 mV at ss
 xlat_np lp ln sp vss sg13_lv_nmos w=2.0u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xlat_nn ln lp sn vss sg13_lv_nmos w=2.0u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xlat_pp lp ln vdd vdd sg13_lv_pmos w=1.0u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xlat_pn ln lp vdd vdd sg13_lv_pmos w=1.0u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-* reset of all four internal nodes, sized to restore them within 0.3 ns at ss
+* reset of all four internal nodes, small to keep lp and ln light
 xrst_lp lp sae vdd vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xrst_ln ln sae vdd vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xrst_sp sp sae vdd vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u

@@ -140,15 +140,20 @@ xc09 c08  c09 enable vdd vss timing_stage
 xc10 c09  c10 enable vdd vss timing_stage
 xc11 c10  c11 enable vdd vss timing_stage
 xc12 c11  c12 enable vdd vss timing_stage
+xc13 c12  c13 enable vdd vss timing_stage
+xc14 c13  c14 enable vdd vss timing_stage
+xc15 c14  c15 enable vdd vss timing_stage
 
 * read tail: the amplifier resolves before the access ends
 xr1 sae_a r1 enable vdd vss timing_stage
 xr2 r1    r2 enable vdd vss timing_stage
 xr3 r2    r3 enable vdd vss timing_stage
 
-* Write taps: word line off at c10, write enable off at c11, end at c12. The
-* far-end word line stays high for about 1.2 ns at sf, enough to flip the
-* DICE cell.
+* Write taps: word line off at c10, write enable off at c14, end at c15. The
+* far-end word line stays high for about 1.3 ns at sf to flip the DICE cell.
+* The enable waits four stages because the far end of the word line falls
+* about 0.5 ns after wle at ss, and it must be closed before the bitline is
+* released.
 
 * ------------------------------------------------------------------------------
 * Decode of the access
@@ -171,7 +176,7 @@ xwle     wle_n  wle           vdd vss timing_inv   wn=0.6u wp=3u   lp=0.15u
 
 * end of access
 xdone_r  we_b   r3     done_r_n vdd vss timing_nand2
-xdone_w  we_q   c12    done_w_n vdd vss timing_nand2
+xdone_w  we_q   c15    done_w_n vdd vss timing_nand2
 xdone    done_r_n done_w_n done vdd vss timing_nand2
 
 * precharge off while busy, ahead of the word line
@@ -187,14 +192,14 @@ xsel1_b  sel1_a sel1_b        vdd vss timing_inv
 xsel1    sel1_b sel1_n        vdd vss timing_inv   wn=1u   wp=2u
 
 * write enables
-xwe_end  c11    we_end_b      vdd vss timing_inv
+xwe_end  c14    we_end_b      vdd vss timing_inv
 xwen0_n  go_w   a0_b   we_end_b wen0_n vdd vss timing_nand3
 xwen0    wen0_n wen0          vdd vss timing_inv   wn=0.8u wp=3u
 xwen1_n  go_w   a0_q   we_end_b wen1_n vdd vss timing_nand3
 xwen1    wen1_n wen1          vdd vss timing_inv   wn=0.8u wp=3u
 
 * Sense enable, from the delay chain in an access and from fire in trim mode.
-* The chain stage on the xsae_r line sets the sense time (about 0.1 ns a
+* The chain stage on the xsae_r line sets the sense time (about 0.12 ns a
 * stage at ss).
 xsae_r   we_b   c03    sae_r_n vdd vss timing_nand2 wn=1u   wp=0.6u
 xsae_t   trim   fire   sae_t_n vdd vss timing_nand2

@@ -11,7 +11,7 @@ xn1 mid in  vss vss sg13_lv_nmos w=1u   l=0.13u as=0.34p  ad=0.34p  ps=2.68u  pd
 
 * Output stage. The PMOS is at 0.2u because it is off in standby in all 16
 * drivers, and at 0.2u it leaks a fifth of what it does at 0.13u.
-xp2 wl  mid vdd vdd sg13_lv_pmos w=5.5u l=0.2u  as=1.87p  ad=1.87p  ps=11.68u pd=11.68u
+xp2 wl  mid vdd vdd sg13_lv_pmos w=4.5u l=0.2u  as=1.53p  ad=1.53p  ps=9.68u  pd=9.68u
 xn2 wl  mid vss vss sg13_lv_nmos w=1.8u l=0.13u as=0.612p ad=0.612p ps=4.28u  pd=4.28u
 
 .ends wl_driver

@@ -14,11 +14,12 @@ VDD = 1.2
 
 def comparator_deck(output):
     """Bisection deck around a behavioural comparator whose q is OUTPUT."""
-    fire = lambda vdd: offset.firing(vdd, storage=["q"])
+    fire = lambda vdd, strict=True: offset.firing(vdd, storage=["q"], strict=strict)
     control = offset.bisection("offset", VDD, -0.08, 0.08, fire=fire)
     return ("* synthetic comparator\n"
             f"vbl  bl0  0 dc {VDD}\n"
             f"vblb blb0 0 dc {VDD}\n"
+            f"vsae sae  0 pwl({offset.sae_pwl(VDD, offset.SAE_FALL)})\n"
             f"bq   q    0 v = {output}\n"
             "rq   q    0 1k\n"
             ".control\n" + "\n".join(control) + "\n.endc\n.end\n")
@@ -37,6 +38,15 @@ def measure(tmp_path, output):
 def test_bisection_finds_known_offset(tmp_path, known_mv):
     output = f"(v(bl0) - v(blb0)) > {known_mv / 1000} ? {VDD} : 0"
     assert measure(tmp_path, output) == pytest.approx(known_mv, abs=0.1)
+
+
+def test_undecided_firing_ends_at_balance(tmp_path):
+    # mid-rail after the window within 0.05 mV of a 12.3 mV offset, as a
+    # metastable latch
+    diff = "(v(bl0) - v(blb0))"
+    decided = f"({diff} > 0.01235 ? {VDD} : ({diff} < 0.01225 ? 0 : {VDD / 2}))"
+    output = f"time < 0.5n ? 0 : {decided}"
+    assert measure(tmp_path, output) == pytest.approx(12.3, abs=0.1)
 
 
 def test_dead_comparator_fails(tmp_path):

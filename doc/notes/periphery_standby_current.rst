@@ -14,12 +14,13 @@ periphery). Two properties of the kit's lv devices caused most of it.
 
 The PMOS behave as expected, from 0.5 nA a um at 0.13 um to 0.09 nA a um at
 0.2 um. The fix was to put PMOS that are off in standby at 0.15 um to
-0.25 um, to keep them at 0.13 um only on the access path, and to make every
+0.2 um, to keep them at 0.13 um only on the access path, and to make every
 NMOS that is not on the access path as narrow as its edge allows. The data
 and ready registers use a smaller output stage than the address and access
 registers.
 
-The standby current is now 65.7 nA by ground return, still above the aim but
-about half of the periphery's line in the leakage budget. The word-line
-drivers' output PMOS (7.5 um at 0.2 um, off in all 16 drivers) and the 16
-registers are the largest parts left.
+The standby current fell to 65.7 nA by ground return. A faster word-line
+fall and a stronger precharge and sense-enable drive then added some of it
+back, and the current is 71.0 nA, still above the aim but about half of the
+periphery's line in the leakage budget. The timing block (30 nA), with its
+16 registers, is the largest part left.

@@ -1,0 +1,12 @@
+Time step of the whole-macro bench
+==================================
+
+The first rw run at tt did not finish within signoff's 30-minute limit. A
+60 ns slice of it showed a point every 20 ps even where nothing switched:
+ngspice takes the print step as the largest step when none is given, and it
+lowers the truncation tolerance to 1 when XSPICE devices are present.
+
+The transient now gives a 1 ns step limit, and the configuration restores the
+usual truncation tolerance for the bridges (``xtrtol=7``). The same 60 ns
+slice fell from 9,903 to 3,184 iterations. The bridges' own edges are still
+timed by their breakpoints.

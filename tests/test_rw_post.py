@@ -1,0 +1,116 @@
+# ==============================================================================
+# test_rw_post.py : figures of the read and write bench on known waveforms
+# ==============================================================================
+
+import numpy as np
+import pytest
+
+from huiret import rw_post
+
+VDD = 1.2
+PERIOD = 10.0
+
+
+def ramp(time, start, stop, low, high):
+    """A straight edge from low to high between start and stop (seconds)."""
+    return low + (high - low) * np.clip((time - start) / (stop - start), 0.0, 1.0)
+
+
+def waves(dout_edges, value_before=0, value_after=1):
+    time = np.linspace(0, 60e-9, 60001)
+    clock = np.zeros_like(time)
+    for edge in (10e-9, 20e-9, 30e-9, 40e-9, 50e-9):
+        clock = np.maximum(clock, ramp(time, edge - 50e-12, edge + 50e-12, 0, VDD)
+                           * (time < edge + 5e-9 - 50e-12))
+    found = {"time": time, "v(clk)": clock}
+    for bit in range(8):
+        edge = dout_edges.get(bit)
+        level = np.full_like(time, VDD * value_before)
+        if edge is not None:
+            level = ramp(time, edge - 50e-12, edge + 50e-12, VDD * value_before, VDD * value_after)
+        found[f"v(dout{bit})"] = level
+    return found
+
+
+# ------------------------------------------------------------------------------
+# Crossings and sampling
+# ------------------------------------------------------------------------------
+
+def test_crossing_interpolates_both_directions():
+    time = np.array([0.0, 1.0, 2.0, 3.0])
+    rising = np.array([0.0, 0.0, 1.0, 1.0])
+    assert rw_post.crossing(time, rising, 0.25, 0.0) == pytest.approx(1.25)
+    assert rw_post.crossing(time, 1 - rising, 0.25, 0.0) == pytest.approx(1.75)
+    assert rw_post.crossing(time, rising, 2.0, 0.0) is None
+
+
+def test_value_outside_run_fails():
+    with pytest.raises(rw_post.BenchError):
+        rw_post.value_at(np.array([0.0, 1.0]), np.array([0.0, 1.0]), 2.0)
+
+
+# ------------------------------------------------------------------------------
+# Errors and access time
+# ------------------------------------------------------------------------------
+
+def test_read_errors_counts_wrong_and_unread_bits():
+    signals = waves({7: 21.5e-9})
+    reads = [{"edge_ns": 10.0, "value": 0x00, "bits": [7]},       # reads 0, right
+             {"edge_ns": 20.0, "value": 0x80, "bits": [7]},       # reads 1, right
+             {"edge_ns": 30.0, "value": 0xFF, "bits": [0, 7]},    # bit 0 wrong
+             {"edge_ns": 80.0, "value": 0x80, "bits": [7]}]       # never read
+    assert rw_post.read_errors(signals, reads, VDD, PERIOD) == 2
+
+
+def test_access_time_takes_the_worst_changed_bit():
+    reads = [{"edge_ns": 10.0, "value": 0x00, "bits": [6, 7]},
+             {"edge_ns": 20.0, "value": 0xC0, "bits": [6, 7]}]
+    fast_then_slow = waves({6: 21.2e-9, 7: 22.0e-9})
+    slow_then_fast = waves({6: 22.0e-9, 7: 21.2e-9})
+    assert rw_post.access_time(fast_then_slow, reads, VDD, PERIOD) == pytest.approx(2.0, abs=0.01)
+    assert rw_post.access_time(slow_then_fast, reads, VDD, PERIOD) == pytest.approx(2.0, abs=0.01)
+
+
+def test_access_time_needs_a_changed_bit():
+    reads = [{"edge_ns": 10.0, "value": 0x00, "bits": [7]}, {"edge_ns": 20.0, "value": 0x00, "bits": [7]}]
+    with pytest.raises(rw_post.BenchError):
+        rw_post.access_time(waves({}), reads, VDD, PERIOD)
+
+
+# ------------------------------------------------------------------------------
+# Current, guard, codes and files
+# ------------------------------------------------------------------------------
+
+def test_supply_current_sign_and_scale():
+    time = np.linspace(0, 10e-9, 1001)
+    current = np.where(time < 5e-9, -100e-6, -300e-6)
+    found = rw_post.supply_current({"time": time, "i(vdd)": current}, 0.0, 10.0)
+    assert found == pytest.approx(200.0, rel=0.01)
+
+
+def test_mid_rail_guard():
+    nodes = {"x.a": 0.02, "x.b": 1.19, "x.c": 0.6, "x.d": 0.13}
+    assert rw_post.mid_rail(nodes, VDD) == ["x.c", "x.d"]
+
+
+def test_codes_lsb_first():
+    levels = {f"xdut.t{amp}_{bit}": 0.0 for amp in range(8) for bit in range(5)}
+    levels["xdut.t0_0"] = VDD
+    levels["xdut.t1_4"] = VDD
+    assert rw_post.codes(levels, VDD)[:2] == [1, 16]
+    del levels["xdut.t3_2"]
+    with pytest.raises(rw_post.BenchError):
+        rw_post.codes(levels, VDD)
+
+
+def test_garbled_files_fail(tmp_path):
+    points = tmp_path / "points.txt"
+    points.write_text("header\nxdut.q0 nan-ish\n")
+    with pytest.raises(rw_post.BenchError):
+        rw_post.read_points(points)
+    with pytest.raises(rw_post.BenchError):
+        rw_post.read_points(tmp_path / "missing.txt")
+    table = tmp_path / "waves.txt"
+    table.write_text("time v(clk)\n0 0\n1e-9 oops\n")
+    with pytest.raises(rw_post.BenchError):
+        rw_post.read_waves(table)
