@@ -101,9 +101,48 @@ the bench prints is not yet the controller's.
 4 Results
 =========
 
-RESULTS
+The trim bench was run at each corner over the 20 fixed-seed samples of the
+offset rows, on the schematic, with the stand-in search. Offsets are in mV.
+
+======  ================  ===========  ===============  =======  ==========
+corner  untrimmed, worst  after trim,  range margin,    codes    mean step
+                          worst        least
+======  ================  ===========  ===============  =======  ==========
+tt      27.6              2.38         45.3             10..21   4.5..4.7
+ss      26.7              1.76         28.9             8..23    3.4..3.5
+ff      31.7              4.18         65.7             10..20   5.9..6.2
+sf      27.5              1.37         16.2             5..25    2.7..2.8
+fs      31.8              4.41         79.1             11..19   6.7..7.0
+======  ================  ===========  ===============  =======  ==========
+
+The untrimmed offset has a sigma of 7.3 mV to 8.8 mV over the 20 samples,
+with about -2.6 mV of it systematic at tt. The least reach over the samples
+is 40.3 mV toward code 31 and 43.5 mV toward code 0, both at sf. The mean
+step is the measured reach divided by 16 toward code 0 or 15 toward code 31.
+
+Other figures of the slice, with no mismatch, are given in the following
+table.
+
+===================================================  ===========
+figure                                               value
+===================================================  ===========
+resolve from 30 mV at ss, sae to q at half supply    0.31 ns
+mid code, half on, offset at tt                      -0.29 mV
+standby current at ff, 1.32 V, 27 C                  7.0 nA
+one trim bench run, CPU                              25 s to 29 s
+===================================================  ===========
 
 5 Open items
 ============
 
-OPEN
+The following items are not met or not yet done.
+
+- The resolve time is 0.31 ns at ss against 0.25 ns.
+- The step spreads from 2.7 mV at sf to 6.7 mV at fs against the budget of
+  2.6 mV to 4.5 mV, and the mid-code DNL reached about 0.4 step in one
+  sample at ff and one at fs, against 0.3 step at 3 sigma. The residual
+  after trim reached 4.41 mV of the 5 mV limit there.
+- The standby current of 7.0 nA is above the aim of a few nA.
+- The search is a stand-in. The controller and the timing block's trim
+  path are to replace it in the bench.
+- A run takes 25 s to 29 s of CPU against about 20 s planned.

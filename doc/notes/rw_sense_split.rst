@@ -1,0 +1,17 @@
+Bitline split at the sense enable
+=================================
+
+The first whole-macro runs read every bit right, but the critical column's
+split when the sense enable rises was 816 mV at tt and 909 mV at fs (rw,
+``split_mv``), not the 30 mV that the plan sizes the sense point for. The
+critical cell's two read paths discharge a lightly loaded bitline (16 cells,
+about 20 fF) in a few tens of picoseconds per 100 mV, while the sense enable
+follows the far-end word line by 0.2 to 0.3 ns.
+
+With such a split a read does not depend on the trim, so design review
+finding 2 is open again in the macro: a trim that walks the wrong way would
+still read right. The fix is not built yet. The sense enable has to follow the
+word line much more closely, or the read current has to fall (a weaker or
+underdriven access path), so that the split at the sense enable sits near
+30 mV at ss. The rw bench prints ``split_mv`` at every corner for review, and
+the item stays in the pending list.

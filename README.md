@@ -1,0 +1,109 @@
+# huiret
+
+Huiret is a 256-bit radiation-hardened SRAM macro for the IHP SG13G2 process,
+organised as 32 words of 8 bits, for a microcontroller flown in satellite
+avionics. Each bit is a 12T DICE cell that holds its state on four nodes and
+rides out a strike on any one of them. Each of the eight sense amplifiers is
+a StrongARM latch whose offset is trimmed by a 5-bit DAC at every power-up; a
+SystemVerilog controller runs the successive-approximation search after reset
+and raises `ready` when it is done. The macro runs from a single 1.08 V to
+1.32 V supply between -40 C and 125 C, one access per clock at up to 100 MHz.
+
+## 1 Block diagram
+
+```
+ clk rst_n en we addr[4:0] din[7:0]
+   |                                   +--------------------------+
+   v                                   |  16 x 16 DICE array      |
+ +--------+  ra[4:1], wle  +---------+ |  (row 15 and column 15   |
+ | timing |--------------->| row dec |-+-> transistors, the rest  |
+ |        |                | + 16 wl | |   lumped load)           |
+ |  input |                | drivers | +------------+-------------+
+ |  regs, |  pre_n, sel_n, sae, wen  |              | 8 x (bl, blb) pairs
+ |  pulse,|---------------------------------------->+-------------+
+ |  trim  |  din registered                         | 8 sense     |  q[7:0]
+ |  mode  |---------------------------------------->| slices and  |--+--> dout buffers --> dout[7:0]
+ +--------+                                         | write       |  |
+   ^   ^ ready, fire                                | drivers     |  |
+   |   +-------------+   trim codes, half           +-------------+  |
+   |                 |<------------------------------------+         |
+   |           +-----------+                                         |
+   +-----------| trim_ctrl |<----------------------------------------+
+     ready     +-----------+  (SystemVerilog; Icarus in the benches)
+```
+
+## 2 Results
+
+The table below gives the figures of the specification's rows as they stand.
+Every figure is on the schematic (no block is drawn yet) and names the run
+that made it. Runs named `rw` are `signoff sim signoff/huiret.toml rw --corner C`;
+the others are the benches of the same name.
+
+| row | limit | figure | corner | source | run |
+|---|---|---|---|---|---|
+| function_tt (errors) | 0 bits | 0 (samples 2 and 3; sample 1 stopped in the supply ramp before the ramp fix, see CI) | tt, 3 samples | schematic | rw --corner tt |
+| function (errors) | 0 bits | 0 at every corner | tt ss ff sf fs | schematic | rw |
+| access | 4.0 ns at ss | 1.854 ns (stretch 2.5 ns met) | ss | schematic | rw --corner ss |
+| supply_current | 300 uA at tt | 154.6 uA | tt | schematic | rw --corner tt |
+| offset (after trim) | 5 mV | 4.41 mV worst | 5 corners x 20 samples | schematic | trim |
+| trim_range | 0 mV | 16.2 mV least | 5 corners x 20 samples | schematic | trim |
+| offset_untrimmed (reported) | none | 31.8 mV worst | 5 corners x 20 samples | schematic | trim |
+| hold_snm | 200 mV | 408.5 mV worst | 5 corners x 20 samples | schematic | snm |
+| read_snm_stretch | 100 mV | 139.3 mV worst | 5 corners x 20 samples | schematic | snm |
+| strike (flips) | 0 | 0 | 5 corners | schematic | strike |
+| leakage | 2 nA a bit at ff 27 C | 3.92 nA (unmet) | ff, 27 C | schematic | leak --corner ff |
+| leakage_hot (reported) | none | see the sign-off table | ss, fs | schematic | leak |
+
+The access time is 1.181 ns at tt, 1.505 ns at sf, 1.053 ns at fs and
+0.803 ns at ff (rw). The offset rows come from the trim bench, whose search is
+a successive approximation in the ngspice control script standing in for the
+controller; the controller's own search runs in rw, which prints the eight
+codes (10 to 22 over the tt samples, 15 or 16 without mismatch). The critical
+read at tt is plotted below.
+
+![critical read](doc/critical_read.png)
+
+The model, logic, reset and flow rows have no bench yet. Every open item,
+with its reason and best figure, is listed in `signoff/pending`, which CI
+prints.
+
+The macro has no feedback amplifier and no self-biased block, so no stability
+or start-up row applies.
+
+## 3 Sign-off
+
+The project needs the `signoff` command of this machine; it judges what the
+project builds and is not part of it. Only its last line `SIGNOFF PASS` means
+signed off. `SIGNOFF OPEN` means that everything that failed is in
+`signoff/pending`.
+
+## 4 Use
+
+Two commands do all the set-up on a fresh machine:
+
+| command | does |
+|---|---|
+| `make sim` | builds the controller, runs the whole macro at tt (rw bench) and writes `doc/critical_read.png` |
+| `make check` | builds the controller and runs the Python and Icarus tests |
+
+The test command that CI runs is `make ci` (through `.ci/run`): it builds
+everything from source, runs pytest and runs `signoff run signoff/huiret.toml`
+whole. Python 3 with numpy, scipy, pytest and matplotlib, ngspice with
+d_cosim, Icarus Verilog and Yosys are used as installed.
+
+## 5 Files
+
+| folder | content |
+|---|---|
+| `spice/` | one block a file; `generate.py` types out the upper levels and the controller's interface |
+| `rtl/` | trim controller and its d_cosim wrapper |
+| `flow/` | Yosys synthesis of the controller onto sg13g2_stdcell |
+| `benches/` | ngspice decks; `make_rw.py` and `make_leak.py` type out the long ones |
+| `huiret/` | measurement scripts (SNM, strike threshold, offset, rw figures) |
+| `tests/` | pytest; `cases/` written here, `faults/` planted test bugs |
+| `doc/` | design review table and design notes |
+| `signoff/` | configuration, locked limits and the pending list |
+
+## 6 CI time
+
+CI_TIME
