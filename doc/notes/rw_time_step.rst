@@ -10,3 +10,9 @@ The transient now gives a 1 ns step limit, and the configuration restores the
 usual truncation tolerance for the bridges (``xtrtol=7``). The same 60 ns
 slice fell from 9,903 to 3,184 iterations. The bridges' own edges are still
 timed by their breakpoints.
+
+A relative tolerance of 1e-3 in the rw deck halved its iterations again, but
+the supply ramp then stopped with "timestep too small" near 3.5 ns in three of
+nine runs (tt sample 1, ss and sf). The deck keeps the configuration's 1e-4,
+which passed the ramp in each of those cases, and a 1 Tohm shunt on every
+node. Its time limit in the configuration is 60 minutes.
