@@ -15,3 +15,8 @@ word line much more closely, or the read current has to fall (a weaker or
 underdriven access path), so that the split at the sense enable sits near
 30 mV at ss. The rw bench prints ``split_mv`` at every corner for review, and
 the item stays in the pending list.
+
+The same plot shows blb of the critical column pulled from 1.2 V to about
+0.8 V while the latch evaluates, with the mux still on. That is the
+StrongARM's kickback through the PMOS mux; it does not reverse the decision
+at this split, but at a 30 mV split the mux must open before evaluation.

@@ -41,10 +41,10 @@ the others are the benches of the same name.
 
 | row | limit | figure | corner | source | run |
 |---|---|---|---|---|---|
-| function_tt (errors) | 0 bits | 0 (samples 2 and 3; sample 1 stopped in the supply ramp before the ramp fix, see CI) | tt, 3 samples | schematic | rw --corner tt |
-| function (errors) | 0 bits | 0 at every corner | tt ss ff sf fs | schematic | rw |
-| access | 4.0 ns at ss | 1.854 ns (stretch 2.5 ns met) | ss | schematic | rw --corner ss |
-| supply_current | 300 uA at tt | 154.6 uA | tt | schematic | rw --corner tt |
+| function_tt (errors) | 0 bits | 0 in every sample | tt, 3 samples | schematic | rw (CI run) |
+| function (errors) | 0 bits | 0 at every corner | tt ss ff sf fs | schematic | rw (CI run) |
+| access | 4.0 ns at ss | 1.802 ns (stretch 2.5 ns met) | ss | schematic | rw (CI run) |
+| supply_current | 300 uA at tt | 154.1 uA | tt | schematic | rw (CI run) |
 | offset (after trim) | 5 mV | 4.41 mV worst | 5 corners x 20 samples | schematic | trim |
 | trim_range | 0 mV | 16.2 mV least | 5 corners x 20 samples | schematic | trim |
 | offset_untrimmed (reported) | none | 31.8 mV worst | 5 corners x 20 samples | schematic | trim |
@@ -52,14 +52,14 @@ the others are the benches of the same name.
 | read_snm_stretch | 100 mV | 139.3 mV worst | 5 corners x 20 samples | schematic | snm |
 | strike (flips) | 0 | 0 | 5 corners | schematic | strike |
 | leakage | 2 nA a bit at ff 27 C | 3.92 nA (unmet) | ff, 27 C | schematic | leak --corner ff |
-| leakage_hot (reported) | none | see the sign-off table | ss, fs | schematic | leak |
+| leakage_hot (reported) | none | 2.60 nA at ss, 19.07 nA at fs | ss, fs | schematic | leak (CI run) |
 
-The access time is 1.181 ns at tt, 1.505 ns at sf, 1.053 ns at fs and
-0.803 ns at ff (rw). The offset rows come from the trim bench, whose search is
+The access time is 1.149 ns at tt, 1.456 ns at sf, 1.025 ns at fs and
+0.772 ns at ff (rw, CI run). The offset rows come from the trim bench, whose search is
 a successive approximation in the ngspice control script standing in for the
 controller; the controller's own search runs in rw, which prints the eight
 codes (10 to 22 over the tt samples, 15 or 16 without mismatch). The critical
-read at tt is plotted below.
+read at tt, from the rw run at tt of the CI run, is plotted below.
 
 ![critical read](doc/critical_read.png)
 
