@@ -106,4 +106,11 @@ d_cosim, Icarus Verilog and Yosys are used as installed.
 
 ## 6 CI time
 
-CI_TIME
+One whole CI run on a clean clone beside the project took about 51 minutes of
+wall time on 8 cores (00:32 to 01:24 by the machine's clock), against the
+plan's aim of 30 minutes. The specification check took 2,248 s, and the
+longest bench is rw: each of its eight runs (tt with three mismatch samples,
+ss, ff, sf, fs) took about 30 minutes on one thread, against the plan's
+estimate of 8 CPU minutes. The planted faults took the remaining 15 minutes.
+That run ended in SIGNOFF FAIL on the fault check of `dac_weight_swap`, which
+is now in the pending list with its reason.
