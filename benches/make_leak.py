@@ -20,15 +20,9 @@ STOP_NS = 50.0
 ACCESS = "w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u"
 
 
-def transistor_cells():
-    bits, rows, critical = make_rw.BITS, make_rw.ROWS, make_rw.CRITICAL_ROW
-    return [(bit, 0, critical) for bit in range(bits)] + [(bit, 1, critical) for bit in range(bits - 1)] \
-        + [(bits - 1, 1, row) for row in range(rows)]
-
-
 def deck():
     bits = make_rw.BITS
-    cells = transistor_cells()
+    cells = make_rw.transistor_cells()
     inputs = ["clk", "rst_n", "en", "we"] + [f"a{bit}" for bit in range(5)] + [f"d{bit}" for bit in range(bits)]
     outputs = [f"dout{bit}" for bit in range(bits)]
     trims = [f"t{amp}_{bit}" for amp in range(bits) for bit in range(5)]

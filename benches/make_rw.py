@@ -36,6 +36,13 @@ def words():
     return found
 
 
+def transistor_cells():
+    """(bit, column of the pair, row) of every transistor cell: the critical
+    row in both columns of each bit, and the critical column's 16 rows."""
+    return [(bit, 0, CRITICAL_ROW) for bit in range(BITS)] + [(bit, 1, CRITICAL_ROW) for bit in range(BITS - 1)] \
+        + [(BITS - 1, 1, row) for row in range(ROWS)]
+
+
 def held_bits(row, column_select):
     return list(range(BITS)) if row == CRITICAL_ROW else [BITS - 1]
 
@@ -159,8 +166,7 @@ def deck():
     for name in outputs + ["ready"]:
         lines += [f"cload_{name} {name} 0 20f", f"xnext_{name} {name} {name}_next vdrv 0 drive"]
 
-    cells = [(bit, 0, CRITICAL_ROW) for bit in range(BITS)] + [(bit, 1, CRITICAL_ROW) for bit in range(BITS - 1)] \
-        + [(BITS - 1, 1, row) for row in range(ROWS)]
+    cells = transistor_cells()
     window = FIRST_ACCESS_NS + PERIOD_NS * len(words()) - PERIOD_NS / 2
     nodes = [f"xdut.xdatapath.xarray.xbit{bit}.xcell{side}_{row}.{node}"
              for bit, side, row in cells for node in "abcd"]
