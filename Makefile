@@ -8,9 +8,16 @@ KIT     := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
 RTL     := rtl/trim_ctrl.sv
 export TMPDIR := /tmp
 
-.PHONY: all rtl synth generated check sim signoff ci clean
+.PHONY: all deps rtl synth generated check sim signoff ci offset-tail clean
 
 all: rtl synth generated
+
+# ------------------------------------------------------------------------------
+# Python packages that the scripts and tests import
+# ------------------------------------------------------------------------------
+
+deps:
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 
 # ------------------------------------------------------------------------------
 # Controller
@@ -37,22 +44,24 @@ build/rtl/trim_ctrl_gates.sp: build/rtl/trim_ctrl_gates.v huiret/netlist.py
 # ------------------------------------------------------------------------------
 
 GENERATED := spice/trim_ctrl_cosim.sp spice/column.sp spice/array.sp spice/datapath.sp \
-             spice/huiret.sp benches/rw.sp benches/rw_schedule.json benches/leak.sp
+             spice/huiret.sp benches/rw.sp benches/rw_schedule.json benches/leak.sp \
+             benches/guard.sp benches/guard_schedule.json
 
 generated:
 	$(PYTHON) spice/generate.py
 	$(PYTHON) benches/make_rw.py
 	$(PYTHON) benches/make_leak.py
+	$(PYTHON) benches/make_guard.py
 	git diff --exit-code -- $(GENERATED)
 
 # ------------------------------------------------------------------------------
 # Tests and sign-off
 # ------------------------------------------------------------------------------
 
-check: rtl
+check: deps rtl
 	$(PYTHON) -m pytest -q tests
 
-sim: all
+sim: deps all
 	signoff sim signoff/huiret.toml rw --corner tt
 	$(PYTHON) -m huiret.plot_read build/signoff/huiret.sim.rw/spec/rw/tt doc/critical_read.png
 
@@ -60,6 +69,12 @@ signoff: all
 	signoff run signoff/huiret.toml
 
 ci: all check signoff
+
+# Trim over 200 samples at the corners that bound the reach (sf) and the
+# residual (fs); too long for CI, so its result is recorded in a note.
+offset-tail: all
+	signoff sim signoff/huiret.toml trim --corner sf --samples 200
+	signoff sim signoff/huiret.toml trim --corner fs --samples 200
 
 clean:
 	rm -rf build

@@ -2,32 +2,86 @@
 # ==============================================================================
 # make_leak.py : types out the standby leakage deck
 # ==============================================================================
-"""Writes benches/leak.sp. Run from the project root after make_rw.py's
-constants are settled; both share the cell list."""
+"""Writes benches/leak.sp. Run from the project root; the storage-node names
+and the transistor-cell list come from make_rw.py, the ports from
+spice/generate.py."""
 
 import pathlib
 import sys
 
 HERE = pathlib.Path(__file__).resolve().parent
 sys.path.insert(0, str(HERE))
+sys.path.insert(0, str(HERE.parent / "spice"))
 
+import generate  # noqa: E402
 import make_rw  # noqa: E402
 
 CELLS = 256
-SETTLE_NS = 40.0
-STEP_PS = 100
-STOP_NS = 50.0
-ACCESS = "w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u"
+BITS = make_rw.BITS
+TRIM_BITS = make_rw.TRIM_BITS
+PERIOD_NS = make_rw.PERIOD_NS
+EDGE_NS = make_rw.EDGE_NS
 
+# The sequencer raises done on the 52nd edge after the reset release; the
+# clock runs four edges past that and then stops low.
+RESET_RELEASE_NS = 15.0
+EDGES = 56
+SETTLE_NS = 50.0
+WINDOW_NS = 50.0
+STEP_NS = 0.5
+
+ACCESS = "w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u"
+PREFIX = "xdut.xdatapath"
+
+
+# ------------------------------------------------------------------------------
+# Pieces
+# ------------------------------------------------------------------------------
+
+def ruled(title):
+    rule = "* " + "-" * 78
+    return ["", rule, f"* {title}", rule, ""]
+
+
+def clock():
+    """Edges at every period from the first, then low for good."""
+    points = ["0 0"]
+    for edge in range(1, EDGES + 2):
+        rise = edge * PERIOD_NS
+        fall = rise + PERIOD_NS / 2
+        points += [f"{rise - EDGE_NS / 2:.3f}n 0", f"{rise + EDGE_NS / 2:.3f}n {{vdd}}",
+                   f"{fall - EDGE_NS / 2:.3f}n {{vdd}}", f"{fall + EDGE_NS / 2:.3f}n 0"]
+    return "vclk clk_s 0 pwl(" + " ".join(points) + ")"
+
+
+def clock_stop_ns():
+    return (EDGES + 1) * PERIOD_NS + PERIOD_NS / 2
+
+
+def lumped_reference():
+    """The devices that column.sp and array.sp give one lumped cell: two
+    access devices to its stored 0, two to its stored 1 and four word-line
+    gates, each biased as in the array with the bitlines precharged."""
+    lines = ["vlump vlump 0 {vdd}"]
+    for node in "ac":
+        lines.append(f"xlump_{node} vlump 0 0 0 sg13_lv_nmos {ACCESS}")
+    for node in "bd":
+        lines.append(f"xlump_{node} vlump 0 vlump 0 sg13_lv_nmos {ACCESS}")
+    for gate in range(4):
+        lines.append(f"xlump_wl{gate} vlump 0 vlump 0 sg13_lv_nmos {ACCESS}")
+    return lines
+
+
+# ------------------------------------------------------------------------------
+# Deck
+# ------------------------------------------------------------------------------
 
 def deck():
-    bits = make_rw.BITS
     cells = make_rw.transistor_cells()
-    inputs = ["clk", "rst_n", "en", "we"] + [f"a{bit}" for bit in range(5)] + [f"d{bit}" for bit in range(bits)]
-    outputs = [f"dout{bit}" for bit in range(bits)]
-    trims = [f"t{amp}_{bit}" for amp in range(bits) for bit in range(5)]
-    datapath = inputs + outputs + [f"q{bit}" for bit in range(bits)] + trims + ["half", "fire", "ready_core", "vdd", "vss"]
-    controller = ["clk", "rst_n"] + [f"q{bit}" for bit in range(bits)] + trims + ["half", "fire", "ready_core", "vdd", "vss"]
+    inputs = ["clk", "rst_n", "en", "we"] + [f"a{bit}" for bit in range(5)] + [f"d{bit}" for bit in range(BITS)]
+    outputs = [f"dout{bit}" for bit in range(BITS)]
+    datapath = [name if name != "ready" else "ready_core" for name in generate.datapath_ports()]
+    controller = generate.controller_ports()
 
     lines = [
         "* huiret standby leakage bench",
@@ -39,122 +93,150 @@ def deck():
         ".include $ROOT/benches/lib/drive.sp",
         ".include $ROOT/build/rtl/trim_ctrl_gates.sp",
         "",
-        "* ------------------------------------------------------------------------------",
-        "* Macro with the synthesised controller on kit cells",
-        "* ------------------------------------------------------------------------------",
-        "",
-        ".subckt huiret_gates " + " ".join(inputs + outputs + ["ready", "vdd", "vss"]),
+        "* The trim takes most of the run. At reltol 1e-3 it costs half the CPU time",
+        "* that 1e-4 does and moves per_bit_na by 0.1%, because the window is quiet.",
+        ".option reltol=1e-3",
+    ]
+    lines += ruled("Macro with the synthesised sequencer on kit cells")
+    lines += [
+        "* The sequencer has a supply pin of its own so that its share can be printed.",
+        ".subckt huiret_gates " + " ".join(inputs + outputs + ["ready", "vdd", "vdd_ctl", "vss"]),
         "xdatapath " + " ".join(datapath) + " datapath",
-        "xcontrol " + " ".join(controller) + " trim_ctrl_gates",
+        "xcontrol " + " ".join(controller) + " vdd_ctl vss trim_ctrl_gates",
         "xready ready_core ready vdd vss dout_buffer",
         ".ends huiret_gates",
-        "",
+    ]
+
+    lines += ruled("Supplies and inputs")
+    lines += [
+        "* The bench drivers have their own supply, so i(vdd) and i(vctl) are the",
+        "* macro's alone.",
         "vdd  vdd  0 {vdd}",
+        "vctl vctl 0 {vdd}",
         "vdrv vdrv 0 {vdd}",
         "",
-        "* Reset pulse, then the clock stops low. The controller stays in its reset",
-        "* state (mid codes, half on, ready low), which stands in for its state after",
-        "* the trim; the datapath then holds precharge on and every word line low.",
-        "vrst_n rst_n_s 0 pwl(0 0 2n 0 2.1n {vdd})",
+        "* The clock runs the whole trim, with en low, and then stops low. The",
+        "* sequencer reaches its state after the trim by itself: done high, its",
+        "* clock gated and every register as the trim left it.",
+        clock(),
+        f"vrst_n rst_n_s 0 pwl(0 0 {RESET_RELEASE_NS - EDGE_NS / 2:.3f}n 0 {RESET_RELEASE_NS + EDGE_NS / 2:.3f}n {{vdd}})",
     ]
-    for name in inputs:
-        if name != "rst_n":
-            lines.append(f"v{name} {name}_s 0 0")
+    for name in inputs[2:]:
+        lines.append(f"v{name} {name}_s 0 0")
+    lines.append("")
     for name in inputs:
         lines.append(f"xdrive_{name} {name}_s {name} vdrv 0 drive")
-    lines += ["", "xdut " + " ".join(inputs + outputs + ["ready", "vdd", "0"]) + " huiret_gates"]
+    lines += ["", "xdut " + " ".join(inputs + outputs + ["ready", "vdd", "vctl", "0"]) + " huiret_gates", "",
+              "* 20 fF of wire and the next stage's input on every output"]
     for name in outputs + ["ready"]:
-        lines.append(f"cload_{name} {name} 0 20f")
+        lines += [f"cload_{name} {name} 0 20f", f"xnext_{name} {name} {name}_next vdrv 0 drive"]
 
+    lines += ruled("Reference cells, each on its own supply")
     lines += [
-        "",
-        "* ------------------------------------------------------------------------------",
-        "* One cell of each stored value and one access pair, each on its own supply",
-        "* ------------------------------------------------------------------------------",
-        "",
-        "* The array holds 31 transistor cells; the other 225 are lumped as their",
-        "* leaking access pair alone, so each of them adds a cell less a pair.",
+        "* The array holds 31 transistor cells and 225 lumped ones. A lumped cell is",
+        "* in the macro's current as its access devices and word-line gates alone,",
+        "* so each adds the worse transistor cell less the reference of those devices.",
         "vcell1 vcell1 0 {vdd}",
         "vline1 vline1 0 {vdd}",
-        "xref1 vline1 vline1 0 vcell1 0 bitcell",
+        "xref1 vline1 vline1 0 ref1_a ref1_c vcell1 0 bitcell",
         "vcell0 vcell0 0 {vdd}",
         "vline0 vline0 0 {vdd}",
-        "xref0 vline0 vline0 0 vcell0 0 bitcell",
-        "vpair vpair 0 {vdd}",
-        f"xpair_a vpair 0 0 0 sg13_lv_nmos {ACCESS}",
-        f"xpair_c vpair 0 0 0 sg13_lv_nmos {ACCESS}",
-        "",
-        "* ------------------------------------------------------------------------------",
-        "* Stored values: checkerboard in the array",
-        "* ------------------------------------------------------------------------------",
-        "",
-    ]
-    ic = []
-    nodes = []
-    for bit, side, row in cells:
-        value = (row + 2 * bit + side) % 2
-        base = f"xdut.xdatapath.xarray.xbit{bit}.xcell{side}_{row}"
-        high, low = ("a", "c"), ("b", "d")
-        for node in "abcd":
-            level = "{vdd}" if ((node in high) == bool(value)) else "0"
-            ic.append(f"v({base}.{node})={level}")
-            nodes.append(f"{base}.{node}")
-    for bit in range(bits):
-        ic.append(f"v(xdut.q{bit})=0")
-        ic.append(f"v(xdut.xdatapath.xarray.xbit{bit}.xsense.qb)={{vdd}}")
-        nodes.append(f"xdut.q{bit}")
-    for reference, value in (("xref1", 1), ("xref0", 0)):
-        for node in "abcd":
-            level = "{vdd}" if ((node in "ac") == bool(value)) else "0"
-            ic.append(f"v({reference}.{node})={level}")
-            nodes.append(f"{reference}.{node}")
-    for start in range(0, len(ic), 6):
-        lines.append(".ic " + " ".join(ic[start:start + 6]))
+        "xref0 vline0 vline0 0 ref0_a ref0_c vcell0 0 bitcell",
+    ] + lumped_reference()
 
+    # storage nodes: hostile trim codes, ready set, checkerboard in the array
+    start = {}
+    for amp, code in enumerate(make_rw.START_CODES):
+        for bit in range(TRIM_BITS):
+            start.update(make_rw.latch_levels(make_rw.trim_latch(PREFIX, amp, bit), (code >> bit) & 1))
+    start.update(make_rw.latch_levels(make_rw.ready_latch(PREFIX), 1))
+    for bit, side, row in cells:
+        start.update(make_rw.latch_levels(make_rw.array_cell(PREFIX, bit, side, row), (row + side + bit) % 2))
+    for bit in range(BITS):
+        start.update({f"xdut.q{bit}": "0", f"{PREFIX}.xarray.xbit{bit}.xsense.qb": "{vdd}"})
+    references = {"xref1": ("ref1_a", "xref1.b", "ref1_c", "xref1.d"), "xref0": ("ref0_a", "xref0.b", "ref0_c", "xref0.d")}
+    for name, value in (("xref1", 1), ("xref0", 0)):
+        start.update(make_rw.latch_levels(dict(zip("abcd", references[name])), value))
+
+    lines += ruled("Stored values")
+    lines += [
+        "* Every DICE node starts at a rail. The trim latches hold codes far from",
+        "* their trimmed ones and the ready latch is set, as after an earlier trim;",
+        "* reset clears the ready latch and the trim writes every trim latch again.",
+    ] + make_rw.ic_lines(start)
+
+    # checks at the window
+    stored = list(start)
+    high = ["xdut.done", f"{PREFIX}.xtiming.ready_a", f"{PREFIX}.xtiming.ready_c", "ready"]
+    low = [f"xdut.tw{bit}" for bit in range(TRIM_BITS)] + ["xdut.fire"]
+    begin = clock_stop_ns() + SETTLE_NS
+    end = begin + WINDOW_NS
+    sample = round(begin / STEP_NS)
+    saved = ["vdd"] + stored + high + low
+
+    probes = [f"v({node})" for node in saved] + [f"i({source})" for source in
+                                                  ("vdd", "vctl", "vcell1", "vline1", "vcell0", "vline0", "vlump")]
+    lines += ruled("Run")
+    lines += [".save " + " ".join(probes[start:start + 6]) for start in range(0, len(probes), 6)]
     lines += [
         "",
-        "* ------------------------------------------------------------------------------",
-        "* Run",
-        "* ------------------------------------------------------------------------------",
-        "",
         ".control",
-        f"tran {STEP_PS}p {STOP_NS:.0f}n",
+        "* The step limit would otherwise default to the print step.",
+        f"tran {STEP_NS}n {end:.1f}n 0 {STEP_NS}n",
         "",
-        "* storage nodes when the window opens, read off a uniform time grid",
+        "* storage nodes, done and ready when the window opens, off a uniform grid",
         "linearize",
         "let vdd_level = v(vdd)[length(time)-1]",
-        "let stuck = 0",
+        "let faults = 0",
     ]
-    sample = round(SETTLE_NS * 1000 / STEP_PS)
-    for index, node in enumerate(nodes):
+    for node in stored:
         lines += [
             f"let level = v({node})[{sample}]",
             "if ( level > 0.1 * vdd_level ) & ( level < 0.9 * vdd_level )",
             f"  echo \"mid-rail storage node {node}\"",
-            "  let stuck = stuck + 1",
+            "  let faults = faults + 1",
             "end",
         ]
+    for node in high:
+        lines += [
+            f"if v({node})[{sample}] < 0.9 * vdd_level",
+            f"  echo \"{node} is not high after the trim\"",
+            "  let faults = faults + 1",
+            "end",
+        ]
+    for node in low:
+        lines += [
+            f"if v({node})[{sample}] > 0.1 * vdd_level",
+            f"  echo \"{node} is not low after the trim\"",
+            "  let faults = faults + 1",
+            "end",
+        ]
+    lumped = CELLS - len(cells)
     lines += [
         "",
         "* mean supply currents over the window",
-        f"meas tran i_macro avg i(vdd) from={SETTLE_NS:.0f}n to={STOP_NS:.0f}n",
-        f"meas tran i_cell1 avg i(vcell1) from={SETTLE_NS:.0f}n to={STOP_NS:.0f}n",
-        f"meas tran i_line1 avg i(vline1) from={SETTLE_NS:.0f}n to={STOP_NS:.0f}n",
-        f"meas tran i_cell0 avg i(vcell0) from={SETTLE_NS:.0f}n to={STOP_NS:.0f}n",
-        f"meas tran i_line0 avg i(vline0) from={SETTLE_NS:.0f}n to={STOP_NS:.0f}n",
-        f"meas tran i_pair avg i(vpair) from={SETTLE_NS:.0f}n to={STOP_NS:.0f}n",
+        f"meas tran i_macro avg i(vdd) from={begin:.1f}n to={end:.1f}n",
+        f"meas tran i_ctl avg i(vctl) from={begin:.1f}n to={end:.1f}n",
+        f"meas tran i_cell1 avg i(vcell1) from={begin:.1f}n to={end:.1f}n",
+        f"meas tran i_line1 avg i(vline1) from={begin:.1f}n to={end:.1f}n",
+        f"meas tran i_cell0 avg i(vcell0) from={begin:.1f}n to={end:.1f}n",
+        f"meas tran i_line0 avg i(vline0) from={begin:.1f}n to={end:.1f}n",
+        f"meas tran i_lump avg i(vlump) from={begin:.1f}n to={end:.1f}n",
         "let cell1 = -(i_cell1 + i_line1)",
         "let cell0 = -(i_cell0 + i_line0)",
         "let cell = cell1",
         "if cell0 > cell1",
         "  let cell = cell0",
         "end",
-        f"let per_bit = (-i_macro + {CELLS - len(cells)} * (cell + i_pair)) / {CELLS} * 1e9",
-        "let macro_na = -i_macro * 1e9",
+        "let macro = -(i_macro + i_ctl)",
+        f"let per_bit = (macro + {lumped} * (cell + i_lump)) / {CELLS} * 1e9",
+        "let macro_na = macro * 1e9",
+        "let controller_na = -i_ctl * 1e9",
         "let cell_na = cell * 1e9",
-        "if stuck = 0",
+        "if faults = 0",
         "  echo \"per_bit_na = $&per_bit\"",
         "  echo \"macro_na = $&macro_na\"",
+        "  echo \"controller_na = $&controller_na\"",
         "  echo \"cell_na = $&cell_na\"",
         "end",
         ".endc",

@@ -10,19 +10,61 @@ import pathlib
 HERE = pathlib.Path(__file__).resolve().parent
 
 PERIOD_NS = 10.0
-RAMP_NS = 5.0
 RESET_RELEASE_NS = 25.0
 EDGE_NS = 0.1
 STEP_PS = 20
 
-# The controller's reset synchroniser takes two edges and the search 30 more,
-# so ready rises on the edge at 340 ns and is sampled at 345 ns; the first
-# access the macro may take is on the edge at 350 ns.
-FIRST_ACCESS_NS = 350.0
+# The sequencer raises done on the 52nd edge after the reset release (540 ns),
+# the ready latch is sampled on the falling edge at 545 ns, and the first
+# access the macro may take is on the edge at 550 ns.
+FIRST_ACCESS_NS = 550.0
 
 ROWS = 16
 BITS = 8
+TRIM_BITS = 5
 CRITICAL_ROW = ROWS - 1
+
+# Hostile trim codes at power-up: the mid code's neighbour 01111 in slices 0
+# to 3, and codes of an earlier trim far from the mid code in slices 4 to 7.
+START_CODES = [0b01111] * 4 + [0b10111, 0b01000, 0b11011, 0b00100]
+
+DATAPATH = (["clk", "rst_n", "en", "we"] + [f"a{bit}" for bit in range(5)] + [f"d{bit}" for bit in range(BITS)]
+            + [f"dout{bit}" for bit in range(BITS)] + [f"q{bit}" for bit in range(BITS)]
+            + [f"tw{bit}" for bit in range(TRIM_BITS)] + [f"td{bit}" for bit in range(BITS)]
+            + ["fire", "done", "ready", "vdd", "0"])
+
+
+# ------------------------------------------------------------------------------
+# Storage nodes
+# ------------------------------------------------------------------------------
+
+def trim_latch(prefix, amp, bit):
+    """Nodes a to d of trim latch `bit` of slice `amp`; a and c are nets of the store."""
+    store = f"{prefix}.xarray.xbit{amp}"
+    return {"a": f"{store}.t{bit}", "b": f"{store}.xstore.xlatch{bit}.b",
+            "c": f"{store}.xstore.c{bit}", "d": f"{store}.xstore.xlatch{bit}.d"}
+
+
+def ready_latch(prefix):
+    timing = f"{prefix}.xtiming"
+    return {"a": f"{timing}.ready_a", "b": f"{timing}.xready.b",
+            "c": f"{timing}.ready_c", "d": f"{timing}.xready.d"}
+
+
+def array_cell(prefix, bit, side, row):
+    column = f"{prefix}.xarray.xbit{bit}"
+    return {"a": f"{column}.s{side}_{row}_a", "b": f"{column}.xcell{side}_{row}.b",
+            "c": f"{column}.s{side}_{row}_c", "d": f"{column}.xcell{side}_{row}.d"}
+
+
+def latch_levels(nodes, value):
+    """Initial levels of a DICE cell holding value (a = c = value)."""
+    return {nodes[node]: ("{vdd}" if (node in "ac") == bool(value) else "0") for node in "abcd"}
+
+
+def ic_lines(levels, per_line=6):
+    items = [f"v({node})={level}" for node, level in levels.items()]
+    return [".ic " + " ".join(items[start:start + per_line]) for start in range(0, len(items), per_line)]
 
 
 # ------------------------------------------------------------------------------
@@ -133,8 +175,7 @@ def deck():
         "* ------------------------------------------------------------------------------",
         "",
         "* The bench drivers have their own supply, so i(vdd) is the macro's alone.",
-        "* It is on from the start, which holds every input low through the ramp.",
-        f"vdd  vdd  0 pwl(0 0 {RAMP_NS}n {{vdd}})",
+        "vdd  vdd  0 {vdd}",
         "vdrv vdrv 0 {vdd}",
         "",
         "* ------------------------------------------------------------------------------",
@@ -166,14 +207,23 @@ def deck():
     for name in outputs + ["ready"]:
         lines += [f"cload_{name} {name} 0 20f", f"xnext_{name} {name} {name}_next vdrv 0 drive"]
 
+    prefix = "xdut.xdatapath"
     cells = transistor_cells()
     window = FIRST_ACCESS_NS + PERIOD_NS * len(words()) - PERIOD_NS / 2
-    nodes = [f"xdut.xdatapath.xarray.xbit{bit}.xcell{side}_{row}.{node}"
-             for bit, side, row in cells for node in "abcd"]
+    nodes = [array_cell(prefix, bit, side, row)[node] for bit, side, row in cells for node in "abcd"]
     nodes += [f"xdut.q{bit}" for bit in range(BITS)]
-    saved = ["clk", "rst_n", "ready"] + outputs + [f"xdut.xdatapath.wl{row}" for row in range(ROWS)] + [
-        "xdut.xdatapath.sae", f"xdut.xdatapath.xarray.xbit{BITS - 1}.bl1", f"xdut.xdatapath.xarray.xbit{BITS - 1}.blb1"]
-    codes = [f"xdut.t{amp}_{bit}" for amp in range(BITS) for bit in range(5)]
+    saved = ["clk", "rst_n", "ready"] + outputs + [f"{prefix}.wl{row}" for row in range(ROWS)] + [
+        f"{prefix}.sae", f"{prefix}.xarray.xbit{BITS - 1}.bl1", f"{prefix}.xarray.xbit{BITS - 1}.blb1"]
+    codes = [trim_latch(prefix, amp, bit)[node] for amp in range(BITS) for bit in range(TRIM_BITS) for node in "abcd"]
+    start = {}
+    for amp, code in enumerate(START_CODES):
+        for bit in range(TRIM_BITS):
+            start.update(latch_levels(trim_latch(prefix, amp, bit), (code >> bit) & 1))
+    start.update(latch_levels(ready_latch(prefix), 1))
+    for bit, side, row in cells:
+        start.update(latch_levels(array_cell(prefix, bit, side, row), 1 - (row + side) % 2))
+    for bit in range(BITS):
+        start.update({f"xdut.q{bit}": "0", f"{prefix}.xarray.xbit{bit}.xsense.qb": "{vdd}"})
 
     lines += [
         "",
@@ -181,8 +231,11 @@ def deck():
         "* Run",
         "* ------------------------------------------------------------------------------",
         "",
-        "* The shunt lets the supply ramp start from nodes that no device holds yet.",
-        ".option rshunt=1e12",
+        "* Every DICE node starts at a rail, from a hostile state: the trim latches",
+        "* hold codes far from their trimmed ones, the ready latch is set and every",
+        "* transistor cell holds the inverse of its first write. The supply is up",
+        "* from the start because no initial condition outlives a ramp from 0 V.",
+    ] + ic_lines(start) + [
         "",
         ".save " + " ".join(f"v({name})" for name in saved + codes + nodes) + " i(vdd)",
         "",
@@ -216,7 +269,8 @@ def deck():
             "window_ns": window, "bits": BITS, "reads": reads,
             "idd_from_ns": FIRST_ACCESS_NS + PERIOD_NS * len(words()),
             "idd_to_ns": FIRST_ACCESS_NS + PERIOD_NS * 3 * len(words()),
-            "critical": {"row": CRITICAL_ROW, "select": 1, "bit": BITS - 1}}
+            "critical": {"row": CRITICAL_ROW, "select": 1, "bit": BITS - 1},
+            "latches": [[trim_latch(prefix, amp, bit) for bit in range(TRIM_BITS)] for amp in range(BITS)]}
     (HERE / "rw_schedule.json").write_text(json.dumps(meta, indent=1) + "\n")
 
 

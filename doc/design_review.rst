@@ -4,8 +4,11 @@ Design review
 The plan was reviewed before design work by reviewers who saw only the
 specification, the plan and the locked limits, and who worked concrete cases
 through it. The findings below were accepted and the plan was fixed. A second
-reading of the plan later added finding 13. The last column names the test or
-run that covers each finding.
+reading of the plan later added finding 13. The first whole macro was then
+read as a landing, and the plan that changed after it (trim store, ready
+latch, sequencer, replica word line) went to a reviewer who saw only the
+specification and the changed plan; findings 14 to 29 come from that round.
+The last column names the test or run that covers each finding.
 
 .. list-table::
    :header-rows: 1
@@ -103,10 +106,125 @@ run that covers each finding.
        16 steps, 42 to 72 mV against a 30 mV split, so one data bit reads
        wrong in every word until a reset; a strike on ready stops all access.
      - serious
-     - The trim codes, half and ready are held three times with majority
-       votes, and after ready the gated clock opens one cycle in sixteen so
-       every copy is rewritten from the vote. The sequencer is not
-       triplicated, because it is frozen once ready is set.
-     - ``tests/test_trim_ctrl.py``: every bit of every copy is flipped after
-       ready, with outputs checked unchanged and the copies checked equal
-       after the next scrub.
+     - First fixed with three voted copies and a scrub, which cost 766 nA of
+       standby current (finding 14). The codes and ready now live in DICE
+       latches of the bitcell (``spice/trim_store.sp`` and the ready latch in
+       ``spice/timing.sp``), which ride out a single-node strike, and the
+       controller keeps no state that matters after ready.
+     - strike bench (the trim and ready latches are the bitcell); guard
+       bench, row guard.
+   * - 14
+     - Hold leakage was 3.92 nA a bit at ff 1.32 V 27 C against 2 nA, 766 nA
+       of it in the synthesised controller's 155 flip-flops.
+     - serious
+     - Codes and ready in DICE latches; the controller is a sequencer of
+       about 40 flip-flops with its clock gated after done, budget 200 nA.
+     - leak bench at ff (row leakage) with the gate netlist clocked through
+       its trim.
+   * - 15
+     - Each rw run took about 30 CPU minutes, so CI needs over 200 minutes
+       on two cores and never lands.
+     - serious
+     - rw profiled and cut (see the rw profile note); the whole CI held under
+       180 CPU minutes.
+     - ``.ci/run`` prints its wall and CPU time; the README records them.
+   * - 16
+     - A 16-cell bitline rises about 1.5 mV a picosecond at ss, so a 30 mV
+       split cannot be timed by a delay chain; the build fires at 615 to
+       924 mV and keeps the word line on after the sense enable.
+     - serious
+     - A replica word line that fires the sense enable from its far end. The
+       access and supply rows are met without it, so it is the first step
+       beyond the specification and is not built yet.
+     - rw prints ``split_mv`` at five corners for review.
+   * - 17
+     - The DAC weight-swap copy hit ngspice's singular-matrix warning, the
+       bench errored and the fault check found no row that failed.
+     - serious
+     - Cause found in the faulted circuit (see the sense DAC notes); the
+       fault is aimed at the project's own row offset_typical.
+     - signoff's fault check in CI.
+   * - 18
+     - The critical-read plot reads a 0 onto a dout that is already 0.
+     - minor
+     - The datasheet's read curve toggles dout at ss with the clock-to-data
+       time marked.
+     - datasheet plot (not yet made; listed as pending).
+   * - 19
+     - The untrimmed offset had an rms of about 12 mV and the step ran from
+       2.7 mV at sf to 6.6 mV at fs, so the sf reach was under four sigma
+       and the fs residual reached 4.41 mV.
+     - serious
+     - Input and latch pairs resized for a smaller sigma, and the DAC step
+       sized so that the sf reach covers four sigma with the fs residual well
+       under 5 mV.
+     - trim bench, rows offset and trim_range; ``make offset-tail`` with 200
+       samples at sf and fs, recorded in the offset tail note.
+   * - 20
+     - Trim latches power up with any code and a search that never clears
+       them ends five steps off.
+     - serious
+     - The sequencer writes the mid code first (rows 3 to 0 with td = 0,
+       row 4 with td = 1).
+     - rw starts every trim latch from a hostile code and counts each latch
+       that differs from the code the controller meant; trim bench starts
+       from 01111; ``tests/test_trim_ctrl.py``.
+   * - 21
+     - td returned to 1 for the next trial on the edge that ended a row
+       write, so a slice that said too high was set back to 1.
+     - serious
+     - td is set up before tw rises and held until tw has fallen; a cycle
+       with every tw low separates a write from the next change of td.
+     - ``tests/test_trim_ctrl.py`` write rule; trim bench writes through
+       the ready gate with the load of 8 slices; rw's latch count.
+   * - 22
+     - With a split of hundreds of millivolts a broken trim reads every bit
+       right, so no bench noticed it.
+     - serious
+     - The cosimulation wrapper logs the code the controller meant; rw counts
+       every latch that differs and every code pinned at 0 or 31 as errors.
+     - rw (rows function_tt and function); ``tests/test_rw_post.py``
+       known answers.
+   * - 23
+     - After done a strike that sets the fire flip-flop holds every amplifier
+       in evaluation, if fire reaches the sense enable ungated.
+     - serious
+     - tw, fire and done pass gates that the ready latch closes; half follows
+       the ready latch.
+     - guard bench, row guard at five corners (fails with the gates removed).
+   * - 24
+     - A fault reruns its row at every corner and sample, so the DAC fault on
+       offset cost 100 trim runs and CI about 205 CPU minutes.
+     - serious
+     - The DAC fault is aimed at offset_typical (tt, 20 samples).
+     - CPU time printed by ``.ci/run``.
+   * - 25
+     - The search alone is 40 cycles, about 49 with the clear and write
+       spacing, and 40 flip-flops at 4.9 nA exceed 190 nA.
+     - minor
+     - Done within 52 cycles of the reset release; a 200 nA budget.
+     - ``tests/test_trim_ctrl.py`` cycle count; leak bench.
+   * - 26
+     - A replica driven straight from the word-line enable leads the real
+       word line by one NOR delay.
+     - minor
+     - A row NOR with its decode inputs tied active in the replica path.
+     - With the replica, after the specification.
+   * - 27
+     - 10 fC on the ready latch's node a just before a falling edge makes the
+       sampler read 0, and the next access is ignored.
+     - minor
+     - ready is observed through a C-element of the nodes a and c.
+     - guard bench strikes node a 0.15 ns before a falling edge and counts
+       drops of the sampled ready.
+   * - 28
+     - The sequencer is unvoted during its 0.5 us search, so a strike there
+       can end the trim early.
+     - minor
+     - None in the circuit; the exposure is stated in the datasheet.
+     - datasheet radiation section (pending).
+   * - 29
+     - The bitline line of the supply table assumed a 100 mV swing.
+     - minor
+     - Table corrected to 2.40 pJ a cycle (200 uA).
+     - rw ``idd_ua`` at tt.

@@ -27,7 +27,7 @@ def spice_name(net):
         return "vdd"
     if not net:
         raise NetlistError("empty net name")
-    return re.sub(r"[\[\]]", "_", net).strip("_").replace(".", "_")
+    return re.sub(r"\[(\d+)\]$", r"\1", net).replace("[", "_").replace("]", "_").replace(".", "_")
 
 
 def kit_subcircuits(text):
@@ -45,19 +45,26 @@ def convert(verilog, kit, name):
     ports = []
     for direction, high, low, port in PORT.findall(verilog):
         if high:
-            step = -1 if int(high) >= int(low) else 1
-            ports += [f"{port}_{index}" for index in range(int(high), int(low) + step, step)]
+            first, last = sorted((int(high), int(low)))
+            ports += [f"{port}{index}" for index in range(first, last + 1)]
         else:
             ports.append(spice_name(port))
     if not ports:
         raise NetlistError("no ports in the gate netlist")
+    if len(set(ports)) != len(ports):
+        raise NetlistError("two ports share a SPICE name")
     cells = kit_subcircuits(kit)
     lines = [f".subckt {name} {' '.join(ports)} vdd vss"]
+    names = {}
     used = set()
     for cell, instance, body in INSTANCE.findall(verilog):
         if cell not in cells:
             raise NetlistError(f"{cell} is not in the kit's SPICE")
-        pins = {pin: spice_name(net) for pin, net in PIN.findall(body)}
+        pins = {}
+        for pin, net in PIN.findall(body):
+            pins[pin] = spice_name(net)
+            if names.setdefault(pins[pin], net.strip()) != net.strip() and pins[pin] not in ("vdd", "vss"):
+                raise NetlistError(f"nets {names[pins[pin]]} and {net.strip()} share the SPICE name {pins[pin]}")
         order = cells[cell][0]
         nodes = []
         for pin in order:

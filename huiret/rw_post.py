@@ -187,17 +187,57 @@ def mid_rail(nodes, vdd):
     return sorted(name for name, value in nodes.items() if GUARD_LOW * vdd < value < GUARD_HIGH * vdd)
 
 
-def codes(levels, vdd, amps=8, bits=5):
-    found = []
-    for amp in range(amps):
+def stored_codes(levels, latches, vdd):
+    """Code held by each slice's trim latches, and the latches that hold no
+    clean value (a node mid-rail, or a and c apart from b and d)."""
+    found, unclean = [], 0
+    for slice_latches in latches:
         code = 0
-        for bit in range(bits):
-            name = f"xdut.t{amp}_{bit}"
-            if name not in levels:
-                raise BenchError(f"no level for {name}")
-            code |= int(levels[name] > vdd / 2) << bit
+        for bit, nodes in enumerate(slice_latches):
+            try:
+                value = {node: levels[name] for node, name in nodes.items()}
+            except KeyError as error:
+                raise BenchError(f"no level for {error.args[0]}") from None
+            high = {node: value[node] > vdd / 2 for node in "abcd"}
+            clean = not mid_rail(value, vdd) and high["a"] == high["c"] != high["b"] == high["d"]
+            unclean += int(not clean)
+            code |= int(high["a"]) << bit
         found.append(code)
-    return found
+    return found, unclean
+
+
+def meant_codes(path, amps=8):
+    """Codes that the controller wrote, from the cosimulation log; None where
+    a bit was unknown."""
+    path = pathlib.Path(path)
+    if not path.is_file():
+        raise BenchError(f"{path}: missing, so the controller never raised done")
+    found = {}
+    for line in path.read_text().splitlines():
+        parts = line.split()
+        if len(parts) == 4 and parts[0] == "slice" and parts[2] == "code":
+            try:
+                found[int(parts[1])] = None if parts[3].lower() == "x" else int(parts[3])
+            except ValueError:
+                raise BenchError(f"{path}: garbled line '{line}'") from None
+        elif not (len(parts) == 2 and parts[0] == "done_cycle"):
+            raise BenchError(f"{path}: garbled line '{line}'")
+    if sorted(found) != list(range(amps)):
+        raise BenchError(f"{path}: codes for slices {sorted(found)}")
+    return [found[amp] for amp in range(amps)]
+
+
+def trim_errors(stored, meant, unclean, bits=5):
+    """Trim latches that hold another value than the controller meant, latches
+    with no clean value, and codes pinned at either end."""
+    errors = unclean
+    for held, wanted in zip(stored, meant):
+        if wanted is None:
+            errors += bits
+        else:
+            errors += bin(held ^ wanted).count("1")
+        errors += int(held in (0, (1 << bits) - 1))
+    return errors
 
 
 # ------------------------------------------------------------------------------
@@ -216,7 +256,10 @@ def main():
 
     waves = read_waves(folder / "rw_waves.txt")
     reads = meta["reads"]
-    errors = read_errors(waves, reads, vdd, period) + early_wordlines(waves, meta["first_access_ns"], vdd)
+    stored, unclean = stored_codes(read_points(folder / "rw_codes.txt"), meta["latches"], vdd)
+    meant = meant_codes(folder / "trim_codes.txt", len(meta["latches"]))
+    errors = read_errors(waves, reads, vdd, period) + early_wordlines(waves, meta["first_access_ns"], vdd) \
+        + trim_errors(stored, meant, unclean)
     column = f"xdut.xdatapath.xarray.xbit{meta['bits'] - 1}"
     figures = {
         "errors": errors,
@@ -226,7 +269,7 @@ def main():
                                    f"v({column}.blb1)", "v(xdut.xdatapath.sae)"),
         "ready_cycle": ready_cycle(waves, vdd),
     }
-    for amp, code in enumerate(codes(read_points(folder / "rw_codes.txt"), vdd)):
+    for amp, code in enumerate(stored):
         figures[f"code{amp}"] = code
     for name, value in figures.items():
         print(f"{name} = {value:.4g}" if isinstance(value, float) else f"{name} = {value}")

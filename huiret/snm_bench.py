@@ -42,12 +42,12 @@ vblb    blb 0 {vdd:.4f}
 vwl  wl_in 0 0
 xwl  wl_in wl vdd 0 drive
 
-x1 bl blb wl vdd 0 bitcell
+x1 bl blb wl x1_a x1_c vdd 0 bitcell
 
 * sweep sources, connected or parted by their series resistors
 vx   sx 0 0
-rxa  sx x1.a 1m
-rxc  sx x1.c 1m
+rxa  sx x1_a 1m
+rxc  sx x1_c 1m
 vy   sy 0 0
 ryb  sy x1.b 1e12
 ryd  sy x1.d 1e12
@@ -64,11 +64,11 @@ alter rxc 1e12
 alter ryb 1m
 alter ryd 1m
 dc vy {points}
-wrdata hold_y.txt v(x1.a) v(x1.c)
+wrdata hold_y.txt v(x1_a) v(x1_c)
 
 alter vwl dc={vdd:.4f}
 dc vy {points}
-wrdata read_y.txt v(x1.a) v(x1.c)
+wrdata read_y.txt v(x1_a) v(x1_c)
 alter ryb 1e12
 alter ryd 1e12
 alter rxa 1m
@@ -81,6 +81,11 @@ echo sweeps = 4
 """
 
 
+def net(node):
+    """Node a and c are ports of the cell, b and d are inside it."""
+    return f"x1_{node}" if node in ("a", "c") else f"x1.{node}"
+
+
 # ------------------------------------------------------------------------------
 # Margins
 # ------------------------------------------------------------------------------
@@ -89,9 +94,9 @@ def curves(folder, mode):
     """Swept input and node outputs of one mode, as {sweep: (input, {node: output})}."""
     found = {}
     for sweep, nodes in OUTPUTS.items():
-        columns = ["v-sweep"] + [f"v(x1.{node})" for node in nodes]
+        columns = ["v-sweep"] + [f"v({net(node)})" for node in nodes]
         table = snm.load_table(pathlib.Path(folder) / f"{mode}_{sweep}.txt", columns)
-        found[sweep] = (table["v-sweep"], {node: table[f"v(x1.{node})"] for node in nodes})
+        found[sweep] = (table["v-sweep"], {node: table[f"v({net(node)})"] for node in nodes})
     return found
 
 

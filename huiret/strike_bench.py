@@ -29,6 +29,11 @@ PAIR_RESOLUTION = 0.05e-15
 NODES = ("a", "b", "c", "d")
 
 
+def net(name, node):
+    """Node a and c are ports of the cell, b and d are inside it."""
+    return f"{name}_{node}" if node in ("a", "c") else f"{name}.{node}"
+
+
 def pattern(bit):
     return {"a": bit, "b": 1 - bit, "c": bit, "d": 1 - bit}
 
@@ -39,8 +44,8 @@ def pattern(bit):
 
 def cell(name, bit, vdd):
     """Hold-mode instance with its stored value set by initial conditions."""
-    levels = " ".join(f"v({name}.{node})={vdd * value:.4f}" for node, value in pattern(bit).items())
-    return f"{name} bl blb wl vdd 0 bitcell\n.ic {levels}\n"
+    levels = " ".join(f"v({net(name, node)})={vdd * value:.4f}" for node, value in pattern(bit).items())
+    return f"{name} bl blb wl {name}_a {name}_c vdd 0 bitcell\n.ic {levels}\n"
 
 
 def source(name, node, bit, charge, start):
@@ -54,7 +59,7 @@ def source(name, node, bit, charge, start):
 def deck(vdd, header, cells, stop):
     """Hold transient of the given cell lines, writing every storage node."""
     names = [line.split()[0] for line in cells.splitlines() if line.startswith("x")]
-    nodes = " ".join(f"v({name}.{node})" for name in names for node in NODES)
+    nodes = " ".join(f"v({net(name, node)})" for name in names for node in NODES)
     return f"""strike bench of the DICE bitcell
 {header}.include {ROOT}/benches/lib/drive.sp
 
@@ -80,11 +85,11 @@ echo steps = 1
 
 
 def levels(table, name, at):
-    return {node: strike.level(table["time"], table[f"v({name}.{node})"], at) for node in NODES}
+    return {node: strike.level(table["time"], table[f"v({net(name, node)})"], at) for node in NODES}
 
 
 def read(folder, names):
-    columns = ["time"] + [f"v({name}.{node})" for name in names for node in NODES]
+    columns = ["time"] + [f"v({net(name, node)})" for name in names for node in NODES]
     return snm.load_table(pathlib.Path(folder) / "strike.txt", columns)
 
 
@@ -112,8 +117,8 @@ def single(found):
     for bit in (1, 0):
         name = f"x{bit}"
         cells += cell(name, bit, vdd)
-        cells += source(f"ib{bit}", f"{name}.b", 1 - bit, CHARGE, FIRST)
-        cells += source(f"ia{bit}", f"{name}.a", bit, CHARGE, SECOND)
+        cells += source(f"ib{bit}", net(name, "b"), 1 - bit, CHARGE, FIRST)
+        cells += source(f"ia{bit}", net(name, "a"), bit, CHARGE, SECOND)
     folder = pathlib.Path(found["dir"]) / "single"
     spice.run(deck(vdd, spice.header(), cells, END), "strike", folder, expect=["steps"])
 
@@ -140,7 +145,7 @@ def pair_trial(found):
             cells += cell(name, bit, vdd)
             if charge > 0:
                 for node in nodes:
-                    cells += source(f"i{name[1:]}{node}", f"{name}.{node}", pattern(bit)[node], charge, FIRST)
+                    cells += source(f"i{name[1:]}{node}", net(name, node), pattern(bit)[node], charge, FIRST)
         folder = pathlib.Path(found["dir"]) / f"pair_{next(runs):02d}"
         spice.run(deck(vdd, spice.header(), cells, SECOND), "strike", folder, expect=["steps"])
         table = read(folder, [name for name, _, _ in PAIRS])

@@ -1,154 +1,116 @@
 // ==============================================================================
-// trim_ctrl.sv : power-up offset trim sequencer with voted trim registers
+// trim_ctrl.sv : power-up offset trim sequencer
 // ==============================================================================
 
 `timescale 1ns/1ps
 
-module trim_ctrl #(
-  parameter int AMPS = 8,
-  parameter int BITS = 5
-) (
-  input  logic                 clk,
-  input  logic                 rst_n,
-  input  logic [AMPS-1:0]      q,
-  output logic [AMPS*BITS-1:0] trim,
-  output logic                 half,
-  output logic                 fire,
-  output logic                 ready
+module trim_ctrl (
+  input  logic       clk,
+  input  logic       rst_n,
+  input  logic [7:0] q,
+  output logic [4:0] tw,
+  output logic [7:0] td,
+  output logic       fire,
+  output logic       done
 );
 
-  localparam int CODE = AMPS * BITS;
-  localparam logic [BITS-1:0] MID = 1'b1 << (BITS - 1);
-
   // ----------------------------------------------------------------------------
-  // Voted registers
+  // Clock gate
   // ----------------------------------------------------------------------------
 
-  // The trim codes, half and ready are what the macro keeps after the search,
-  // so they are held three times and voted. The sequencer below is frozen once
-  // ready is set and is not triplicated.
-  typedef struct packed {
-    logic [CODE-1:0] code;
-    logic            half;
-    logic            ready;
-  } kept_t;
-
-  localparam int KEPT = $bits(kept_t);
-  localparam logic [KEPT-1:0] KEPT_RESET = {{AMPS{MID}}, 1'b1, 1'b0};
-
-  (* keep *) logic [KEPT-1:0] copy_0;
-  (* keep *) logic [KEPT-1:0] copy_1;
-  (* keep *) logic [KEPT-1:0] copy_2;
-  kept_t now, next;
-
-  assign now = kept_t'((copy_0 & copy_1) | (copy_1 & copy_2) | (copy_0 & copy_2));
-
-  // ----------------------------------------------------------------------------
-  // Sequencer
-  // ----------------------------------------------------------------------------
-
-  logic [1:0]      arm;      // reset release synchroniser
-  logic [2:0]      phase;
-  logic [2:0]      bit_idx;  // trial bit of the search
-  logic [AMPS-1:0] vote_a, vote_b;
-  logic            fire_reg;
-
-  logic            running;
-  logic [AMPS-1:0] too_high;
-  logic [2:0]      lower_idx;
-  logic [CODE-1:0] code_next;
-
-  assign running   = arm[1] && !now.ready;
-  assign too_high  = (vote_a & vote_b) | (vote_b & q) | (vote_a & q);
-  assign lower_idx = bit_idx - 3'd1;
-
-  // decision of the trial bit, then the next trial bit
-  always_comb begin
-    code_next = now.code;
-    for (int amp = 0; amp < AMPS; amp++) begin
-      if (too_high[amp])
-        code_next[amp*BITS + bit_idx] = 1'b0;
-      if (bit_idx != 3'd0)
-        code_next[amp*BITS + lower_idx] = 1'b1;
-    end
-  end
-
-  always_comb begin
-    next = now;
-    if (running && phase == 3'd5) begin
-      next.code = code_next;
-      if (bit_idx == 3'd0) begin
-        next.half  = 1'b0;
-        next.ready = 1'b1;
-      end
-    end
-  end
-
-  // ----------------------------------------------------------------------------
-  // Clock gate and scrub
-  // ----------------------------------------------------------------------------
-
-  // After ready the registers are clocked one cycle in sixteen, which rewrites
-  // every copy from the vote, so upsets cannot pile up under the gated clock.
-  logic [3:0] scrub_count;
-  logic       gate_open, gate_latch, gated_clk;
-
-  always_ff @(posedge clk or negedge rst_n)
-    if (!rst_n) scrub_count <= '0;
-    else        scrub_count <= scrub_count + 4'd1;
-
-  assign gate_open = !now.ready || (scrub_count == 4'd0);
+  logic enable;
+  logic gated_clk;
 
   always_latch
-    if (!clk) gate_latch = gate_open;
+    if (!clk) enable = !done;
 
-  assign gated_clk = clk & gate_latch;
+  assign gated_clk = clk & enable;
+
+  // ----------------------------------------------------------------------------
+  // Steps
+  // ----------------------------------------------------------------------------
+
+  // A trim bit takes seven steps and ten cycles. Steps 2 to 4 each hold for
+  // two cycles, one firing, and fire tells the halves apart. Step 5 writes
+  // the decision into row k, step 0 sets the trial data and step 1 writes
+  // the trial row k-1, which ends as the next firing starts. Bit count 0 is
+  // the start, which writes the mid code, and counts 1 to 5 are bits 4 to 0.
+  localparam logic [2:0] TRIAL_DATA  = 3'd0;
+  localparam logic [2:0] TRIAL_WRITE = 3'd1;
+  localparam logic [2:0] FIRST       = 3'd2;
+  localparam logic [2:0] SECOND      = 3'd3;
+  localparam logic [2:0] THIRD       = 3'd4;
+  localparam logic [2:0] WRITE       = 3'd5;
+  localparam logic [2:0] WRITE_END   = 3'd6;
+
+  logic       armed;
+  logic [2:0] step;
+  logic [2:0] bit_count;
+  logic [7:0] vote;
+
+  logic       start, waiting, last, firing;
+  logic       clear, collect, judge, refill, opening;
+  logic [4:0] row, trial_row;
+
+  assign start     = (bit_count == 3'd0);
+  assign last      = (bit_count == 3'd5);
+  assign waiting   = start && tw[4];
+  assign firing    = (step == FIRST) || (step == SECOND) || (step == THIRD);
+  assign row       = 5'(6'b100000 >> bit_count);
+  assign trial_row = start ? 5'b01111 : (row >> 1);
+
+  assign clear     = fire && (step == FIRST);
+  assign collect   = fire && (step == FIRST || step == SECOND);
+  assign judge     = fire && (step == SECOND || step == THIRD);
+  assign refill    = (fire && step == FIRST) || (step == TRIAL_DATA && !start);
+  assign opening   = start && !tw[4];
 
   // ----------------------------------------------------------------------------
   // Registers
   // ----------------------------------------------------------------------------
 
+  // Reset writes row 4 with ones. Its write line is the second stage of the
+  // reset synchroniser, so the sequence starts on the edge after it falls.
   always_ff @(posedge gated_clk or negedge rst_n)
     if (!rst_n) begin
-      copy_0 <= KEPT_RESET;
-      copy_1 <= KEPT_RESET;
-      copy_2 <= KEPT_RESET;
+      armed     <= 1'b0;
+      step      <= TRIAL_DATA;
+      bit_count <= 3'd0;
+      vote      <= '0;
+      tw        <= 5'b10000;
+      td        <= '1;
+      fire      <= 1'b0;
+      done      <= 1'b0;
     end else begin
-      copy_0 <= next;
-      copy_1 <= next;
-      copy_2 <= next;
-    end
+      armed <= 1'b1;
 
-  // phase 0 settles the first trial code; 1, 3 and 5 evaluate, 2, 4 and 6
-  // reset the latches, and the third vote is taken straight from q
-  always_ff @(posedge gated_clk or negedge rst_n)
-    if (!rst_n) begin
-      arm      <= '0;
-      phase    <= '0;
-      bit_idx  <= 3'(BITS - 1);
-      vote_a   <= '0;
-      vote_b   <= '0;
-      fire_reg <= 1'b0;
-    end else begin
-      arm <= {arm[0], 1'b1};
-      if (running) begin
-        phase    <= (phase == 3'd6) ? 3'd1 : phase + 3'd1;
-        fire_reg <= !phase[0];
-        if (phase == 3'd1) vote_a <= q;
-        if (phase == 3'd3) vote_b <= q;
-        if (phase == 3'd5 && bit_idx != 3'd0) bit_idx <= lower_idx;
-      end else begin
-        fire_reg <= 1'b0;
+      // step and bit
+      if (firing && !fire)
+        fire <= 1'b1;
+      else begin
+        fire <= 1'b0;
+        if (!waiting)
+          step <= (step == WRITE_END) ? TRIAL_DATA : step + 3'd1;
+        if (step == TRIAL_WRITE)
+          bit_count <= bit_count + 3'd1;
       end
+
+      // Majority of three decisions, built up in vote and td: after the
+      // second firing vote holds a | b and td holds ~(a & b), after the
+      // third td holds the inverted majority.
+      vote <= (vote & ~{8{clear}}) | (q & {8{collect}});
+      td   <= {8{refill}} | (td & ~(q & vote & {8{judge}}) & ~{8{opening}});
+
+      // write lines
+      case (step)
+        TRIAL_DATA:  tw <= start ? {!armed, 4'b0000} : '0;
+        TRIAL_WRITE: tw <= trial_row;
+        WRITE:       tw <= row;
+        default:     tw <= '0;
+      endcase
+
+      if (step == WRITE_END && last)
+        done <= 1'b1;
     end
-
-  // ----------------------------------------------------------------------------
-  // Outputs
-  // ----------------------------------------------------------------------------
-
-  assign trim  = now.code;
-  assign half  = now.half;
-  assign fire  = fire_reg;
-  assign ready = now.ready;
 
 endmodule

@@ -3,8 +3,10 @@
 * ==============================================================================
 
 * Stored 1 is a = c = vdd and b = d = 0. Junction areas assume a 0.34 um
-* diffusion end on each side of every device, with no sharing.
-.subckt bitcell bl blb wl vdd vss
+* diffusion end on each side of every device, with no sharing. Nodes a and c
+* are ports because a trim latch drives its code line from a, and the ready
+* latch is read through a C-element of a and c.
+.subckt bitcell bl blb wl a c vdd vss
 
 * ------------------------------------------------------------------------------
 * Storage ring

@@ -40,15 +40,22 @@ def write(name, lines):
 # Controller interface
 # ------------------------------------------------------------------------------
 
-def trim_names():
-    return [f"t{amp}_{bit}" for amp in range(AMPS) for bit in range(BITS)]
+def write_lines():
+    return [f"tw{bit}" for bit in range(BITS)]
+
+
+def data_lines():
+    return [f"td{amp}" for amp in range(AMPS)]
+
+
+def controller_ports():
+    return ["clk", "rst_n"] + [f"q{amp}" for amp in range(AMPS)] + write_lines() + data_lines() + ["fire", "done"]
 
 
 def trim_ctrl_cosim():
-    names = trim_names()
-    outputs = list(reversed(names[8:])) + ["ready", "fire", "half"] + list(reversed(names[:8]))
+    outputs = ["done", "fire"] + list(reversed(data_lines())) + list(reversed(write_lines()))
     inputs = [f"q{amp}" for amp in reversed(range(AMPS))] + ["rst_n", "clk"]
-    lines = banner("trim_ctrl_cosim.sp", "trim controller in Icarus, with bridges and buffers")
+    lines = banner("trim_ctrl_cosim.sp", "trim sequencer in Icarus, with bridges and buffers")
     lines += ruled("Output buffer of standard-cell size")
     lines += [
         "* Each controller output enters the analog side through this buffer, so the",
@@ -61,10 +68,8 @@ def trim_ctrl_cosim():
         ".ends ctl_buffer",
     ]
     lines += ruled("Controller")
-    ports = " ".join(["clk", "rst_n"] + [f"q{amp}" for amp in range(AMPS)]
-                     + trim_names() + ["half", "fire", "ready", "vdd", "vss"])
     lines += [
-        f".subckt trim_ctrl_cosim {ports}",
+        f".subckt trim_ctrl_cosim {' '.join(controller_ports() + ['vdd', 'vss'])}",
         "",
         "* The bridge delay is the kit flip-flop's clock-to-Q at a light load and a",
         "* 0.1 ns clock slew: slow Liberty at 1.08 V, typical at 1.20 V, fast at 1.32 V.",
@@ -105,7 +110,7 @@ def column_body(lumped_rows_odd):
         lumped = ROWS - len(transistor_rows)
         lines.append(f"* column {side}: {len(transistor_rows)} transistor cells, {lumped} lumped")
         for row in transistor_rows:
-            lines.append(f"xcell{side}_{row} {bl} {blb} wl{row} vdd vss bitcell")
+            lines.append(f"xcell{side}_{row} {bl} {blb} wl{row} s{side}_{row}_a s{side}_{row}_c vdd vss bitcell")
         if lumped:
             lines += [
                 "* lumped cells store 0 on the bl side, which leaks most against a read of 1",
@@ -118,6 +123,7 @@ def column_body(lumped_rows_odd):
             "",
         ]
     lines += [
+        "xstore twg0 twg1 twg2 twg3 twg4 td t0 t1 t2 t3 t4 vdd vss trim_store",
         "xsense bl0 blb0 bl1 blb1 pre_n sel0_n sel1_n sae t0 t1 t2 t3 t4 half q vdd vss sense_slice",
         "xwrite d wen0 wen1 bl0 blb0 bl1 blb1 vdd vss write_driver",
     ]
@@ -125,9 +131,9 @@ def column_body(lumped_rows_odd):
 
 
 def column():
-    ports = " ".join(wordlines() + ["pre_n", "sel0_n", "sel1_n", "sae", "t0", "t1", "t2", "t3", "t4",
-                                    "half", "d", "wen0", "wen1", "q", "vdd", "vss"])
-    lines = banner("column.sp", "one bit: two bitline pairs, sense slice, write driver")
+    ports = " ".join(wordlines() + ["pre_n", "sel0_n", "sel1_n", "sae"] + gated_lines()
+                     + ["td", "half", "d", "wen0", "wen1", "q", "vdd", "vss"])
+    lines = banner("column.sp", "one bit: bitline pairs, trim store, sense, write")
     lines += ["* Bitline wire estimate: %d cells of %.1f um at %.1f fF/um."
               % (ROWS, CELL_HEIGHT_UM, WIRE_FF_PER_UM)]
     lines += ruled("Bits 0 to 6")
@@ -141,20 +147,20 @@ def column():
 # Array, periphery and top
 # ------------------------------------------------------------------------------
 
-def trim_of(amp):
-    return [f"t{amp}_{bit}" for bit in range(BITS)]
+def gated_lines():
+    return [f"twg{bit}" for bit in range(BITS)]
 
 
 def array():
-    ports = wordlines() + ["pre_n", "sel0_n", "sel1_n", "sae"] + trim_names() + ["half"] \
+    ports = wordlines() + ["pre_n", "sel0_n", "sel1_n", "sae"] + gated_lines() + data_lines() + ["half"] \
         + [f"d{bit}" for bit in range(AMPS)] + ["wen0", "wen1"] + [f"q{bit}" for bit in range(AMPS)] + ["vdd", "vss"]
     wire = CELL_WIDTH_UM * 2 * AMPS * WIRE_FF_PER_UM
     lines = banner("array.sp", "16 x 16 cells with eight column periphery slices")
     lines += [f".subckt array {' '.join(ports)}", ""]
     for bit in range(AMPS):
         kind = "column_edge" if bit == AMPS - 1 else "column"
-        nodes = wordlines() + ["pre_n", "sel0_n", "sel1_n", "sae"] + trim_of(bit) \
-            + ["half", f"d{bit}", "wen0", "wen1", f"q{bit}", "vdd", "vss"]
+        nodes = wordlines() + ["pre_n", "sel0_n", "sel1_n", "sae"] + gated_lines() \
+            + [f"td{bit}", "half", f"d{bit}", "wen0", "wen1", f"q{bit}", "vdd", "vss"]
         lines.append(f"xbit{bit} {' '.join(nodes)} {kind}")
     lines += ruled("Word-line load")
     lines += ["* Four access gates of each lumped cell, drain and source at vdd, and the",
@@ -165,6 +171,10 @@ def array():
         if lumped:
             lines.append(f"xlump_wl{row} vdd wl{row} vdd vss sg13_lv_nmos {ACCESS} m={4 * lumped}")
         lines.append(f"cwire_wl{row} wl{row} vss {wire:.2f}f")
+    lines += ruled("Trim write-line wire")
+    lines += ["* The trim latches sit in the slices, so each write line runs the array's width."]
+    for line in gated_lines():
+        lines.append(f"cwire_{line} {line} vss {wire:.2f}f")
     lines += ["", ".ends array"]
     write("array.sp", lines)
 
@@ -172,23 +182,24 @@ def array():
 def datapath_ports():
     return (["clk", "rst_n", "en", "we"] + [f"a{bit}" for bit in range(5)] + [f"d{bit}" for bit in range(AMPS)]
             + [f"dout{bit}" for bit in range(AMPS)] + [f"q{bit}" for bit in range(AMPS)]
-            + trim_names() + ["half", "fire", "ready", "vdd", "vss"])
+            + write_lines() + data_lines() + ["fire", "done", "ready", "vdd", "vss"])
 
 
 def datapath():
-    lines = banner("datapath.sp", "the macro without its trim controller")
+    lines = banner("datapath.sp", "the macro without its trim sequencer")
     lines += [f".subckt datapath {' '.join(datapath_ports())}", ""]
     registered_data = [f"dr{bit}" for bit in range(AMPS)]
     timing = (["clk", "rst_n", "en", "we"] + [f"a{bit}" for bit in range(5)] + [f"d{bit}" for bit in range(AMPS)]
-              + ["ready", "fire", "ra1", "ra2", "ra3", "ra4", "wle", "pre_n", "sel0_n", "sel1_n", "wen0", "wen1", "sae"]
+              + write_lines() + ["fire", "done", "ra1", "ra2", "ra3", "ra4", "wle", "pre_n", "sel0_n", "sel1_n",
+                                 "wen0", "wen1", "sae"] + gated_lines() + ["half", "ready"]
               + registered_data + ["vdd", "vss"])
     lines.append(f"xtiming {' '.join(timing)} timing")
     rows = [f"row{row}" for row in range(ROWS)]
     lines.append(f"xdecoder ra1 ra2 ra3 ra4 wle {' '.join(rows)} vdd vss row_decoder")
     for row in range(ROWS):
         lines.append(f"xwl{row} row{row} wl{row} vdd vss wl_driver")
-    nodes = wordlines() + ["pre_n", "sel0_n", "sel1_n", "sae"] + trim_names() + ["half"] + registered_data \
-        + ["wen0", "wen1"] + [f"q{bit}" for bit in range(AMPS)] + ["vdd", "vss"]
+    nodes = wordlines() + ["pre_n", "sel0_n", "sel1_n", "sae"] + gated_lines() + data_lines() + ["half"] \
+        + registered_data + ["wen0", "wen1"] + [f"q{bit}" for bit in range(AMPS)] + ["vdd", "vss"]
     lines.append(f"xarray {' '.join(nodes)} array")
     for bit in range(AMPS):
         lines.append(f"xdout{bit} q{bit} dout{bit} vdd vss dout_buffer")
@@ -199,12 +210,11 @@ def datapath():
 def huiret():
     ports = (["clk", "rst_n", "en", "we"] + [f"a{bit}" for bit in range(5)] + [f"d{bit}" for bit in range(AMPS)]
              + [f"dout{bit}" for bit in range(AMPS)] + ["ready", "vdd", "vss"])
-    lines = banner("huiret.sp", "the macro with its cosimulated trim controller")
+    lines = banner("huiret.sp", "the macro with its cosimulated trim sequencer")
     lines += [f".subckt huiret {' '.join(ports)}", ""]
     inner = [name if name != "ready" else "ready_core" for name in datapath_ports()]
     lines.append(f"xdatapath {' '.join(inner)} datapath")
-    controller = ["clk", "rst_n"] + [f"q{bit}" for bit in range(AMPS)] + trim_names() + ["half", "fire", "ready_core", "vdd", "vss"]
-    lines.append(f"xcontrol {' '.join(controller)} trim_ctrl_cosim")
+    lines.append(f"xcontrol {' '.join(controller_ports() + ['vdd', 'vss'])} trim_ctrl_cosim")
     lines.append("xready ready_core ready vdd vss dout_buffer")
     lines += ["", ".ends huiret"]
     write("huiret.sp", lines)

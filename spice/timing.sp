@@ -81,8 +81,10 @@ xinv  mid out        vdd vss timing_inv   wn=0.2u wp=1u
 * Timing block
 * ------------------------------------------------------------------------------
 
-.subckt timing clk rst_n en we a0 a1 a2 a3 a4 d0 d1 d2 d3 d4 d5 d6 d7 ready fire
+.subckt timing clk rst_n en we a0 a1 a2 a3 a4 d0 d1 d2 d3 d4 d5 d6 d7
++ tw0 tw1 tw2 tw3 tw4 fire done
 + ra1 ra2 ra3 ra4 wle pre_n sel0_n sel1_n wen0 wen1 sae
++ twg0 twg1 twg2 twg3 twg4 half ready
 + dr0 dr1 dr2 dr3 dr4 dr5 dr6 dr7 vdd vss
 
 * clock and reset buffers
@@ -110,16 +112,62 @@ xreg_d5 d5     dr5    ck ckb rn vdd vss timing_dff
 xreg_d6 d6     dr6    ck ckb rn vdd vss timing_dff
 xreg_d7 d7     dr7    ck ckb rn vdd vss timing_dff
 
+* ------------------------------------------------------------------------------
+* Ready latch
+* ------------------------------------------------------------------------------
+
+* One DICE cell, cleared while rst_n is low and set once by done. Its data
+* pair is done gated by rn, so the clear never depends on the controller and
+* the data stays low while the word line falls at the reset release.
+xrl_blb  done   rn     rl_blb vdd vss timing_nand2
+xrl_bl   rl_blb rl_bl         vdd vss timing_inv   wn=0.5u wp=1u
+xrl_g    done   rdy_n  done_g_n vdd vss timing_nand2
+xrl_wl   rn     done_g_n rl_wl vdd vss timing_nand2 wn=0.5u wp=0.8u
+xready   rl_bl  rl_blb rl_wl  ready_a ready_c vdd vss bitcell
+
+* C-element of the same-value nodes a and c, so a strike on one of them
+* never reaches the sampler. The keeper is long to lose against either stack.
+xce_pa   ce_m   ready_a vdd   vdd sg13_lv_pmos w=0.3u l=0.18u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xce_pc   ce_n   ready_c ce_m  vdd sg13_lv_pmos w=0.3u l=0.18u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xce_nc   ce_n   ready_c ce_s  vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xce_na   ce_s   ready_a vss   vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xce_out  ce_n   rdy           vdd vss timing_inv
+xce_kp   ce_n   rdy    vdd    vdd sg13_lv_pmos w=0.15u l=1u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xce_kn   ce_n   rdy    vss    vss sg13_lv_nmos w=0.15u l=1u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xrdy_n   rdy    rdy_n         vdd vss timing_inv
+
 * ready sampled on the falling edge
-xreg_rdy ready ready_s ckb ck rn vdd vss timing_dff
+xreg_rdy rdy    ready_s ckb ck rn vdd vss timing_dff
 xtrim    ready_s trim         vdd vss timing_inv
+xready_o ready_s ready_b      vdd vss timing_inv
+xready_b ready_b ready        vdd vss timing_inv
+
+* ------------------------------------------------------------------------------
+* Controller gates, closed by the ready latch
+* ------------------------------------------------------------------------------
+
+* Each trim write line drives 8 trim latches (32 access gates) and its wire.
+xtw0_n   tw0    rdy_n  tw0_n  vdd vss timing_nand2
+xtw0     tw0_n  twg0          vdd vss timing_inv   wn=0.6u wp=1.2u
+xtw1_n   tw1    rdy_n  tw1_n  vdd vss timing_nand2
+xtw1     tw1_n  twg1          vdd vss timing_inv   wn=0.6u wp=1.2u
+xtw2_n   tw2    rdy_n  tw2_n  vdd vss timing_nand2
+xtw2     tw2_n  twg2          vdd vss timing_inv   wn=0.6u wp=1.2u
+xtw3_n   tw3    rdy_n  tw3_n  vdd vss timing_nand2
+xtw3     tw3_n  twg3          vdd vss timing_inv   wn=0.6u wp=1.2u
+xtw4_n   tw4    rdy_n  tw4_n  vdd vss timing_nand2
+xtw4     tw4_n  twg4          vdd vss timing_inv   wn=0.6u wp=1.2u
+
+* half step of all eight DACs, on until the ready latch is set
+xhalf_b  rdy    half_b        vdd vss timing_inv
+xhalf    half_b half          vdd vss timing_inv   wn=0.3u wp=0.6u
 
 * Access register, the en register of the block. It takes en and ready_s on
-* the rising edge and is cleared by its own delay chain (done), which ends
+* the rising edge and is cleared by its own delay chain (finish), which ends
 * every access well before the next edge.
 xacc_n   en     ready_s acc_nd vdd vss timing_nand2
 xacc_d   acc_nd acc_d         vdd vss timing_inv
-xacc_rn  rst    done   acc_rn vdd vss timing_nor2
+xacc_rn  rst    finish acc_rn vdd vss timing_nor2
 xreg_acc acc_d  busy   ck ckb acc_rn vdd vss timing_dff lq=0.15u wq=0.8u ws=0.4u
 xbusy_c  busy   clear         vdd vss timing_inv   wn=1u   wp=2u   lp=0.13u
 xbusy_e  clear  enable        vdd vss timing_inv   wn=1u   wp=4u
@@ -175,9 +223,9 @@ xwle_n   busy   stop_r_n stop_w_n wle_n vdd vss timing_nand3 wn=1.2u wp=0.8u lp=
 xwle     wle_n  wle           vdd vss timing_inv   wn=0.6u wp=3u   lp=0.15u
 
 * end of access
-xdone_r  we_b   r3     done_r_n vdd vss timing_nand2
-xdone_w  we_q   c15    done_w_n vdd vss timing_nand2
-xdone    done_r_n done_w_n done vdd vss timing_nand2
+xfin_r   we_b   r3     finish_r_n vdd vss timing_nand2
+xfin_w   we_q   c15    finish_w_n vdd vss timing_nand2
+xfinish  finish_r_n finish_w_n finish vdd vss timing_nand2
 
 * precharge off while busy, ahead of the word line
 xpre1    busy   pre_b         vdd vss timing_inv   wn=0.5u wp=1.2u lp=0.13u
@@ -198,11 +246,12 @@ xwen0    wen0_n wen0          vdd vss timing_inv   wn=0.8u wp=3u
 xwen1_n  go_w   a0_q   we_end_b wen1_n vdd vss timing_nand3
 xwen1    wen1_n wen1          vdd vss timing_inv   wn=0.8u wp=3u
 
-* Sense enable, from the delay chain in an access and from fire in trim mode.
+* Sense enable, from the delay chain in an access and from fire while the
+* ready latch is clear.
 * The chain stage on the xsae_r line sets the sense time (about 0.12 ns a
 * stage at ss).
 xsae_r   we_b   c03    sae_r_n vdd vss timing_nand2 wn=1u   wp=0.6u
-xsae_t   trim   fire   sae_t_n vdd vss timing_nand2
+xsae_t   rdy_n  fire   sae_t_n vdd vss timing_nand2
 xsae_or  sae_r_n sae_t_n sae_a vdd vss timing_nand2 wn=0.8u wp=1.2u lp=0.13u
 xsae1    sae_a  sae_b         vdd vss timing_inv   wn=1.2u wp=1.6u lp=0.15u
 xsae2    sae_b  sae           vdd vss timing_inv   wn=1u   wp=8u

@@ -93,14 +93,81 @@ def test_mid_rail_guard():
     assert rw_post.mid_rail(nodes, VDD) == ["x.c", "x.d"]
 
 
-def test_codes_lsb_first():
-    levels = {f"xdut.t{amp}_{bit}": 0.0 for amp in range(8) for bit in range(5)}
-    levels["xdut.t0_0"] = VDD
-    levels["xdut.t1_4"] = VDD
-    assert rw_post.codes(levels, VDD)[:2] == [1, 16]
-    del levels["xdut.t3_2"]
+def latches(amps=8, bits=5):
+    return [[{node: f"s{amp}.l{bit}.{node}" for node in "abcd"} for bit in range(bits)] for amp in range(amps)]
+
+
+def holding(codes):
+    """Levels of every trim latch holding the given codes."""
+    levels = {}
+    for amp, code in enumerate(codes):
+        for bit in range(5):
+            value = (code >> bit) & 1
+            for node in "abcd":
+                levels[f"s{amp}.l{bit}.{node}"] = VDD if (node in "ac") == bool(value) else 0.0
+    return levels
+
+
+MEANT = [16, 1, 30, 7, 12, 19, 25, 2]
+
+
+def test_stored_codes_lsb_first():
+    stored, unclean = rw_post.stored_codes(holding(MEANT), latches(), VDD)
+    assert stored == MEANT and unclean == 0
+    levels = holding(MEANT)
+    del levels["s3.l2.c"]
     with pytest.raises(rw_post.BenchError):
-        rw_post.codes(levels, VDD)
+        rw_post.stored_codes(levels, latches(), VDD)
+
+
+def test_trim_errors_clean_case():
+    stored, unclean = rw_post.stored_codes(holding(MEANT), latches(), VDD)
+    assert rw_post.trim_errors(stored, MEANT, unclean) == 0
+
+
+def test_trim_errors_one_wrong_latch():
+    held = list(MEANT)
+    held[2] ^= 0b00100
+    stored, unclean = rw_post.stored_codes(holding(held), latches(), VDD)
+    assert rw_post.trim_errors(stored, MEANT, unclean) == 1
+    assert rw_post.trim_errors(MEANT, stored, unclean) == 1
+
+
+def test_trim_errors_pinned_code():
+    meant = list(MEANT)
+    meant[5] = 31
+    stored, unclean = rw_post.stored_codes(holding(meant), latches(), VDD)
+    assert rw_post.trim_errors(stored, meant, unclean) == 1
+    meant[6] = 0
+    stored, unclean = rw_post.stored_codes(holding(meant), latches(), VDD)
+    assert rw_post.trim_errors(stored, meant, unclean) == 2
+
+
+def test_trim_errors_unclean_and_unknown():
+    levels = holding(MEANT)
+    levels["s4.l1.b"] = VDD / 2
+    levels["s6.l3.a"] = 0.0 if levels["s6.l3.a"] else VDD
+    stored, unclean = rw_post.stored_codes(levels, latches(), VDD)
+    assert unclean == 2
+    meant = list(MEANT)
+    meant[0] = None
+    assert rw_post.trim_errors(stored, meant, unclean) == 2 + 1 + 5
+
+
+def test_meant_codes_file(tmp_path):
+    path = tmp_path / "trim_codes.txt"
+    path.write_text("".join(f"slice {amp} code {code}\n" for amp, code in enumerate(MEANT)) + "done_cycle 52\n")
+    assert rw_post.meant_codes(path) == MEANT
+    path.write_text(path.read_text().replace("code 12", "code x"))
+    assert rw_post.meant_codes(path)[4] is None
+    path.write_text("slice 0 code 16\ndone_cycle 52\n")
+    with pytest.raises(rw_post.BenchError):
+        rw_post.meant_codes(path)
+    path.write_text(path.read_text() + "slice 1 code sixteen\n")
+    with pytest.raises(rw_post.BenchError):
+        rw_post.meant_codes(path)
+    with pytest.raises(rw_post.BenchError):
+        rw_post.meant_codes(tmp_path / "missing.txt")
 
 
 def test_garbled_files_fail(tmp_path):

@@ -1,0 +1,118 @@
+# ==============================================================================
+# test_leak.py : structure of the generated standby leakage deck
+# ==============================================================================
+
+import pathlib
+import re
+import sys
+
+import pytest
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT / "spice"))
+
+import make_leak  # noqa: E402
+import make_rw  # noqa: E402
+
+DONE_EDGE = 52
+
+
+def read(name):
+    path = ROOT / name
+    if not path.is_file():
+        pytest.fail(f"{name} is missing")
+    return path.read_text()
+
+
+def lumped_devices(text, pattern):
+    """Total m of the lumped access devices whose instance names match."""
+    found = re.findall(rf"^({pattern})\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+sg13_lv_nmos\b.*?\bm=(\d+)", text, re.M)
+    return found
+
+
+# ------------------------------------------------------------------------------
+# Cell count
+# ------------------------------------------------------------------------------
+
+def test_every_cell_counted_once():
+    column = read("spice/column.sp")
+    array = read("spice/array.sp")
+    bodies = re.findall(r"^\.subckt (column\w*) .*?^\.ends", column, re.S | re.M)
+    assert sorted(bodies) == ["column", "column_edge"]
+    per_kind = {}
+    for kind in ("column", "column_edge"):
+        body = re.search(rf"^\.subckt {kind} .*?^\.ends", column, re.S | re.M).group(0)
+        zero = sum(int(m) for *_, m in lumped_devices(body, r"xlump\d_bl"))
+        one = sum(int(m) for *_, m in lumped_devices(body, r"xlump\d_blb"))
+        assert zero == one
+        per_kind[kind] = zero // 2
+    kinds = re.findall(r"^xbit\d+ .* (column\w*)$", array, re.M)
+    assert len(kinds) == make_rw.BITS
+    bitline_lumped = sum(per_kind[kind] for kind in kinds)
+    wordline_lumped = sum(int(m) for *_, m in lumped_devices(array, r"xlump_wl\d+")) // 4
+    transistor = len(make_rw.transistor_cells())
+    assert bitline_lumped == wordline_lumped == make_leak.CELLS - transistor
+
+
+def test_lumped_reference_matches_the_array():
+    """Each device of the reference has the bias of its lumped counterpart:
+    drain at the supply, gate low, source low (stored 0) or at the supply."""
+    column = read("spice/column.sp")
+    array = read("spice/array.sp")
+    biases = {(gate, source) for _, _, gate, source, _, _ in lumped_devices(column, r"xlump\d_blb?")}
+    biases |= {("vss" if gate.startswith("wl") else gate, source)
+               for _, _, gate, source, _, _ in lumped_devices(array, r"xlump_wl\d+")}
+    assert biases == {("vss", "vss"), ("vss", "vdd")}
+    reference = [line.split() for line in make_leak.lumped_reference()[1:]]
+    assert len(reference) == 8
+    counts = {}
+    for _, drain, gate, source, body, *_ in reference:
+        assert (drain, gate, body) == ("vlump", "0", "0")
+        counts[source] = counts.get(source, 0) + 1
+    assert counts == {"0": 2, "vlump": 6}
+
+
+# ------------------------------------------------------------------------------
+# Sequence and window
+# ------------------------------------------------------------------------------
+
+def rising_edges(deck):
+    source = re.search(r"^vclk clk_s 0 pwl\((.*)\)$", deck, re.M)
+    assert source, "no clock source"
+    values = source.group(1).replace("{vdd}", "1").split()
+    points = [(float(values[i].rstrip("n")), float(values[i + 1])) for i in range(0, len(values), 2)]
+    return [time for (time, level), (_, before) in zip(points[1:], points) if level > before]
+
+
+def test_clock_covers_the_trim_and_stops_before_the_window():
+    deck = read("benches/leak.sp")
+    edges = [edge for edge in rising_edges(deck) if edge > make_leak.RESET_RELEASE_NS]
+    assert len(edges) >= DONE_EDGE + 2
+    window = re.search(r"meas tran i_macro avg i\(vdd\) from=([\d.]+)n to=([\d.]+)n", deck)
+    assert window
+    assert float(window.group(1)) >= make_leak.clock_stop_ns() + 20
+    assert float(window.group(2)) > float(window.group(1))
+
+
+def test_every_storage_node_starts_at_a_rail_and_is_checked():
+    deck = read("benches/leak.sp")
+    initial = dict(re.findall(r"v\(([^)]+)\)=(\{vdd\}|0)", "\n".join(re.findall(r"^\.ic .*$", deck, re.M))))
+    checked = set(re.findall(r'echo "mid-rail storage node (\S+)"', deck))
+    cells = make_rw.transistor_cells()
+    expected = {make_rw.array_cell(make_leak.PREFIX, *cell)[node] for cell in cells for node in "abcd"}
+    expected |= {make_rw.trim_latch(make_leak.PREFIX, amp, bit)[node]
+                 for amp in range(make_rw.BITS) for bit in range(make_rw.TRIM_BITS) for node in "abcd"}
+    expected |= set(make_rw.ready_latch(make_leak.PREFIX).values())
+    assert expected <= set(initial)
+    assert set(initial) == checked
+    values = [initial[make_rw.array_cell(make_leak.PREFIX, *cell)["a"]] for cell in cells]
+    assert "0" in values and "{vdd}" in values
+
+
+def test_figures_only_after_every_check():
+    deck = read("benches/leak.sp")
+    control = deck[deck.index(".control"):]
+    assert control.index("if faults = 0") < control.index('echo "per_bit_na')
+    for node in ("xdut.done", "ready"):
+        assert f"{node} is not high after the trim" in control

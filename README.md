@@ -4,32 +4,40 @@ Huiret is a 256-bit radiation-hardened SRAM macro for the IHP SG13G2 process,
 organised as 32 words of 8 bits, for a microcontroller flown in satellite
 avionics. Each bit is a 12T DICE cell that holds its state on four nodes and
 rides out a strike on any one of them. Each of the eight sense amplifiers is
-a StrongARM latch whose offset is trimmed by a 5-bit DAC at every power-up; a
-SystemVerilog controller runs the successive-approximation search after reset
-and raises `ready` when it is done. The macro runs from a single 1.08 V to
-1.32 V supply between -40 C and 125 C, one access per clock at up to 100 MHz.
+a StrongARM latch whose offset is trimmed by a 5-bit DAC at every power-up.
+The trim codes are held in DICE latches of the same cell (the trim store, five
+a slice), and so is ready (the ready latch in the timing block). A
+SystemVerilog sequencer writes the mid code, runs the successive-approximation
+search of all eight amplifiers after reset, sets the ready latch and gates its
+own clock. The ready latch then closes every path from the sequencer to the
+analog blocks. The macro runs from a single 1.08 V to 1.32 V supply between
+-40 C and 125 C, one access per clock at up to 100 MHz.
 
 ## 1 Block diagram
 
+The blocks and their main signals are shown below.
+
 ```
  clk rst_n en we addr[4:0] din[7:0]
-   |                                   +--------------------------+
-   v                                   |  16 x 16 DICE array      |
- +--------+  ra[4:1], wle  +---------+ |  (row 15 and column 15   |
- | timing |--------------->| row dec |-+-> transistors, the rest  |
- |        |                | + 16 wl | |   lumped load)           |
- |  input |                | drivers | +------------+-------------+
- |  regs, |  pre_n, sel_n, sae, wen  |              | 8 x (bl, blb) pairs
- |  pulse,|---------------------------------------->+-------------+
- |  trim  |  din registered                         | 8 sense     |  q[7:0]
- |  mode  |---------------------------------------->| slices and  |--+--> dout buffers --> dout[7:0]
- +--------+                                         | write       |  |
-   ^   ^ ready, fire                                | drivers     |  |
-   |   +-------------+   trim codes, half           +-------------+  |
-   |                 |<------------------------------------+         |
-   |           +-----------+                                         |
-   +-----------| trim_ctrl |<----------------------------------------+
-     ready     +-----------+  (SystemVerilog; Icarus in the benches)
+   |                                       +--------------------------+
+   v                                       |  16 x 16 DICE array      |
+ +-------------+  ra[4:1], wle +---------+ |  (row 15 and column 15   |
+ | timing      |-------------->| row dec |-+-> transistors, the rest  |
+ |  input regs,|               | + 16 wl | |   lumped load)           |
+ |  pulse,     |               | drivers | +------------+-------------+
+ |  ready latch|  pre_n, sel_n, sae, wen, din           | 8 x (bl, blb) pairs
+ |  (DICE) and |--------------------------------------->+-------------------+
+ |  C-element, |  twg[4:0] (gated), half                | 8 sense slices,    | q[7:0]
+ |  gates      |--------------------------------------->| trim stores (DICE),|--+--> dout buffers --> dout[7:0]
+ +-------------+                                        | write drivers      |  |
+   ^   ^  ^ tw[4:0], fire, done                         +-------------------+  |
+   |   |  |                           td[7:0]                   ^              |
+   |   |  +-----------+------------------------------------------+             |
+   |   |              |                                                        |
+   |   |        +-----------+  q[7:0]                                          |
+   |   +--------| trim_ctrl |<-----------------------------------------------+
+   |            +-----------+  (SystemVerilog sequencer; Icarus in the benches)
+   +-- ready (sampled on the falling clock edge)
 ```
 
 ## 2 Results
