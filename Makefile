@@ -8,7 +8,7 @@ KIT     := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
 RTL     := rtl/trim_ctrl.sv
 export TMPDIR := /tmp
 
-.PHONY: all deps rtl synth generated check sim signoff ci offset-tail clean
+.PHONY: all deps rtl synth generated check sim signoff ci offset-tail ctl-power clean
 
 all: rtl synth generated
 
@@ -75,6 +75,11 @@ ci: all check signoff
 offset-tail: all
 	signoff sim signoff/huiret.toml trim --corner sf --samples 200
 	signoff sim signoff/huiret.toml trim --corner fs --samples 200
+
+# The synthesised sequencer run through its trim on its power switch at the
+# slow corner, where the switch drops most; recorded in the leak note.
+ctl-power: all
+	signoff sim signoff/huiret.toml ctl_power --corner ss
 
 clean:
 	rm -rf build

@@ -69,11 +69,7 @@ def deck():
         ".include $ROOT/spice/column.sp",
         ".include $ROOT/spice/array.sp",
         ".include $ROOT/spice/datapath.sp",
-        "",
-        "* ------------------------------------------------------------------------------",
-        "* Supplies and inputs",
-        "* ------------------------------------------------------------------------------",
-        "",
+        *make_rw.ruled("Supplies and inputs"),
         "vdd  vdd  0 {vdd}",
         "vdrv vdrv 0 {vdd}",
         make_rw.pwl(clock, "clk"),
@@ -95,11 +91,7 @@ def deck():
         lines.append(f"xdrive_{name} {name}_s {name} vdrv 0 drive")
 
     lines += [
-        "",
-        "* ------------------------------------------------------------------------------",
-        "* Datapath, the controller's outputs driven by the sources above",
-        "* ------------------------------------------------------------------------------",
-        "",
+        *make_rw.ruled("Datapath, the controller's outputs driven by the sources above"),
         f"{prefix} " + " ".join(port) + " datapath",
     ]
     for bit in range(SLICES):
@@ -128,11 +120,7 @@ def deck():
     saved = ["v(clk)", "v(rst_n)", "v(ready)", f"v({prefix}.sae)"] + [f"v({node})" for node in make_rw.ready_latch(prefix).values()]
     saved += [f"v({latch[node]})" for latch in latches for node in "abcd"]
     lines += [
-        "",
-        "* ------------------------------------------------------------------------------",
-        "* Run",
-        "* ------------------------------------------------------------------------------",
-        "",
+        *make_rw.ruled("Run"),
         ".save " + " ".join(saved),
         ".control",
         f"tran {STEP_PS}p {STOP_NS:.0f}n 0 0.2n",

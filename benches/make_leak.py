@@ -19,14 +19,13 @@ import make_rw  # noqa: E402
 CELLS = 256
 BITS = make_rw.BITS
 TRIM_BITS = make_rw.TRIM_BITS
-PERIOD_NS = make_rw.PERIOD_NS
 EDGE_NS = make_rw.EDGE_NS
 
-# The sequencer raises done on the 52nd edge after the reset release; the
-# clock runs four edges past that and then stops low.
-RESET_RELEASE_NS = 15.0
-EDGES = 56
-SETTLE_NS = 50.0
+# Two clock edges with en low let the falling-edge sampler take the ready
+# latch, and the clock then stays low.
+PERIOD_NS = 10.0
+EDGES = 2
+SETTLE_NS = 30.0
 WINDOW_NS = 50.0
 STEP_NS = 0.5
 
@@ -37,11 +36,6 @@ PREFIX = "xdut.xdatapath"
 # ------------------------------------------------------------------------------
 # Pieces
 # ------------------------------------------------------------------------------
-
-def ruled(title):
-    rule = "* " + "-" * 78
-    return ["", rule, f"* {title}", rule, ""]
-
 
 def clock():
     """Edges at every period from the first, then low for good."""
@@ -93,21 +87,20 @@ def deck():
         ".include $ROOT/benches/lib/drive.sp",
         ".include $ROOT/build/rtl/trim_ctrl_gates.sp",
         "",
-        "* The trim takes most of the run. At reltol 1e-3 it costs half the CPU time",
-        "* that 1e-4 does and moves per_bit_na by 0.1%, because the window is quiet.",
-        ".option reltol=1e-3",
     ]
-    lines += ruled("Macro with the synthesised sequencer on kit cells")
+    lines += generate.ruled("Macro with the synthesised sequencer on kit cells")
     lines += [
-        "* The sequencer has a supply pin of its own so that its share can be printed.",
-        ".subckt huiret_gates " + " ".join(inputs + outputs + ["ready", "vdd", "vdd_ctl", "vss"]),
+        "* The sequencer and its power switch have a supply pin of their own so that",
+        "* their share can be printed.",
+        ".subckt huiret_gates " + " ".join(inputs + outputs + ["ready", "vdd", "vdd_sw", "vss"]),
         "xdatapath " + " ".join(datapath) + " datapath",
-        "xcontrol " + " ".join(controller) + " vdd_ctl vss trim_ctrl_gates",
+        "xpower half rst_n rst_n_ctl vdd_ctl vdd_sw vss ctl_power",
+        "xcontrol " + " ".join(["clk", "rst_n_ctl"] + controller[2:]) + " vdd_ctl vss trim_ctrl_gates",
         "xready ready_core ready vdd vss dout_buffer",
         ".ends huiret_gates",
     ]
 
-    lines += ruled("Supplies and inputs")
+    lines += generate.ruled("Supplies and inputs")
     lines += [
         "* The bench drivers have their own supply, so i(vdd) and i(vctl) are the",
         "* macro's alone.",
@@ -115,11 +108,12 @@ def deck():
         "vctl vctl 0 {vdd}",
         "vdrv vdrv 0 {vdd}",
         "",
-        "* The clock runs the whole trim, with en low, and then stops low. The",
-        "* sequencer reaches its state after the trim by itself: done high, its",
-        "* clock gated and every register as the trim left it.",
+        "* The macro starts in its state after a trim: ready latch set, codes in the",
+        "* trim latches and reset released. The set ready latch has switched the",
+        "* sequencer off and clamped its rail, so its registers hold nothing and",
+        "* need no clocking.",
         clock(),
-        f"vrst_n rst_n_s 0 pwl(0 0 {RESET_RELEASE_NS - EDGE_NS / 2:.3f}n 0 {RESET_RELEASE_NS + EDGE_NS / 2:.3f}n {{vdd}})",
+        "vrst_n rst_n_s 0 {vdd}",
     ]
     for name in inputs[2:]:
         lines.append(f"v{name} {name}_s 0 0")
@@ -131,7 +125,7 @@ def deck():
     for name in outputs + ["ready"]:
         lines += [f"cload_{name} {name} 0 20f", f"xnext_{name} {name} {name}_next vdrv 0 drive"]
 
-    lines += ruled("Reference cells, each on its own supply")
+    lines += generate.ruled("Reference cells, each on its own supply")
     lines += [
         "* The array holds 31 transistor cells and 225 lumped ones. A lumped cell is",
         "* in the macro's current as its access devices and word-line gates alone,",
@@ -158,17 +152,17 @@ def deck():
     for name, value in (("xref1", 1), ("xref0", 0)):
         start.update(make_rw.latch_levels(dict(zip("abcd", references[name])), value))
 
-    lines += ruled("Stored values")
+    lines += generate.ruled("Stored values")
     lines += [
-        "* Every DICE node starts at a rail. The trim latches hold codes far from",
-        "* their trimmed ones and the ready latch is set, as after an earlier trim;",
-        "* reset clears the ready latch and the trim writes every trim latch again.",
+        "* Every DICE node starts at a rail, the ready latch set and the trim",
+        "* latches holding codes of both values in every bit, as after a trim.",
     ] + make_rw.ic_lines(start)
 
     # checks at the window
     stored = list(start)
-    high = ["xdut.done", f"{PREFIX}.xtiming.ready_a", f"{PREFIX}.xtiming.ready_c", "ready"]
-    low = [f"xdut.tw{bit}" for bit in range(TRIM_BITS)] + ["xdut.fire"]
+    high = [f"{PREFIX}.xtiming.ready_a", f"{PREFIX}.xtiming.ready_c", "ready"]
+    low = ["xdut.vdd_ctl", "xdut.done"] + [f"xdut.tw{bit}" for bit in range(TRIM_BITS)] + ["xdut.fire"] \
+        + [f"xdut.td{bit}" for bit in range(BITS)]
     begin = clock_stop_ns() + SETTLE_NS
     end = begin + WINDOW_NS
     sample = round(begin / STEP_NS)
@@ -176,7 +170,7 @@ def deck():
 
     probes = [f"v({node})" for node in saved] + [f"i({source})" for source in
                                                   ("vdd", "vctl", "vcell1", "vline1", "vcell0", "vline0", "vlump")]
-    lines += ruled("Run")
+    lines += generate.ruled("Run")
     lines += [".save " + " ".join(probes[start:start + 6]) for start in range(0, len(probes), 6)]
     lines += [
         "",

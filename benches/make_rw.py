@@ -6,13 +6,18 @@
 
 import json
 import pathlib
+import sys
 
 HERE = pathlib.Path(__file__).resolve().parent
+sys.path.insert(0, str(HERE.parent / "spice"))
+
+from generate import ruled  # noqa: E402
 
 PERIOD_NS = 10.0
 RESET_RELEASE_NS = 25.0
 EDGE_NS = 0.1
 STEP_PS = 20
+RELTOL = "1e-3"
 
 # The sequencer raises done on the 52nd edge after the reset release (540 ns),
 # the ready latch is sampled on the falling edge at 545 ns, and the first
@@ -24,6 +29,12 @@ BITS = 8
 TRIM_BITS = 5
 CRITICAL_ROW = ROWS - 1
 
+# The supply current is taken over the read and the write of the two words
+# of the critical row, where every bit is a transistor cell. On the other
+# rows seven amplifiers read lumped cells with no split, sit at balance and
+# draw about 0.6 mA each while the sense enable is high.
+IDD_WORDS = 2
+
 # Hostile trim codes at power-up: the mid code's neighbour 01111 in slices 0
 # to 3, and codes of an earlier trim far from the mid code in slices 4 to 7.
 START_CODES = [0b01111] * 4 + [0b10111, 0b01000, 0b11011, 0b00100]
@@ -31,7 +42,7 @@ START_CODES = [0b01111] * 4 + [0b10111, 0b01000, 0b11011, 0b00100]
 DATAPATH = (["clk", "rst_n", "en", "we"] + [f"a{bit}" for bit in range(5)] + [f"d{bit}" for bit in range(BITS)]
             + [f"dout{bit}" for bit in range(BITS)] + [f"q{bit}" for bit in range(BITS)]
             + [f"tw{bit}" for bit in range(TRIM_BITS)] + [f"td{bit}" for bit in range(BITS)]
-            + ["fire", "done", "ready", "vdd", "0"])
+            + ["fire", "done", "ready", "half", "vdd", "0"])
 
 
 # ------------------------------------------------------------------------------
@@ -72,10 +83,9 @@ def ic_lines(levels, per_line=6):
 # ------------------------------------------------------------------------------
 
 def words():
-    """Words held in transistor cells: the critical column (bit 7 of every
-    odd word), then the even word of the critical row."""
-    found = [(row, 1) for row in range(ROWS)] + [(CRITICAL_ROW, 0)]
-    return found
+    """Words held in transistor cells: the two words of the critical row,
+    then the rest of the critical column (bit 7 of every odd word)."""
+    return [(CRITICAL_ROW, 0), (CRITICAL_ROW, 1)] + [(row, 1) for row in range(ROWS - 1)]
 
 
 def transistor_cells():
@@ -169,19 +179,11 @@ def deck():
         ".include $ROOT/spice/array.sp",
         ".include $ROOT/spice/datapath.sp",
         ".include $ROOT/spice/huiret.sp",
-        "",
-        "* ------------------------------------------------------------------------------",
-        "* Supplies",
-        "* ------------------------------------------------------------------------------",
-        "",
+        *ruled("Supplies"),
         "* The bench drivers have their own supply, so i(vdd) is the macro's alone.",
         "vdd  vdd  0 {vdd}",
         "vdrv vdrv 0 {vdd}",
-        "",
-        "* ------------------------------------------------------------------------------",
-        "* Inputs, each through a driver from a PWL source with 100 ps edges",
-        "* ------------------------------------------------------------------------------",
-        "",
+        *ruled("Inputs, each through a driver from a PWL source with 100 ps edges"),
         pwl(clock, "clk"),
         pwl([(RESET_RELEASE_NS, 1)], "rst_n"),
         pwl(signals["en"], "en"),
@@ -195,11 +197,7 @@ def deck():
         lines.append(f"xdrive_{name} {name}_s {name} vdrv 0 drive")
     outputs = [f"dout{bit}" for bit in range(BITS)]
     lines += [
-        "",
-        "* ------------------------------------------------------------------------------",
-        "* Macro and loads",
-        "* ------------------------------------------------------------------------------",
-        "",
+        *ruled("Macro and loads"),
         "xdut " + " ".join(inputs + outputs + ["ready", "vdd", "0"]) + " huiret",
         "",
         "* 20 fF of wire and the next stage's input on every output",
@@ -226,11 +224,7 @@ def deck():
         start.update({f"xdut.q{bit}": "0", f"{prefix}.xarray.xbit{bit}.xsense.qb": "{vdd}"})
 
     lines += [
-        "",
-        "* ------------------------------------------------------------------------------",
-        "* Run",
-        "* ------------------------------------------------------------------------------",
-        "",
+        *ruled("Run"),
         "* Every DICE node starts at a rail, from a hostile state: the trim latches",
         "* hold codes far from their trimmed ones, the ready latch is set and every",
         "* transistor cell holds the inverse of its first write. The supply is up",
@@ -238,6 +232,8 @@ def deck():
     ] + ic_lines(start) + [
         "",
         ".save " + " ".join(f"v({name})" for name in saved + codes + nodes) + " i(vdd)",
+        "",
+        f".option reltol={RELTOL}",
         "",
         ".control",
         "* The step limit would otherwise default to the print step.",
@@ -268,7 +264,7 @@ def deck():
     meta = {"period_ns": PERIOD_NS, "reset_release_ns": RESET_RELEASE_NS, "first_access_ns": FIRST_ACCESS_NS,
             "window_ns": window, "bits": BITS, "reads": reads,
             "idd_from_ns": FIRST_ACCESS_NS + PERIOD_NS * len(words()),
-            "idd_to_ns": FIRST_ACCESS_NS + PERIOD_NS * 3 * len(words()),
+            "idd_to_ns": FIRST_ACCESS_NS + PERIOD_NS * (len(words()) + 2 * IDD_WORDS),
             "critical": {"row": CRITICAL_ROW, "select": 1, "bit": BITS - 1},
             "latches": [[trim_latch(prefix, amp, bit) for bit in range(TRIM_BITS)] for amp in range(BITS)]}
     (HERE / "rw_schedule.json").write_text(json.dumps(meta, indent=1) + "\n")

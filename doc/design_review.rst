@@ -119,14 +119,17 @@ The last column names the test or run that covers each finding.
      - serious
      - Codes and ready in DICE latches; the controller is a sequencer of
        about 40 flip-flops with its clock gated after done, budget 200 nA.
-     - leak bench at ff (row leakage) with the gate netlist clocked through
-       its trim.
+     - leak bench at ff (row leakage) with the gate netlist and its power
+       switch, in the state after the trim. Inside the macro the sequencer
+       drew 202.5 nA, so it is switched off once ready is set
+       (``spice/ctl_power.sp``, the leak controller note); ``make ctl-power``
+       runs it through its trim on the switch at ss.
    * - 15
      - Each rw run took about 30 CPU minutes, so CI needs over 200 minutes
        on two cores and never lands.
      - serious
-     - rw profiled and cut (see the rw profile note); the whole CI held under
-       180 CPU minutes.
+     - rw profiled (the rw profile note) and run at reltol 1e-3; the trim,
+       leak and fault benches shortened.
      - ``.ci/run`` prints its wall and CPU time; the README records them.
    * - 16
      - A 16-cell bitline rises about 1.5 mV a picosecond at ss, so a 30 mV
@@ -141,8 +144,11 @@ The last column names the test or run that covers each finding.
      - The DAC weight-swap copy hit ngspice's singular-matrix warning, the
        bench errored and the fault check found no row that failed.
      - serious
-     - Cause found in the faulted circuit (see the sense DAC notes); the
-       fault is aimed at the project's own row offset_typical.
+     - Cause found by rerunning the faulted deck: the direct Newton attempt
+       of every firing diverges, and in one firing it met a zero pivot. The
+       benches skip that attempt (``noopiter``), the run wrapper forgives a
+       singular matrix only inside a stepping that completes, and the fault
+       is aimed at the project's own row offset_typical (the DAC fault note).
      - signoff's fault check in CI.
    * - 18
      - The critical-read plot reads a 0 onto a dout that is already 0.
@@ -159,7 +165,8 @@ The last column names the test or run that covers each finding.
        sized so that the sf reach covers four sigma with the fs residual well
        under 5 mV.
      - trim bench, rows offset and trim_range; ``make offset-tail`` with 200
-       samples at sf and fs, recorded in the offset tail note.
+       samples at sf and fs, recorded in the offset tail note, and the
+       sizing note of the sense slice.
    * - 20
      - Trim latches power up with any code and a search that never clears
        them ends five steps off.
@@ -190,7 +197,7 @@ The last column names the test or run that covers each finding.
        in evaluation, if fire reaches the sense enable ungated.
      - serious
      - tw, fire and done pass gates that the ready latch closes; half follows
-       the ready latch.
+       the ready latch, and the sequencer's rail is switched off and clamped.
      - guard bench, row guard at five corners (fails with the gates removed).
    * - 24
      - A fault reruns its row at every corner and sample, so the DAC fault on
@@ -203,7 +210,9 @@ The last column names the test or run that covers each finding.
        spacing, and 40 flip-flops at 4.9 nA exceed 190 nA.
      - minor
      - Done within 52 cycles of the reset release; a 200 nA budget.
-     - ``tests/test_trim_ctrl.py`` cycle count; leak bench.
+     - ``tests/test_trim_ctrl.py`` cycle count; rw ``ready_cycle``; leak
+       bench; ``make ctl-power`` counts done on the 52nd edge on the gate
+       netlist.
    * - 26
      - A replica driven straight from the word-line enable leads the real
        word line by one NOR delay.

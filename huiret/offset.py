@@ -11,16 +11,22 @@ from . import spice
 # Firing timing (ns)
 # ------------------------------------------------------------------------------
 
-SAE_RISE   = 0.20       # start of the 100 ps edge at the driver's input
-SAE_FALL   = 1.00
-STOP       = 1.30       # q is read here, with the StrongARM reset again
+# The firing source (vfire) reaches sae through the bench driver, and in the
+# trim bench through the timing block as well.
+FIRE_RISE  = 0.20       # start of the 100 ps edge at the driver's input
+FIRE_FALL  = 1.60
+STOP       = 1.60       # q is read here, while sae is still high
 WINDOW     = 0.15       # storage nodes are checked here, before sae rises
-LONG_FALL  = 5.00       # sae fall of the repeat firing when q was undecided
+LONG_FALL  = 3.00       # fall of the repeat firing when q was undecided
 RESOLUTION = 1e-4       # bisection ends when the bracket is this narrow (V)
 
+# Near the balance point both detect inverters of the SR latch fire while lp
+# and ln sag together, and q leaves mid-rail only after up to 1.5 ns at tt.
+# Read at 1.0 ns, half the firings of a trim run were repeated.
+
 # A 20 ps step moved the decision point by several mV from run to run, so the
-# step is held to 5 ps, where 2 ps gives the same offset to 0.1 mV.
-STEP = 5
+# step is held to 10 ps, where 5 ps and 2 ps give the same offset to 0.1 mV.
+STEP = 10
 
 # Nodes of the slice instance xsl that must sit at a rail when the window opens.
 STORAGE = ["q", "xsl.qb", "xsl.lp", "xsl.ln"]
@@ -41,6 +47,51 @@ class OffsetError(RuntimeError):
 # Bench netlist
 # ------------------------------------------------------------------------------
 
+def power(vdd):
+    return [
+        "* A fully off PMOS with all four terminals at VDD leaves its noise node",
+        "* without a path in some samples, and ngspice stops on the singular",
+        "* matrix, so every node gets 1 Tohm to ground. The direct Newton attempt",
+        "* at each firing's operating point fails in every firing and can meet a",
+        "* singular matrix on its way, so the solver goes to gmin stepping at once.",
+        ".option rshunt=1e12 noopiter",
+        "",
+        "* supplies",
+        f"vdd      vdd      0 {vdd}",
+        "vss      vss      0 0",
+    ]
+
+
+def bitlines(vdd):
+    """Bitline sources, about 100 ohm of rsil on each bitline."""
+    return [
+        "* bitlines through about 100 ohm of rsil each",
+        f"vbl      bl_src   0 dc {vdd}",
+        f"vblb     blb_src  0 dc {vdd}",
+        f"vidle    idle_src 0 dc {vdd}",
+        "xrbl0    bl_src   bl0  vss rsil w=0.5u l=7u",
+        "xrblb0   blb_src  blb0 vss rsil w=0.5u l=7u",
+        "xrbl1    idle_src bl1  vss rsil w=0.5u l=7u",
+        "xrblb1   idle_src blb1 vss rsil w=0.5u l=7u",
+    ]
+
+
+def driven(name, level, node=None):
+    """A DC source through the bench driver onto NODE (default: NAME)."""
+    return [f"v{name:<8} {name}_src 0 dc {level}",
+            f"xd{name:<7} {name}_src {node or name} vdd vss drive"]
+
+
+def output_load(vdd):
+    """q loaded with 5 fF and a buffer that drives another, q starting at 0."""
+    return [
+        "xcq      q vss cap_cmim w=1.8u l=1.8u",
+        "xdq      q q_buf vdd vss drive",
+        "xdq2     q_buf q_load vdd vss drive",
+        f".ic v(q)=0 v(xsl.qb)={vdd}",
+    ]
+
+
 def netlist(vdd, code=16, half=0):
     """One slice with its bitlines driven through the kit's resistors.
 
@@ -51,44 +102,18 @@ def netlist(vdd, code=16, half=0):
     for bit in range(5):
         level[f"t{bit}"] = vdd * ((code >> bit) & 1)
 
-    lines = [
-        "* A fully off PMOS with all four terminals at VDD leaves its noise node",
-        "* without a path in some samples, and ngspice stops on the singular",
-        "* matrix, so every node gets 1 Tohm to ground.",
-        ".option rshunt=1e12",
-        "",
-        "* supplies",
-        f"vdd      vdd      0 {vdd}",
-        "vss      vss      0 0",
-        "",
-        "* bitlines through about 100 ohm of rsil each",
-        f"vbl      bl_src   0 dc {vdd}",
-        f"vblb     blb_src  0 dc {vdd}",
-        f"vidle    idle_src 0 dc {vdd}",
-        "xrbl0    bl_src   bl0  vss rsil w=0.5u l=7u",
-        "xrblb0   blb_src  blb0 vss rsil w=0.5u l=7u",
-        "xrbl1    idle_src bl1  vss rsil w=0.5u l=7u",
-        "xrblb1   idle_src blb1 vss rsil w=0.5u l=7u",
-        "",
-        "* static inputs through the bench driver",
-    ]
+    lines = power(vdd) + [""] + bitlines(vdd) + ["", "* static inputs through the bench driver"]
     for name in DIGITAL:
-        lines.append(f"v{name:<8} {name}_src 0 dc {level[name]}")
-        lines.append(f"xd{name:<7} {name}_src {name} vdd vss drive")
+        lines += driven(name, level[name])
     lines += [
         "",
         "* sense enable",
-        f"vsae     sae_src 0 pwl({sae_pwl(vdd, SAE_FALL)})",
-        "xdsae    sae_src sae vdd vss drive",
+        f"vfire    fire_src 0 pwl({pulse(vdd, FIRE_FALL)})",
+        "xdfire   fire_src sae vdd vss drive",
         "",
-        "* slice, q loaded with 5 fF and a buffer that drives another",
+        "* slice",
         "xsl      bl0 blb0 bl1 blb1 pre_n sel0_n sel1_n sae t0 t1 t2 t3 t4 half q vdd vss sense_slice",
-        "xcq      q vss cap_cmim w=1.8u l=1.8u",
-        "xdq      q q_buf vdd vss drive",
-        "xdq2     q_buf q_load vdd vss drive",
-        "",
-        f".ic v(q)=0 v(xsl.qb)={vdd}",
-    ]
+    ] + output_load(vdd)
     return "\n".join(lines) + "\n"
 
 
@@ -100,7 +125,7 @@ def firing(vdd, storage=STORAGE, strict=True):
     """Lines that run one firing and leave const.decision at 1 for q = 1.
 
     A q between 10% and 90% of VDD when read fails the run if strict. Else
-    the firing is repeated with sae held for LONG_FALL, as the controller
+    the firing is repeated with fire held for LONG_FALL, as the controller
     holds it for a whole cycle, and a q still undecided leaves
     const.undecided at 1 and the decision taken at VDD / 2, as the
     controller's input bridge takes it.
@@ -113,16 +138,16 @@ def firing(vdd, storage=STORAGE, strict=True):
             "  quit",
             "end",
         ]
-    short = sae_pwl(vdd, SAE_FALL)
-    long = sae_pwl(vdd, LONG_FALL)
-    repeat = [f"alter @vsae[pwl] = [ {long} ]", f"tran {STEP}p {LONG_FALL + STOP - SAE_FALL:.2f}n"] \
-        + check(vdd, storage) + read_q(vdd) + [f"alter @vsae[pwl] = [ {short} ]"]
+    short = pulse(vdd, FIRE_FALL)
+    long = pulse(vdd, LONG_FALL)
+    repeat = [f"alter @vfire[pwl] = [ {long} ]", f"tran {STEP}p {LONG_FALL + STOP - FIRE_FALL:.2f}n"] \
+        + check(vdd, storage) + read_q(vdd) + [f"alter @vfire[pwl] = [ {short} ]"]
     return lines + ["if undecided gt 0.5"] + ["  " + line for line in repeat] + ["end"]
 
 
-def sae_pwl(vdd, fall):
-    """Points of the sense-enable source, rising at SAE_RISE, falling at FALL."""
-    return f"0 0 {SAE_RISE}n 0 {SAE_RISE + 0.1:.2f}n {vdd} {fall}n {vdd} {fall + 0.1:.2f}n 0"
+def pulse(vdd, fall):
+    """Points of the firing source, rising at FIRE_RISE, falling at FALL."""
+    return f"0 0 {FIRE_RISE}n 0 {FIRE_RISE + 0.1:.2f}n {vdd} {fall}n {vdd} {fall + 0.1:.2f}n 0"
 
 
 def check(vdd, storage):
@@ -171,16 +196,17 @@ def set_dv(vdd):
     ]
 
 
-def bisection(label, vdd, low, high, resolution=RESOLUTION, fire=firing):
+def bisection(label, vdd, low, high, resolution=RESOLUTION, fire=firing, ends=True):
     """Lines that bisect dv between low and high (V) and print LABEL_mv.
 
-    The decision must be q = 0 at low and q = 1 at high, else the run fails,
-    so a dead or inverted latch never converges to a bracket end. A firing
-    that leaves q undecided is at the balance point itself, so the bisection
-    ends there.
+    With ends, the decision must be q = 0 at low and q = 1 at high, else the
+    run fails, so a dead or inverted latch never converges to a bracket end;
+    without, the caller rejects a result at a bracket end. A firing that
+    leaves q undecided is at the balance point itself, so the bisection ends
+    there.
     """
     lines = [f"* bisection {label}", "setplot const"]
-    for end, want in ((low, 0), (high, 1)):
+    for end, want in ((low, 0), (high, 1)) if ends else ():
         lines += [f"let dv = {end}"] + set_dv(vdd) + fire(vdd) + [
             f"if decision ne {want}",
             f"  echo error: {label} decision at dv = {end} V is not q = {want}",

@@ -11,6 +11,9 @@ import subprocess
 FIGURE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+0-9.eE]+)\s*$")
 FATAL = re.compile(r"(?i)(^error|simulation interrupted|timestep too small|"
                    r"measure .* failed|no such vector|singular matrix)")
+SINGULAR = re.compile(r"(?i)singular matrix")
+STEPPING = re.compile(r"(?i)^note: starting .*stepping")
+RECOVERED = re.compile(r"(?i)stepping completed")
 
 
 class SimulationError(RuntimeError):
@@ -57,6 +60,31 @@ def parse(text):
     return values
 
 
+def fatal(text):
+    """Lines of an ngspice log that end the run's trust.
+
+    A singular matrix met inside gmin or source stepping is where the
+    stepping backs off and tries again, and it is forgiven when that stepping
+    completes. Anywhere else, or in a stepping that fails or never ends, it
+    is fatal.
+    """
+    bad, pending, stepping = [], [], False
+    for line in (line.strip() for line in text.splitlines()):
+        if STEPPING.search(line):
+            stepping = True
+        elif stepping and RECOVERED.search(line):
+            stepping, pending = False, []
+        elif stepping and SINGULAR.search(line):
+            pending.append(line)
+        elif FATAL.search(line):
+            if stepping:
+                stepping = False
+                bad += pending
+                pending = []
+            bad.append(line)
+    return bad + pending
+
+
 def run(deck, name, folder=None, expect=()):
     """Write deck as NAME.sp, run it in batch mode and return its printed figures.
 
@@ -75,7 +103,7 @@ def run(deck, name, folder=None, expect=()):
     result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, env=env,
                             stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
     log.write_text(result.stdout)
-    bad = [line for line in result.stdout.splitlines() if FATAL.search(line.strip())]
+    bad = fatal(result.stdout)
     if result.returncode != 0 or bad:
         raise SimulationError(f"{path}: ngspice failed ({result.returncode}): " + "; ".join(bad[:3]))
     values = parse(result.stdout)

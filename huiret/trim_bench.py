@@ -6,17 +6,59 @@ import pathlib
 import re
 import sys
 
+import numpy as np
+
 from . import offset, spice
 
 # ------------------------------------------------------------------------------
-# Bisection brackets (V)
+# Codes and bisection brackets (V)
 # ------------------------------------------------------------------------------
 
+BITS     = 5
+MID      = 16
 SPAN     = 0.08         # untrimmed and trimmed offset
 END_SPAN = 0.20         # offset at the end code, up to 16 steps away
-MID      = 16
+END_RESOLUTION = 5e-4   # the reach needs no finer figure
+VOTES    = 3            # firings a trial bit, decided by majority
 
-CODE = re.compile(r"^\s*(?:const\.)?code\s*=\s*(\S+)\s*$", re.M)
+# Odd samples start the latches from 01111, which a search that skips the
+# mid-code write ends at 15. Even samples start from 10011, a previous code
+# whose low bits such a search would keep.
+HOSTILE  = 0b01111
+PREVIOUS = 0b10011
+
+# ------------------------------------------------------------------------------
+# Store run timing (ns)
+# ------------------------------------------------------------------------------
+
+# Each write is one 6 ns slot: td moves at 0.2 ns while every tw is low, tw
+# is high from 1 ns for 4 ns, and td holds until the slot ends. The
+# controller holds tw for a whole 10 ns cycle, so the bench's write is the
+# harder one, and the 1.2 ns from tw falling to td moving is the same.
+RESET_END = 3.0         # rst_n rises at 1 ns
+SLOT      = 6.0
+TD_AT     = 0.2
+TW_RISE   = 1.0
+TW_HIGH   = 4.0
+STORE_STEP = 1.0        # largest time step
+
+# Other slices on each write line, and its wire of 16 columns of 4.5 um at
+# 0.2 fF/um.
+OTHER_SLICES = 7
+WIRE_FF      = 14.4
+
+# Timing registers, cleared by the reset and static while clk is held low.
+REGISTERS = ["we", "a0", "a1", "a2", "a3", "a4", "d0", "d1", "d2", "d3", "d4",
+             "d5", "d6", "d7", "rdy", "acc"]
+
+# Ready latch nodes, stored 1 is a = c = 1. The run starts it set, as after a
+# trim, so the reset has to clear it.
+READY = ["xtim.ready_a", "xtim.xready.b", "xtim.ready_c", "xtim.xready.d"]
+
+# Timing outputs in trim mode (1 high, 0 low) once the reset has ended.
+TRIM_MODE = {"half_t": 1, "pre_t": 0, "sel0_n": 0, "sel1_n": 1, "ready": 0}
+
+FIGURE = re.compile(r"^\s*(?:const\.)?(\w+)\s*=\s*(\S+)\s*$", re.M)
 
 
 class TrimError(RuntimeError):
@@ -24,33 +66,65 @@ class TrimError(RuntimeError):
 
 
 # ------------------------------------------------------------------------------
-# Search
+# Trim latches
+# ------------------------------------------------------------------------------
+
+def latch_nodes(bit):
+    """Storage nodes a, b, c and d of trim latch BIT, as nets of the store run."""
+    return [f"t{bit}", f"xst.xlatch{bit}.b", f"xst.c{bit}", f"xst.xlatch{bit}.d"]
+
+
+STORE = [node for bit in range(BITS) for node in latch_nodes(bit)]
+
+
+def latch_levels(code):
+    """{node: 0 or 1} of the five latches holding CODE (stored 1: a = c = 1)."""
+    levels = {}
+    for bit in range(BITS):
+        value = (code >> bit) & 1
+        for node, inverted in zip(latch_nodes(bit), (0, 1, 0, 1)):
+            levels[node] = value ^ inverted
+    return levels
+
+
+def start_code(seed):
+    try:
+        number = int(seed)
+    except ValueError:
+        number = 1
+    return HOSTILE if number % 2 else PREVIOUS
+
+
+# ------------------------------------------------------------------------------
+# Sense run: offsets and the search on the slice
 # ------------------------------------------------------------------------------
 
 def search(vdd):
-    """Lines of a successive-approximation search on the slice, as in trim mode.
+    """The controller's search with the trial code on the code sources.
 
-    Precharge and equalize are on, column 0 is selected and the half step is
-    on. Each trial bit is set, the slice fired once, and the bit cleared when
-    q = 1 at VDD / 2, MSB first from the mid code. The code is left in
-    const.code.
+    Precharge, equalize and the half step are on. For bit 4 to 0 the slice
+    fires three times; a majority of q = 1 says the code is too high and the
+    trial bit is cleared, then the next bit is set as the next trial. Each
+    decision is printed as keep<bit>, and the code as code.
     """
-    lines = [
-        "* trim search",
-        "setplot const",
-        "let dv = 0",
-    ] + offset.set_dv(vdd) + [
+    lines = ["* trim search", "setplot const", "let dv = 0"] + offset.set_dv(vdd) + [
         "alter vpre_n dc = 0",
-        f"alter vhalf dc = {vdd}",
     ] + offset.set_code(vdd, MID, 1) + ["let code = 0"]
-    for bit in range(4, -1, -1):
-        lines += [f"alter vt{bit} dc = {vdd}"] + offset.firing(vdd, strict=False) + [
-            "if decision gt 0.5",
-            f"  alter vt{bit} dc = 0",
-            "else",
+    for bit in range(BITS - 1, -1, -1):
+        lines += [f"* bit {bit}", "let votes = 0"]
+        for _ in range(VOTES):
+            lines += offset.firing(vdd, strict=False) + ["let votes = votes + decision"]
+        lines += [
+            f"let keep{bit} = votes lt {VOTES / 2}",
+            f"print keep{bit}",
+            f"if keep{bit} gt 0.5",
             f"  let code = code + {1 << bit}",
+            "else",
+            f"  alter vt{bit} dc = 0",
             "end",
         ]
+        if bit:
+            lines.append(f"alter vt{bit - 1} dc = {vdd}")
     return lines + [
         "print code",
         "alter vhalf dc = 0",
@@ -58,29 +132,239 @@ def search(vdd):
     ]
 
 
-def control(vdd):
+def sense_control(vdd):
     lines = ["save q xsl.qb xsl.lp xsl.ln"]
 
     # offset at the mid code, half step off
     lines += offset.set_code(vdd, MID, 0) + offset.bisection("untrimmed", vdd, -SPAN, SPAN)
 
     # search, then offset at its code with the half step off
-    lines += search(vdd) + offset.bisection("final", vdd, -SPAN, SPAN)
+    lines += search(vdd) + offset.bisection("final", vdd, -SPAN, SPAN, ends=False)
 
     # offset at the end code on the side that the untrimmed offset needs
     lines += ["setplot const", "if untrimmed_mv gt 0"]
     lines += ["  " + line for line in offset.set_code(vdd, 31, 0)]
     lines += ["else"]
     lines += ["  " + line for line in offset.set_code(vdd, 0, 0)]
-    lines += ["end"] + offset.bisection("end", vdd, -END_SPAN, END_SPAN)
+    lines += ["end"] + offset.bisection("end", vdd, -END_SPAN, END_SPAN, END_RESOLUTION, ends=False)
     return lines
 
 
-def deck(vdd):
+def sense_deck(vdd):
     drive = offset.root() / "benches/lib/drive.sp"
     return ("* sense slice trim: offset, search, trimmed offset and reach\n"
             + spice.header() + f".include {drive}\n" + offset.netlist(vdd)
-            + "\n.control\n" + "\n".join(control(vdd)) + "\n.endc\n.end\n")
+            + "\n.control\n" + "\n".join(sense_control(vdd)) + "\n.endc\n.end\n")
+
+
+def decisions(text):
+    """{bit: 0 or 1} of the search's keep<bit> lines; a missing one raises."""
+    found = {}
+    for name, value in FIGURE.findall(text):
+        if name.startswith("keep") and name[4:].isdigit():
+            found[int(name[4:])] = value
+    keep = {}
+    for bit in range(BITS):
+        if bit not in found:
+            raise TrimError(f"no decision printed for bit {bit}")
+        try:
+            number = float(found[bit])
+        except ValueError:
+            raise TrimError(f"garbled decision for bit {bit}: {found[bit]!r}") from None
+        if number not in (0.0, 1.0):
+            raise TrimError(f"decision for bit {bit} is {number}, not 0 or 1")
+        keep[bit] = int(number)
+    return keep
+
+
+# ------------------------------------------------------------------------------
+# Store run: the same writes through the timing block and the trim store
+# ------------------------------------------------------------------------------
+
+def schedule(keep, end):
+    """Row writes of the trim, as (rows, value, code held after the write).
+
+    The controller's mid-code write, then for bit 4 to 0 the rewrite of the
+    trial row with its decision and the write of the next trial row, and last
+    the end code written in one slot with every row.
+    """
+    writes = [(tuple(range(BITS - 1)), 0, None), ((BITS - 1,), 1, MID)]
+    code = MID
+    for bit in range(BITS - 1, -1, -1):
+        if not keep[bit]:
+            code &= ~(1 << bit)
+        writes.append(((bit,), keep[bit], code))
+        if bit:
+            code |= 1 << (bit - 1)
+            writes.append(((bit - 1,), 1, code))
+    writes.append((tuple(range(BITS)), end, 31 * end))
+    return writes
+
+
+def pwl(points):
+    return " ".join(f"{time:.3f}n {level:.4g}" for time, level in points)
+
+
+def waveforms(vdd, writes):
+    """PWL points of td and of each tw for the write schedule."""
+    td = [(0.0, 0.0)]
+    tw = {bit: [(0.0, 0.0)] for bit in range(BITS)}
+    for slot, (rows, value, _) in enumerate(writes):
+        start = RESET_END + slot * SLOT
+        last = td[-1][1]
+        td += [(start + TD_AT, last), (start + TD_AT + 0.1, vdd * value)]
+        for bit in rows:
+            tw[bit] += [(start + TW_RISE, 0.0), (start + TW_RISE + 0.1, vdd),
+                        (start + TW_RISE + TW_HIGH, vdd), (start + TW_RISE + TW_HIGH + 0.1, 0.0)]
+    return td, tw
+
+
+def store_netlist(vdd, code, writes):
+    td, tw = waveforms(vdd, writes)
+    lines = offset.power(vdd) + ["", "* bench inputs through the bench driver"]
+    lines += [f"vrst      rst_src 0 pwl(0 0 1n 0 1.1n {vdd})", "xdrst     rst_src rst_n vdd vss drive",
+              f"vtd       td_src 0 pwl({pwl(td)})", "xdtd      td_src td vdd vss drive"]
+    for bit in range(BITS):
+        lines += [f"vtw{bit}      tw{bit}_src 0 pwl({pwl(tw[bit])})",
+                  f"xdtw{bit}     tw{bit}_src tw{bit} vdd vss drive"]
+    lines += ["", "* clk and fire held low, and the access inputs and done, through one driver"]
+    lines += offset.driven("clk", 0) + offset.driven("fire", 0) + offset.driven("low", 0)
+    inputs = ["clk", "rst_n"] + ["low"] * 15 + [f"tw{bit}" for bit in range(BITS)] + ["fire", "low"]
+    outputs = ["ra1", "ra2", "ra3", "ra4", "wle", "pre_t", "sel0_n", "sel1_n", "wen0", "wen1", "sae"] \
+        + [f"twg{bit}" for bit in range(BITS)] + ["half_t", "ready"] + [f"dr{bit}" for bit in range(8)]
+    lines += [
+        "",
+        "* timing block and trim store, the store loaded by the slice's DAC",
+        "xtim      " + " ".join(inputs) + "\n+ " + " ".join(outputs) + " vdd vss timing",
+        "xst       " + " ".join(f"twg{bit}" for bit in range(BITS)) + " td "
+        + " ".join(f"t{bit}" for bit in range(BITS)) + " vdd vss trim_store",
+        "xdac      vdd vdd " + " ".join(f"t{bit}" for bit in range(BITS)) + " half_t vdd vss sense_trim_dac",
+        "",
+        "* access gates of the other stores, drain and source at vdd, and the wire",
+    ]
+    for bit in range(BITS):
+        lines += [f"xload_tw{bit} vdd twg{bit} vdd vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p "
+                  f"ps=0.98u pd=0.98u m={4 * OTHER_SLICES}",
+                  f"cwire_tw{bit} twg{bit} vss {WIRE_FF}f"]
+
+    levels = {node: vdd * value for node, value in latch_levels(code).items()}
+    levels.update({node: vdd * (index % 2 == 0) for index, node in enumerate(READY)})
+    lines += ["", "* trim latches from the start code, ready latch set"]
+    lines += [f".ic v({node})={level:.4g}" for node, level in levels.items()]
+    lines += ["", "* timing registers as the reset leaves them"]
+    lines += [f".ic v(xtim.xreg_{name}.master)=0 v(xtim.xreg_{name}.slave)={vdd}" for name in REGISTERS]
+    return "\n".join(lines) + "\n"
+
+
+STORE_SAVED = STORE + READY + [f"twg{bit}" for bit in range(BITS)] + ["td"] + list(TRIM_MODE)
+
+
+def store_deck(vdd, code, writes):
+    drive = offset.root() / "benches/lib/drive.sp"
+    stop = RESET_END + len(writes) * SLOT
+    control = ["save " + " ".join(STORE_SAVED), f"tran {STORE_STEP}n {stop:.1f}n",
+               "wrdata store.txt " + " ".join(f"v({node})" for node in STORE_SAVED), "echo store run done"]
+    # logic levels only, so a looser tolerance halves the run
+    return ("* trim store writes through the timing block\n" + spice.header() + f".include {drive}\n"
+            + ".option reltol=1e-3\n" + store_netlist(vdd, code, writes) + "\n.control\n" + "\n".join(control) + "\n.endc\n.end\n")
+
+
+# ------------------------------------------------------------------------------
+# Store run checks
+# ------------------------------------------------------------------------------
+
+def load(path, names):
+    """{name: (time, value)} from an ngspice wrdata file of NAMES."""
+    try:
+        data = np.loadtxt(path, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise TrimError(f"store run data unreadable: {error}") from None
+    if data.shape[1] != 2 * len(names) or data.shape[0] < 2:
+        raise TrimError(f"store run data has {data.shape[1]} columns for {len(names)} signals")
+    return {name: (data[:, 2 * index], data[:, 2 * index + 1]) for index, name in enumerate(names)}
+
+
+def level(signals, name, time):
+    times, values = signals[name]
+    if not times[0] <= time <= times[-1]:
+        raise TrimError(f"store run ends before {time * 1e9:.2f} ns")
+    return float(np.interp(time, times, values))
+
+
+def rail(vdd, voltage):
+    """1 or 0 for a voltage above 90% or below 10% of vdd, else None."""
+    if voltage > 0.9 * vdd:
+        return 1
+    if voltage < 0.1 * vdd:
+        return 0
+    return None
+
+
+def check_store(signals, vdd, writes):
+    """Fail unless the reset cleared ready, the timing block is in trim mode,
+    td moved only while every write line was low, and after each write every
+    latch node sits at a rail and the latches hold the code meant.
+
+    Returns the longest write, from the write line at half supply to the last
+    node of the written rows at half supply, in ns.
+    """
+    at = RESET_END * 1e-9
+    for index, node in enumerate(READY):
+        if rail(vdd, level(signals, node, at)) != index % 2:
+            raise TrimError(f"the reset left the ready latch set at {node}")
+    for node, want in TRIM_MODE.items():
+        if rail(vdd, level(signals, node, at)) != want:
+            raise TrimError(f"timing block output {node} is not in trim mode after the reset")
+
+    longest = 0.0
+    for slot, (rows, value, code) in enumerate(writes):
+        start = (RESET_END + slot * SLOT) * 1e-9
+        for bit in range(BITS):
+            if level(signals, f"twg{bit}", start + TD_AT * 1e-9) > 0.1 * vdd:
+                raise TrimError(f"write line {bit} is still high when td moves in slot {slot}")
+        end = start + SLOT * 1e-9 - 0.05e-9
+        held = 0
+        for bit in range(BITS):
+            states = [rail(vdd, level(signals, node, end)) for node in latch_nodes(bit)]
+            if None in states:
+                raise TrimError(f"trim latch {bit} has a node between 10% and 90% of VDD after slot {slot}")
+            if states != [states[0], 1 - states[0], states[0], 1 - states[0]]:
+                raise TrimError(f"trim latch {bit} holds unlike values on its nodes after slot {slot}")
+            held |= states[0] << bit
+        for bit in rows:
+            if (held >> bit) & 1 != value:
+                raise TrimError(f"trim latch {bit} did not take the write of {value} in slot {slot}")
+        if code is not None and held != code:
+            raise TrimError(f"the latches hold {held} after slot {slot}, not {code}")
+        longest = max(longest, write_time(signals, vdd, rows, start))
+    return longest
+
+
+def crossing(signals, name, threshold, after):
+    times, values = signals[name]
+    above = values > threshold
+    for index in np.nonzero(times > after)[0]:
+        if index and above[index] != above[index - 1]:
+            t0, t1 = times[index - 1], times[index]
+            v0, v1 = values[index - 1], values[index]
+            return t0 + (threshold - v0) * (t1 - t0) / (v1 - v0)
+    return None
+
+
+def write_time(signals, vdd, rows, start):
+    """From the first written line at half supply to the last changed node, ns."""
+    rise = crossing(signals, f"twg{rows[0]}", vdd / 2, start)
+    if rise is None:
+        raise TrimError(f"write line {rows[0]} never rose after {start * 1e9:.1f} ns")
+    last = rise
+    for bit in rows:
+        for node in latch_nodes(bit):
+            if rail(vdd, level(signals, node, rise)) is None:
+                continue
+            flip = crossing(signals, node, vdd / 2, rise)
+            if flip is not None and flip < start + (TW_RISE + TW_HIGH) * 1e-9:
+                last = max(last, flip)
+    return (last - rise) * 1e9
 
 
 # ------------------------------------------------------------------------------
@@ -88,9 +372,9 @@ def deck(vdd):
 # ------------------------------------------------------------------------------
 
 def figures(text):
-    """Figures from the log of one trim run, in mV, and the final code."""
+    """Figures from the log of the sense run, in mV, and the final code."""
     found = offset.read(text, ["untrimmed", "final", "end"])
-    codes = CODE.findall(text)
+    codes = [value for name, value in FIGURE.findall(text) if name == "code"]
     if not codes:
         raise TrimError("no code printed by the search")
     try:
@@ -100,6 +384,9 @@ def figures(text):
     if code != int(code) or not 0 <= code <= 31:
         raise TrimError(f"code {code} is not a 5-bit code")
 
+    for label, span, resolution in (("final", SPAN, offset.RESOLUTION), ("end", END_SPAN, END_RESOLUTION)):
+        if abs(found[label]) > 1e3 * (span - resolution):
+            raise TrimError(f"offset {label} = {found[label]} mV lies at the end of its bracket")
     untrimmed = found["untrimmed"]
     reach = abs(untrimmed - found["end"])
     return {
@@ -112,10 +399,18 @@ def figures(text):
 
 def main():
     corner = spice.corner()
+    folder = pathlib.Path(corner["dir"])
+    vdd = corner["vdd"]
     try:
-        spice.run(deck(corner["vdd"]), "trim", expect=["untrimmed_mv", "final_mv", "end_mv"])
-        text = (pathlib.Path(corner["dir"]) / "trim.log").read_text()
+        spice.run(sense_deck(vdd), "trim", expect=["untrimmed_mv", "final_mv", "end_mv"])
+        text = (folder / "trim.log").read_text()
         values = figures(text)
+        writes = schedule(decisions(text), int(offset.read(text, ["untrimmed"])["untrimmed"] > 0))
+        if writes[-2][2] != values["code"]:
+            raise TrimError("the write schedule does not end at the searched code")
+        spice.run(store_deck(vdd, start_code(corner["seed"]), writes), "store")
+        longest = check_store(load(folder / "store.txt", STORE_SAVED), vdd, writes)
+        (folder / "store_write.txt").write_text(f"longest write {longest:.3f} ns\n")
     except (spice.SimulationError, offset.OffsetError, TrimError) as error:
         print(f"trim bench failed: {error}", file=sys.stderr)
         sys.exit(1)

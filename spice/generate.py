@@ -182,7 +182,7 @@ def array():
 def datapath_ports():
     return (["clk", "rst_n", "en", "we"] + [f"a{bit}" for bit in range(5)] + [f"d{bit}" for bit in range(AMPS)]
             + [f"dout{bit}" for bit in range(AMPS)] + [f"q{bit}" for bit in range(AMPS)]
-            + write_lines() + data_lines() + ["fire", "done", "ready", "vdd", "vss"])
+            + write_lines() + data_lines() + ["fire", "done", "ready", "half", "vdd", "vss"])
 
 
 def datapath():
@@ -213,8 +213,10 @@ def huiret():
     lines = banner("huiret.sp", "the macro with its cosimulated trim sequencer")
     lines += [f".subckt huiret {' '.join(ports)}", ""]
     inner = [name if name != "ready" else "ready_core" for name in datapath_ports()]
+    controller = ["clk", "rst_n_ctl"] + controller_ports()[2:]
     lines.append(f"xdatapath {' '.join(inner)} datapath")
-    lines.append(f"xcontrol {' '.join(controller_ports() + ['vdd', 'vss'])} trim_ctrl_cosim")
+    lines.append("xpower half rst_n rst_n_ctl vdd_ctl vdd vss ctl_power")
+    lines.append(f"xcontrol {' '.join(controller + ['vdd_ctl', 'vss'])} trim_ctrl_cosim")
     lines.append("xready ready_core ready vdd vss dout_buffer")
     lines += ["", ".ends huiret"]
     write("huiret.sp", lines)

@@ -119,8 +119,10 @@ xreg_d7 d7     dr7    ck ckb rn vdd vss timing_dff
 * One DICE cell, cleared while rst_n is low and set once by done. Its data
 * pair is done gated by rn, so the clear never depends on the controller and
 * the data stays low while the word line falls at the reset release.
-xrl_blb  done   rn     rl_blb vdd vss timing_nand2
-xrl_bl   rl_blb rl_bl         vdd vss timing_inv   wn=0.5u wp=1u
+* The data drivers are 1 um NMOS, as strong as a write driver of the array,
+* because the cell is written like a bitcell against its own feedback.
+xrl_blb  done   rn     rl_blb vdd vss timing_nand2 wn=1u wp=1.5u lp=0.13u
+xrl_bl   rl_blb rl_bl         vdd vss timing_inv   wn=1u wp=2u lp=0.13u
 xrl_g    done   rdy_n  done_g_n vdd vss timing_nand2
 xrl_wl   rn     done_g_n rl_wl vdd vss timing_nand2 wn=0.5u wp=0.8u
 xready   rl_bl  rl_blb rl_wl  ready_a ready_c vdd vss bitcell
@@ -159,7 +161,7 @@ xtw4_n   tw4    rdy_n  tw4_n  vdd vss timing_nand2
 xtw4     tw4_n  twg4          vdd vss timing_inv   wn=0.6u wp=1.2u
 
 * half step of all eight DACs, on until the ready latch is set
-xhalf_b  rdy    half_b        vdd vss timing_inv
+xhalf_b  rdy_n  half_b        vdd vss timing_inv
 xhalf    half_b half          vdd vss timing_inv   wn=0.3u wp=0.6u
 
 * Access register, the en register of the block. It takes en and ready_s on

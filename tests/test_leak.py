@@ -15,8 +15,6 @@ sys.path.insert(0, str(ROOT / "spice"))
 import make_leak  # noqa: E402
 import make_rw  # noqa: E402
 
-DONE_EDGE = 52
-
 
 def read(name):
     path = ROOT / name
@@ -85,14 +83,23 @@ def rising_edges(deck):
     return [time for (time, level), (_, before) in zip(points[1:], points) if level > before]
 
 
-def test_clock_covers_the_trim_and_stops_before_the_window():
+def test_clock_samples_ready_and_stops_before_the_window():
     deck = read("benches/leak.sp")
-    edges = [edge for edge in rising_edges(deck) if edge > make_leak.RESET_RELEASE_NS]
-    assert len(edges) >= DONE_EDGE + 2
+    edges = rising_edges(deck)
+    assert 1 <= len(edges) <= 4
     window = re.search(r"meas tran i_macro avg i\(vdd\) from=([\d.]+)n to=([\d.]+)n", deck)
     assert window
     assert float(window.group(1)) >= make_leak.clock_stop_ns() + 20
+    assert float(window.group(1)) > max(edges) + 20
     assert float(window.group(2)) > float(window.group(1))
+
+
+def test_sequencer_sits_on_its_switch():
+    deck = read("benches/leak.sp")
+    assert re.search(r"^xpower half rst_n rst_n_ctl vdd_ctl vdd_sw vss ctl_power$", deck, re.M)
+    control = re.search(r"^xcontrol (.*) trim_ctrl_gates$", deck, re.M)
+    assert control and control.group(1).split()[-2:] == ["vdd_ctl", "vss"]
+    assert control.group(1).split()[1] == "rst_n_ctl"
 
 
 def test_every_storage_node_starts_at_a_rail_and_is_checked():
@@ -114,5 +121,7 @@ def test_figures_only_after_every_check():
     deck = read("benches/leak.sp")
     control = deck[deck.index(".control"):]
     assert control.index("if faults = 0") < control.index('echo "per_bit_na')
-    for node in ("xdut.done", "ready"):
+    for node in ("ready", "xdut.xdatapath.xtiming.ready_a", "xdut.xdatapath.xtiming.ready_c"):
         assert f"{node} is not high after the trim" in control
+    for node in ("xdut.vdd_ctl", "xdut.done", "xdut.fire", "xdut.tw4", "xdut.td7"):
+        assert f"{node} is not low after the trim" in control

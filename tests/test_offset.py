@@ -12,21 +12,21 @@ CASES = pathlib.Path(__file__).parent / "cases"
 VDD = 1.2
 
 
-def comparator_deck(output):
+def comparator_deck(output, ends=True):
     """Bisection deck around a behavioural comparator whose q is OUTPUT."""
     fire = lambda vdd, strict=True: offset.firing(vdd, storage=["q"], strict=strict)
-    control = offset.bisection("offset", VDD, -0.08, 0.08, fire=fire)
+    control = offset.bisection("offset", VDD, -0.08, 0.08, fire=fire, ends=ends)
     return ("* synthetic comparator\n"
             f"vbl  bl0  0 dc {VDD}\n"
             f"vblb blb0 0 dc {VDD}\n"
-            f"vsae sae  0 pwl({offset.sae_pwl(VDD, offset.SAE_FALL)})\n"
+            f"vfire sae 0 pwl({offset.pulse(VDD, offset.FIRE_FALL)})\n"
             f"bq   q    0 v = {output}\n"
             "rq   q    0 1k\n"
             ".control\n" + "\n".join(control) + "\n.endc\n.end\n")
 
 
-def measure(tmp_path, output):
-    spice.run(comparator_deck(output), "comparator", folder=tmp_path, expect=["offset_mv"])
+def measure(tmp_path, output, ends=True):
+    spice.run(comparator_deck(output, ends), "comparator", folder=tmp_path, expect=["offset_mv"])
     return offset.read((tmp_path / "comparator.log").read_text(), ["offset"])["offset"]
 
 
@@ -58,6 +58,18 @@ def test_inverted_comparator_fails(tmp_path):
     output = f"(v(bl0) - v(blb0)) > 0.005 ? 0 : {VDD}"
     with pytest.raises(spice.SimulationError, match="not q = 0"):
         measure(tmp_path, output)
+
+
+@pytest.mark.parametrize("known_mv", [12.3, -27.6])
+def test_bisection_without_end_firings(tmp_path, known_mv):
+    output = f"(v(bl0) - v(blb0)) > {known_mv / 1000} ? {VDD} : 0"
+    assert measure(tmp_path, output, ends=False) == pytest.approx(known_mv, abs=0.1)
+    assert comparator_deck(output, ends=False).count("\ntran ") < comparator_deck(output).count("\ntran ")
+
+
+def test_dead_comparator_without_end_firings_ends_at_bracket(tmp_path):
+    # the caller rejects this result; the trim bench tests do that
+    assert measure(tmp_path, "0", ends=False) == pytest.approx(80.0, abs=0.1)
 
 
 def test_mid_rail_output_fails(tmp_path):

@@ -47,6 +47,19 @@ def expected_code(offset, flips=()):
 # Bench
 # ------------------------------------------------------------------------------
 
+# Clock and trim store of both benches: a row follows td while its write line
+# is high.
+STORE = """  always #5 clk = ~clk;
+
+  logic [4:0] code [8];
+
+  always @(tw or td)
+    for (int k = 0; k < 5; k++)
+      if (tw[k] === 1'b1)
+        for (int s = 0; s < 8; s++)
+          code[s][k] = td[s];
+"""
+
 BENCH = """
 `timescale 1ns/1ps
 
@@ -68,17 +81,7 @@ module bench;
 
   trim_ctrl dut (.*);
 
-  always #5 clk = ~clk;
-
-  // trim store: a row follows td while its write line is high
-  logic [4:0] code [8];
-
-  always @(tw or td)
-    for (int k = 0; k < 5; k++)
-      if (tw[k] === 1'b1)
-        for (int s = 0; s < 8; s++)
-          code[s][k] = td[s];
-
+{store}
   // comparators, answering shortly after fire rises
   int run = 0;
   int firing = 0;
@@ -222,7 +225,8 @@ def simulate(folder, offsets, start=None, flips=None, blind=0):
         start=", ".join(str(value) for value in start),
         flips=", ".join(f"16'h{mask:04x}" for mask in masks),
         blind=blind,
-        hold=HOLD_CYCLES)
+        hold=HOLD_CYCLES,
+        store=STORE)
     source = folder / "bench.sv"
     source.write_text(text)
     image = folder / "bench.vvp"
@@ -334,16 +338,7 @@ module wrapped;
   wire       fire = out[13];
   wire       done = out[14];
 
-  always #5 clk = ~clk;
-
-  logic [4:0] code [8];
-
-  always @(tw or td)
-    for (int k = 0; k < 5; k++)
-      if (tw[k] === 1'b1)
-        for (int s = 0; s < 8; s++)
-          code[s][k] = td[s];
-
+{store}
   always @(posedge fire) begin
     #0.3;
     for (int s = 0; s < 8; s++)
@@ -363,7 +358,7 @@ endmodule
 
 def cosimulate(folder, offsets, blind=0):
     source = folder / "wrapped.sv"
-    source.write_text(WRAPPED.format(offsets=", ".join(f"{value:.3f}" for value in offsets), blind=blind))
+    source.write_text(WRAPPED.format(offsets=", ".join(f"{value:.3f}" for value in offsets), blind=blind, store=STORE))
     image = folder / "wrapped.vvp"
     subprocess.run(["iverilog", "-g2012", "-o", str(image), str(CONTROLLER), str(WRAPPER), str(source)],
                    check=True, capture_output=True, text=True)

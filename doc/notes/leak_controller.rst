@@ -57,37 +57,79 @@ netlist                                corner    current, nA
 The first try decoded a ten-phase counter and updated the vote and td
 registers case by case. Writing each update as one and-or term a slice, and
 letting fire tell the halves of a firing step apart, removed one flip-flop
-and 16 gates. At 186 nA the sequencer is under its 200 nA budget, so it needs no
-header PMOS, and it stays on the macro supply. The leak bench measures it
-again inside the whole macro.
+and 16 gates. Alone, at 186 nA, the sequencer was under its 200 nA budget.
 
-3 Leak bench
+3 Inside the macro
+------------------
+
+The leak bench then ran the gate netlist inside the whole macro: the
+datapath started in its state after a trim (ready latch set, codes in the
+trim latches) and the sequencer ran its trim on a clock of its own behind
+the closed ready gate, then stopped. At ff, 1.32 V, 27 C the sequencer drew
+202.5 nA and the rest of the macro 285.9 nA, 2.18 nA a bit with the lumped
+cells (schematic, computed from the printed currents of ``signoff sim
+signoff/huiret.toml leak --corner ff``, whose check of the ready output
+failed in that run because the datapath clock never ran). The array and
+periphery had grown from 166 nA with the trim store, the ready latch and the
+larger slices, so the sequencer's 200 nA no longer fitted under 2 nA a bit.
+
+The sequencer is therefore switched off once the ready latch is set
+(``spice/ctl_power.sp``). A 40 um PMOS header, 0.2 um long, feeds its rail
+while the ready latch is clear, and an NMOS clamp holds the rail at 0 V once
+it is set, so that no output of the sequencer can float at a few hundred
+millivolts into the gates and trim stores it feeds. Its reset is held until
+its rail has passed a detector's threshold, so that a short reset cannot
+release a sequencer that is still powering up. Reset clears the ready latch,
+which turns the header on, so every trim starts from a freshly powered and
+reset sequencer. Once the sequencer is off it holds nothing, which the trim
+store makes safe.
+
+The switch was checked with the gate netlist run through its whole trim on
+it, at ss (1.08 V, 125 C, schematic, ``make ctl-power``). A latch of bench
+gates stands in for the ready latch: set from an earlier trim, cleared at
+1 ns and set again by done. The macro's reset is released at 1.2 ns, while
+the sequencer's rail is still rising. The results are listed below.
+
+==========================================  ==========
+figure                                      ss
+==========================================  ==========
+done, rising edge after the reset release   52
+largest drop of the rail while running      114.6 mV
+reset release after the rail passes VDD/2   0.69 ns
+rail once the ready latch is set            0.4 mV
+switch and sequencer current after that     13.2 nA
+==========================================  ==========
+
+While the rail comes up, done rises to 0.35 V for about 0.5 ns before the
+sequencer's reset takes hold. The whole-macro bench cannot show this,
+because its sequencer is cosimulated.
+
+4 Leak bench
 ------------
 
-The leak bench holds the whole macro with the sequencer's gate netlist in
-place of the cosimulated controller. The sequencer has a supply source of
-its own, so that its share can be printed, and the bench drivers have
-another. The supply is at VDD from the start and every DICE node starts at
-a rail: the trim latches hold hostile codes, the ready latch is set and the
-31 transistor cells hold a checkerboard, so both stored values are present.
-Reset is released at 15 ns and the clock runs at 10 ns with en low for 57
-edges, then stops low. The sequencer raises done on the 52nd edge, which
-sets the ready latch and gates its clock, so it reaches its state after the
-trim by itself. The supply currents are averaged over 50 ns, starting 50 ns
-after the last clock edge.
+The leak bench holds the whole macro with the sequencer's gate netlist and
+its power switch in place of the cosimulated controller. The switch and the
+sequencer have a supply source of their own, so that their share can be
+printed, and the bench drivers have another. The supply is at VDD from the
+start and every DICE node starts at a rail: the ready latch is set, the trim
+latches hold codes with both values in every bit and the 31 transistor cells
+hold a checkerboard, so both stored values are present. The clock runs three
+edges with en low, so that the falling-edge sampler takes the ready latch,
+and then stops low. The supply currents are averaged over 50 ns, starting
+30 ns after the last clock edge.
 
 The bench prints its figures only if, when the window opens, every storage
-node lies outside 10% to 90% of VDD, done, both ready-latch nodes and the
-ready output are high, and every write line and fire are low. The figures
-are listed below.
+node lies outside 10% to 90% of VDD, both ready-latch nodes and the ready
+output are high, and the sequencer's rail, done, every write line, every
+data line and fire are low. The figures are listed below.
 
 ===============  ==========================================================
 figure           content
 ===============  ==========================================================
 per_bit_na       macro and sequencer, plus 225 times the worse transistor
                  cell less one lumped cell's devices, over 256
-macro_na         macro and sequencer supply current
-controller_na    sequencer supply current alone
+macro_na         macro, sequencer and switch supply current
+controller_na    sequencer and its switch alone
 cell_na          the worse of the two reference cells, each on its own
                  supply with both bitlines at VDD
 ===============  ==========================================================
@@ -97,7 +139,16 @@ stored 0, two to its stored 1 and four word-line gates. The bench holds one
 set of those devices, biased as in standby, on a source of its own, so each
 of the 256 cells is counted once at the current of a transistor cell.
 
-The trim takes most of the run's CPU time. With a stand-in trim store of
-five bitcells and a td buffer, the deck took 1478 s at reltol 1e-4 and 735 s
-at 1e-3 at ff, 27 C (schematic), and per_bit_na moved from 1.819 to
-1.821 nA. The deck runs at 1e-3.
+The results are given below (schematic, ``signoff sim signoff/huiret.toml
+leak --corner ff``).
+
+========================  =========  =========  ================  =======
+corner                    per bit    macro      sequencer, switch cell
+========================  =========  =========  ================  =======
+ff, 1.32 V, 27 C          1.380 nA   284.7 nA   3.76 nA           0.406 nA
+ff, 1.32 V, -40 C         0.329 nA   70.4 nA    0.42 nA           0.072 nA
+========================  =========  =========  ================  =======
+
+The deck keeps the configuration's reltol of 1e-4. At 1e-3 the run at ff,
+27 C took 149 s instead of 173 s but gave 1.446 nA a bit (301.5 nA in
+the macro), 5% above the 1e-4 figure, so the figure depends on it.

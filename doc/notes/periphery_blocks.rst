@@ -153,6 +153,11 @@ The sense time is set by the chain stage named on the ``xsae_r`` line of
 6.1 How they were run
 ---------------------
 
+These five decks were deleted once the whole-macro benches (rw, leak and
+guard) came to exercise every periphery block in CI. The figures below are
+kept as the record of the blocks' first design. No current run reproduces
+them, and the timing block has since gained the ready latch and its gates.
+
 The five testbenches are plain ngspice decks written for ``signoff sim``.
 They are not yet entries of the signoff configuration, so they were run by
 hand in a folder of their own, with the kit's ``.spiceinit`` beside the deck,

@@ -16,3 +16,9 @@ the supply ramp then stopped with "timestep too small" near 3.5 ns in three of
 nine runs (tt sample 1, ss and sf). The deck keeps the configuration's 1e-4,
 which passed the ramp in each of those cases, and a 1 Tohm shunt on every
 node. Its time limit in the configuration is 60 minutes.
+
+The ramp has since gone: the supply is at VDD from the start and every
+storage node starts from an initial condition (the note on the initial
+state). Without it the deck runs at reltol 1e-3 with no time-step failure
+in any corner so far, and the profile and the attempts that set its
+tolerance are in the note on where the bench's time goes.

@@ -14,3 +14,8 @@ about ten times too strong.
 The DAC is now a set of NMOS capacitors from sp and sn to the code lines,
 which is what the long devices were in effect. A unit of 0.15 um by 0.17 um
 gives the step, and no current flows at DC.
+
+The NMOS capacitors faded at sf as sp neared their threshold, and their step
+grew 2.5 times from sf to fs. The DAC is now a set of PMOS units in
+accumulation with the gate on lp or ln, 0.15 um by 0.26 um each, whose load
+stays flat down to 0 V. These units draw no current at DC either.

@@ -15,3 +15,12 @@ The mid-code step still reaches about 1.4 mean steps in one sample at ff
 of the remaining spread was not separated. The half step keeps the residual
 under the 5 mV limit in every run so far, with little to spare at the fast
 corners.
+
+The figures above are of the earlier slice. The DAC now sits on lp and
+ln, and bits 3 and 4 are still split into 4-finger devices. Its code lines are driven by inverters three times wider
+than needed to hold a line, because a line that bounces when lp and ln fall
+feeds the next inverter and couples ln back onto lp. The step across the mid
+code was 1.3 mean steps with inverters of one times that width and 1.15 with
+three times (schematic, run not recorded). Over 200 samples the residual
+after trim is at most 3.40 mV at sf and FS_OMAX mV at fs (schematic, offset
+tail runs at sf and fs).

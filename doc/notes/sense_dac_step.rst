@@ -11,3 +11,12 @@ the larger step is paid in residual offset. The half step keeps the residual
 within half a step, 3.4 mV at fs, and the mid-code DNL adds to that against
 the 5 mV limit. The budget line of the step is therefore not met at fs,
 while the binding rows are judged by the trim bench at every corner.
+
+The DAC has since moved to PMOS units in accumulation on lp and ln, where
+the step grows 1.6 times from sf to fs, and the unit length is set for
+2.6 mV at sf. Over 200 samples the mean step is about 2.43 mV at sf and
+FS_STEP mV at fs, a ratio of FS_RATIO (schematic, offset tail runs at sf and
+fs, the mean reach divided by 16). The sf step lies a little under the
+budget line. The 40 mV reach above was set for the earlier slice's offset.
+With the resized pairs the untrimmed rms at sf is 4.90 mV, and the least
+reach of 35.86 mV still leaves a range margin of 25.59 mV.

@@ -17,3 +17,15 @@ smaller reset devices each moved it by less than 0.01 ns.
 The shortfall of 0.06 ns is open. The read access budget totals 1.75 ns
 against the 4.0 ns limit of the access row, and the rw bench measures the
 access with this slice in place.
+
+The figures above belong to the earlier slice. The set and reset PMOS on lp
+and ln have since given way to detect inverters with second inverters and
+drivers, because the Miller charge of a PMOS gate on lp or ln loaded the
+falling side only when q was about to change. The tail is now 9 um, and the
+input and NMOS latch pairs are split into 2 um by 0.3 um devices. A driver
+that waited for the losing side to recover took 0.77 ns at ss (schematic,
+run not recorded), so the drivers follow the detect inverters at once and
+the short dip of q near balance is accepted. No resolve time of the present slice
+from 30 mV at ss is recorded yet. Near balance q leaves mid-rail only after
+up to about 1.46 ns at tt, which sets the length of the firing in the trim
+bench (see the note on the time step of the offset bisection).

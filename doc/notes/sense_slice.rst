@@ -7,17 +7,37 @@ Sense slice: trimmed StrongARM
 
 The sense slice serves one bit of the macro. It holds the PMOS precharge and
 equalize of the bit's two columns, the 2:1 PMOS read mux, a StrongARM latch
-with an NMOS input pair, the 5-bit trim DAC of the latch and the output
-latch that holds q while the StrongARM is reset. Column 0 is the even column
-of the bit and column 1 the odd one. The mux connects the selected column's
-bl to the + input and its blb to the - input, so q is 1 when bl was the
-higher at evaluation.
+with an NMOS input pair, the 5-bit trim DAC of the latch and the SR latch
+that holds q while the StrongARM is reset. Column 0 is the even column of
+the bit and column 1 the odd one. The mux connects the selected column's bl
+to the + input and its blb to the - input, so q is 1 when bl was the higher
+at evaluation.
 
-The input pair is 4 um by 0.3 um. Its length is kept at 0.3 um because the
-kit draws a length mismatch of 2 nm per device whatever its length. The tail
-is switched by sae, and four PMOS reset lp, ln, sp and sn to VDD while sae
-is low. lp and ln each drive the gate of one set or reset PMOS of the output
-latch, so the load on the StrongARM does not depend on the state of q.
+Every pair is split into equal devices, because the kit draws its 2 nm
+length mismatch once a device. The mux is two 1 um by 0.26 um PMOS a side.
+The kickback of the input pair flows through the mux, so a mismatch of its
+resistance appears as offset. The input pair and the NMOS latch pair are each
+four 2 um by 0.3 um devices a side (8 um), placed as a cross-quad. The latch
+pair gets as much area as the input pair because it passes its own mismatch
+on at about 1.2 times the gain of the input pair. The PMOS latch pair is two
+0.8 um by 0.2 um devices a side and is kept light because it slows the sag
+of lp and ln. The tail is 9 um wide for the resolve time at ss and is
+switched by sae. Four small PMOS reset lp, ln, sp and sn to VDD while sae is
+low.
+
+The SR latch loads lp and ln with one detect inverter each (lp_b, ln_b),
+whose input load does not depend on q. Their threshold is above half supply
+so that they catch the falling side early. Second inverters (lp_d, ln_d)
+drive the set PMOS of q and qb, and lp_b and ln_b drive the clear NMOS. A
+weak, long keeper holds q while the StrongARM is reset and never fights the
+drivers. Near balance both sides sag to about 40% of VDD before they part,
+so the detect inverter of the losing side fires too and pulls q toward the
+other value until its side recovers. A driver that waited for the other side
+to recover removed that dip but took 0.77 ns at ss, so the dip is accepted.
+
+The trim code comes from five DICE latches of the trim store, which are
+written like a memory row through the write lines gated by the timing block.
+The ready latch in the timing block closes those write lines after the trim.
 
 The subcircuit is ``sense_slice`` with the ports below.
 
@@ -28,8 +48,9 @@ bl0, blb0, bl1, blb1    bitlines of column 0 and column 1
 pre_n                   low: precharge and equalize of both columns on
 sel0_n, sel1_n          low: the column's bl to the + input, blb to the -
 sae                     high: evaluate, low: StrongARM reset
-t4 .. t0                trim code, t4 the MSB, offset-binary (16 adds nothing)
-half                    high: half-step element on, during the search only
+t4 .. t0                trim code from the trim store, t4 the MSB,
+                        offset-binary (16 adds nothing)
+half                    high: half-step unit on, during the search only
 q                       1 when the + input was the higher, held while sae is low
 vdd, vss                supply
 ======================  =====================================================
@@ -37,27 +58,34 @@ vdd, vss                supply
 2 Trim DAC
 ==========
 
-The DAC is a set of NMOS capacitors from sp and sn (gate) to code lines
-(source and drain). A capacitor loads its node while its line is low, which
-slows that side of the StrongARM. A set bit loads sn and a clear bit loads
-sp, so the total load is the same at every code and a higher code makes
-q = 1 more likely. Each finger is a unit of 0.15 um by 0.17 um, and one unit
-is half a step. The DAC draws no bias current.
+The DAC is a set of PMOS accumulation capacitors with the gate on lp or ln
+and source, drain and well on a code line. While its line is low the unit is
+in accumulation and loads its node, and that load stays flat as the node
+falls to 0 V. While its line is high the unit is depleted and nearly off. A
+loaded node falls more slowly. A set bit loads ln and a clear bit loads lp,
+so the total load is the same at every code and a higher code makes q = 1
+more likely. Each finger is a unit of 0.15 um by 0.26 um, and one unit
+is half a step. The length is set for a step of 2.6 mV at sf. The DAC draws
+no bias current.
 
 The elements of the DAC are listed in the following table.
 
 =========  ===================  ===============================================
 element    units                connected
 =========  ===================  ===============================================
-bit i      2^i on each side     sn while the bit is set, sp while it is clear
-fixed      1                    sp always, cancels the excess of code 16
-half       1                    sp while half is high
-balance    2, held off          sn, equal numbers of off units at code 16
+bit i      2^i on each side     ln while the bit is set, lp while it is clear
+fixed      1                    lp always, cancels the excess of code 16
+half       1                    lp while half is high
+balance    2, held off          ln, so both nodes carry 17 off units at code 16
 =========  ===================  ===============================================
 
-The code lines are driven by inverters scaled with the capacitance on each
-line, so that every line bounces alike when sp and sn fall. Bits 3 and 4
-are built of separate 4-finger devices to average the length mismatch.
+Bits 3 and 4 are built of separate 4-finger devices to average the length
+mismatch. Each code line and its units sit in a well of their own. The code
+lines are driven by inverters scaled with the units on each line and made
+three times wider than holding the line needs. A line that bounces when lp
+and ln fall feeds the next inverter and couples ln back onto lp. With
+inverters of one times that width the step across the mid code was 1.3 mean
+steps, and with three times it is 1.15.
 
 With no mismatch the half step moves the offset by half a step toward
 q = 0, so the mid code with half on never presents an exact balance. The
@@ -67,19 +95,68 @@ residual with half off is then centred within half a step.
 3 Trim testbench
 ================
 
-The trim bench (``huiret.trim_bench``) runs one slice in one ngspice
-session, so that every measurement sees the same mismatch draw. The
-bitlines are driven from sources at VDD through about 100 ohm of rsil, and
-every digital input comes from a source through the bench driver. q is
-loaded with 5 fF and a two-inverter buffer. Each firing is a transient of
-1.3 ns with a 5 ps step, starts from reset, checks that q, qb, lp and ln sit
-at a rail before sae rises, and reads q after sae has fallen again.
+The trim bench (``huiret.trim_bench``) makes two ngspice runs for each
+sample. The sense run measures the offsets and runs the search on the
+slice. The store run then makes the search's writes through the timing block
+into a trim store.
 
-The offset is found by bisection on the bitline difference, one side
-lowered, to 0.1 mV. The bench measures the offset at the mid code with half
-off, runs the search with precharge and half on, measures the offset at the
-searched code with half off, and measures it again at the end code on the
-side of the offset (31 for a positive offset, 0 for a negative one).
+The sense run keeps one slice in one ngspice session, so every measurement
+sees the same mismatch draw. Column 0 is selected, and its bitlines are
+driven from sources at VDD through about 100 ohm of rsil. Every digital
+input comes from a source through the bench driver. q is loaded with 5 fF
+and a two-inverter buffer. The deck carries ``.option rshunt=1e12
+noopiter``, for the reason given in the note on the singular matrix with
+the DAC weight fault, sections 2 and 3.
+
+Each firing is a transient of 1.6 ns with a largest step of 10 ps that
+starts from reset. q, qb, lp and ln must sit at a rail at 0.15 ns, before
+sae rises, and q is read at 1.6 ns while sae is still high. A q between
+10% and 90% of VDD is fired again with sae held for 3 ns, as the controller
+holds it for a whole cycle. A q still undecided after that is taken at half
+supply, as the controller's input bridge takes it, and a bisection stops at
+that input because it is the balance point.
+
+The sense run takes the steps below in order. Each bisection lowers one
+bitline source by the tried difference.
+
+==========  =========  ====  ===============================================
+step        code       half  method
+==========  =========  ====  ===============================================
+untrimmed   16         off   bisection over +-80 mV to 0.1 mV, after
+                             firings at -80 mV and +80 mV that must give
+                             q = 0 and q = 1
+search      trial      on    three firings a bit at zero input, precharge on
+final       searched   off   bisection over +-80 mV to 0.1 mV
+end         31 or 0    off   bisection over +-200 mV to 0.5 mV, code 31 for
+                             a positive untrimmed offset
+==========  =========  ====  ===============================================
+
+The final and end bisections skip the bracket-end firings. A result at a
+bracket end fails the run instead, so a dead or inverted latch cannot pass.
+
+The search is the controller's algorithm written in the ngspice control
+script, and it is the bench's method. From bit 4 down to bit 0 the slice
+fires three times at the trial code. A majority of q = 1 means the code is
+too high and clears the trial bit, and the next bit is then set as the next
+trial. The controller's own search runs in the whole-macro bench rw, which
+counts every trim latch that differs from the code the controller meant.
+
+The store run replays the search's decisions as row writes. The controller's
+mid-code write comes first (rows 3 to 0 with td = 0, then row 4 with
+td = 1). For each bit the trial row is rewritten with its decision and the
+next trial row is set, and last the end code is written to every row in one
+slot. Each write is a slot of 6 ns in which td moves at 0.2 ns, while every
+write line is low, and the write line is high from 1 ns for 4 ns. The write
+lines pass the gates that the ready latch closes. The ready latch starts set,
+as after a trim, so the reset must clear it. Each write line also carries
+the access gates of seven other trim stores and 14.4 fF of wire, as in a
+macro of eight slices. The trim latches start from 01111 on odd samples,
+where a search that skipped the mid-code write would end at 15, and from
+10011 on even ones, a previous code whose low bits such a search would keep.
+The store run fails if the reset leaves ready set or the timing block out of
+trim mode, if td moves while a write line is high, or if after any write a
+latch node lies between 10% and 90% of VDD or the latches hold other than
+the code meant.
 
 The printed figures are given in the following table.
 
@@ -93,16 +170,33 @@ range_margin_mv   offset shift from the mid code to the end code, less
 code              searched code
 ================  ==========================================================
 
-The search in this bench is a successive-approximation loop in the
-control script, one firing a bit. It stands in for the controller and the
-timing block's trim path, which are not yet in the bench, so the code that
-the bench prints is not yet the controller's.
+At tt a run takes about 34 s of CPU, of which the sense run takes about
+19 s (49 firings) and the store run about 15 s (schematic, ``signoff sim
+signoff/huiret.toml trim --corner tt --samples 2``).
 
 4 Results
 =========
 
-The trim bench was run at each corner over the 20 fixed-seed samples of the
-offset rows, on the schematic, with the stand-in search. Offsets are in mV.
+The present slice has been run at tt with two samples and at sf and fs with
+200 samples each, all on the schematic. The tt figures come from ``signoff
+sim signoff/huiret.toml trim --corner tt --samples 2``, and the sf and fs
+figures from the offset tail runs (see the note on the offset tail at sf and
+fs, section 2). Offsets are in mV.
+
+======  =======  ==============  ================  ===========  ===============  ======
+corner  samples  untrimmed, rms  untrimmed, worst  after trim,  range margin,    codes
+                                                   worst        least
+======  =======  ==============  ================  ===========  ===============  ======
+tt      2        --              1.05              1.05         46.83            16
+sf      200      4.90            14.88             3.40         25.59            10..21
+fs      FS_N     FS_RMS          FS_UMAX           FS_OMAX      FS_MMIN          FS_CODES
+======  =======  ==============  ================  ===========  ===============  ======
+
+The figures below are of the earlier slice (single-device pairs and NMOS
+DAC units on sp and sn) and are kept for history. The trim bench was run at
+each corner over the 20 fixed-seed samples of the offset rows, on the
+schematic, with the successive-approximation search that the bench used
+then. Offsets are in mV.
 
 ======  ================  ===========  ===============  =======  ==========
 corner  untrimmed, worst  after trim,  range margin,    codes    mean step
@@ -115,13 +209,14 @@ sf      27.5              1.37         16.2             5..25    2.7..2.8
 fs      31.8              4.41         79.1             11..19   6.7..7.0
 ======  ================  ===========  ===============  =======  ==========
 
-The untrimmed offset has a sigma of 7.3 mV to 8.8 mV over the 20 samples,
-with about -2.6 mV of it systematic at tt. The least reach over the samples
-is 40.3 mV toward code 31 and 43.5 mV toward code 0, both at sf. The mean
-step is the measured reach divided by 16 toward code 0 or 15 toward code 31.
+On the earlier slice the untrimmed offset had a sigma of 7.3 mV to 8.8 mV
+over the 20 samples, with about -2.6 mV of it systematic at tt. The least
+reach over the samples was 40.3 mV toward code 31 and 43.5 mV toward code 0,
+both at sf. The mean step is the measured reach divided by 16 toward code 0
+or 15 toward code 31.
 
-Other figures of the slice, with no mismatch, are given in the following
-table.
+Other figures of the earlier slice, with no mismatch, are given in the
+following table.
 
 ===================================================  ===========
 figure                                               value
@@ -137,12 +232,13 @@ one trim bench run, CPU                              25 s to 29 s
 
 The following items are not met or not yet done.
 
-- The resolve time is 0.31 ns at ss against 0.25 ns.
-- The step spreads from 2.7 mV at sf to 6.7 mV at fs against the budget of
-  2.6 mV to 4.5 mV, and the mid-code DNL reached about 0.4 step in one
-  sample at ff and one at fs, against 0.3 step at 3 sigma. The residual
-  after trim reached 4.41 mV of the 5 mV limit there.
-- The standby current of 7.0 nA is above the aim of a few nA.
-- The search is a stand-in. The controller and the timing block's trim
-  path are to replace it in the bench.
-- A run takes 25 s to 29 s of CPU against about 20 s planned.
+- The resolve time from 30 mV at ss was 0.31 ns against 0.25 ns on the
+  earlier slice. No resolve time of the present slice is recorded yet.
+- The mean step of the present slice is about 2.43 mV at sf and FS_STEP mV
+  at fs against the budget of 2.6 mV to 4.5 mV (see the note on the spread
+  of the trim step over corners).
+- The standby current was 7.0 nA on the earlier slice, above the aim of a
+  few nA. No standby figure of the present slice is recorded yet.
+- The offset rows at tt, ss and ff over 20 samples have no recorded run of
+  the present slice.
+- A run takes about 34 s of CPU at tt against about 20 s planned.

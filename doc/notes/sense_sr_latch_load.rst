@@ -12,3 +12,10 @@ the StrongARM reads as an offset of more than 30 mV.
 The output latch now loads lp and ln with one PMOS gate each, off while the
 StrongARM is reset, and the two sides are sized alike. Rule: nothing on lp
 or ln may depend on q.
+
+A single PMOS gate on each node did not hold the rule in full. Its Miller
+charge loaded the falling side only when q was about to change, which moved
+the offset by 7 mV with the previous decision (schematic, run not
+recorded). lp and ln now drive one detect inverter each, whose input load is
+the same whatever q holds. The trim DAC also sits on lp and ln, and its load
+changes with the code only, equally on both sides.

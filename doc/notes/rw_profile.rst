@@ -1,0 +1,77 @@
+==================================
+Whole-macro bench: where time goes
+==================================
+
+1 Profile
+=========
+
+One rw run at tt was profiled with ``rusage all`` and the raw time points
+written before ``linearize`` (schematic, reltol 1e-3, the macro before the
+sequencer's power switch, ``signoff sim signoff/huiret.toml rw --corner tt
+--samples 0`` on a copy of the project with those two lines added). The
+deck simulates 2,913 MOS devices (2,805 in the macro, 108 in the bench
+drivers) and the cosimulated sequencer, 9,815 circuit equations in all.
+
+The run's counters are listed below.
+
+====================================  ==========
+counter                               value
+====================================  ==========
+time points, accepted                 10,904
+time points, rejected                 2,630
+transient iterations                  60,433
+iterations a time point               4.46
+analysis time                         879.6 s
+device evaluation (matrix load)       813.3 s
+matrix factor and solve               33.5 s
+truncation error                      14.8 s
+====================================  ==========
+
+Device evaluation takes 92% of the time, about 13.5 ms an iteration, so the
+cost of a run is its iteration count. The matrix itself is cheap with KLU.
+
+The accepted points fall into the bench's three phases as follows.
+
+=====================  =========  ===========  ====================
+phase                  span, ns   points       points a clock cycle
+=====================  =========  ===========  ====================
+reset                  0 to 25    125
+trim                   25 to 550  3,449        about 65
+accesses               550 to     7,329        about 105
+                       1,240
+=====================  =========  ===========  ====================
+
+Within a cycle the points gather at the two clock edges: an access cycle
+takes about 55 points in the 2 ns after the rising edge and 20 at the
+falling edge, a trim cycle about 35 and 15. Between edges the 1 ns step
+limit sets about one point a nanosecond. The PWL sources have 1,297
+corners (493 of them on the clock), and each dac bridge of the sequencer
+adds a breakpoint at each output change, so about a tenth of the points
+are breakpoints. The rest follow the truncation
+error through the edges of the access path, which is the work the bench
+exists to do.
+
+2 Attempts
+==========
+
+The trim and the 68 accesses are fixed by the sequencer (52 cycles) and by
+the checkerboard and its inverse on the 17 words held in transistor cells,
+so the attempts went to the solver's settings. Each is listed with its CPU
+time a run at tt and whether the figures held.
+
+=====================================  ===========  ========================
+setting                                CPU a run    figures
+=====================================  ===========  ========================
+reltol 1e-4 (the first landing)        about 30 min reference
+reltol 1e-3                            14.7 min     errors 0, access and
+                                                    idd as at 1e-4 within
+                                                    the runs' spread
+reltol 3e-3                            12.5 min     7 read errors at tt and
+                                                    at ss: rejected
+=====================================  ===========  ========================
+
+At 3e-3 bits 0 to 6 of the critical row's odd word read 0 where 1 was
+written, in both corners, and at 1e-3 every bit read right, so the
+figures depend on the tolerance above 1e-3 and the deck keeps 1e-3. With
+the supply at VDD from the start (the note on the initial state) the ramp
+that needed 1e-4 is gone.

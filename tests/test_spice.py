@@ -1,0 +1,37 @@
+# ==============================================================================
+# test_spice.py : fatal lines of an ngspice log
+# ==============================================================================
+
+from huiret import spice
+
+SINGULAR = "Warning: singular matrix:  check node n.x1.xp.nsg13_lv_pmos#GP"
+
+
+def test_clean_log_has_no_fatal_line():
+    assert spice.fatal("Circuit: test\nNo. of Data Rows : 10\nx = 1\n") == []
+
+
+def test_singular_matrix_outside_stepping_is_fatal():
+    assert spice.fatal(f"Using KLU\n{SINGULAR}\nNote: Starting dynamic gmin stepping\n"
+                       "Note: Dynamic gmin stepping completed\n") == [SINGULAR]
+
+
+def test_singular_matrix_in_completed_stepping_is_forgiven():
+    text = f"Note: Starting dynamic gmin stepping\n{SINGULAR}\nNote: Dynamic gmin stepping completed\n"
+    assert spice.fatal(text) == []
+
+
+def test_singular_matrix_in_failed_stepping_is_fatal():
+    text = (f"Note: Starting dynamic gmin stepping\n{SINGULAR}\nWarning: Dynamic gmin stepping failed\n"
+            "Note: Starting source stepping\nError: source stepping failed\n")
+    assert SINGULAR in spice.fatal(text)
+
+
+def test_singular_matrix_in_unfinished_stepping_is_fatal():
+    assert spice.fatal(f"Note: Starting true gmin stepping\n{SINGULAR}\n") == [SINGULAR]
+
+
+def test_other_fatal_lines_are_kept():
+    text = "Error: no such vector q\nNote: Starting source stepping\nNote: Source stepping completed\n" \
+           "doAnalyses: TRAN:  Timestep too small; time = 1e-9\n"
+    assert len(spice.fatal(text)) == 2

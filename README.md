@@ -10,7 +10,7 @@ a slice), and so is ready (the ready latch in the timing block). A
 SystemVerilog sequencer writes the mid code, runs the successive-approximation
 search of all eight amplifiers after reset, sets the ready latch and gates its
 own clock. The ready latch then closes every path from the sequencer to the
-analog blocks. The macro runs from a single 1.08 V to 1.32 V supply between
+analog blocks and switches the sequencer's supply off. The macro runs from a single 1.08 V to 1.32 V supply between
 -40 C and 125 C, one access per clock at up to 100 MHz.
 
 ## 1 Block diagram
@@ -37,6 +37,10 @@ The blocks and their main signals are shown below.
    |   |        +-----------+  q[7:0]                                          |
    |   +--------| trim_ctrl |<-----------------------------------------------+
    |            +-----------+  (SystemVerilog sequencer; Icarus in the benches)
+   |                  ^ vdd_ctl, rst_n_ctl
+   |            +-----------+
+   |            | ctl_power |<-- half (ready latch clear), rst_n
+   |            +-----------+  (header switch, rail clamp, reset hold)
    +-- ready (sampled on the falling clock edge)
 ```
 
@@ -91,13 +95,22 @@ Two commands do all the set-up on a fresh machine:
 
 | command | does |
 |---|---|
-| `make sim` | builds the controller, runs the whole macro at tt (rw bench) and writes `doc/critical_read.png` |
-| `make check` | builds the controller and runs the Python and Icarus tests |
+| `make sim` | installs the Python packages, builds the sequencer, runs the whole macro at tt (rw bench) and writes `doc/critical_read.png` |
+| `make check` | installs the Python packages, builds the sequencer and runs the Python and Icarus tests |
 
-The test command that CI runs is `make ci` (through `.ci/run`): it builds
-everything from source, runs pytest and runs `signoff run signoff/huiret.toml`
-whole. Python 3 with numpy, scipy, pytest and matplotlib, ngspice with
+Both install the Python packages that the scripts and tests import from
+`requirements.txt`, which `.ci/run` uses too. The test command that CI runs
+is `make ci` (through `.ci/run`): it builds everything from source, runs
+pytest and runs `signoff run signoff/huiret.toml` whole. ngspice with
 d_cosim, Icarus Verilog and Yosys are used as installed.
+
+Two longer records are make targets outside CI, and their results are in
+the notes named below.
+
+| command | does | note |
+|---|---|---|
+| `make offset-tail` | trim bench with 200 samples at sf and at fs | offset tail |
+| `make ctl-power` | the synthesised sequencer through its trim on its power switch at ss | standby current of the controller |
 
 ## 5 Files
 
