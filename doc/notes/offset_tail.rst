@@ -26,23 +26,28 @@ The figures over all samples that ran are given in the following table
 (schematic). Offsets are in mV, and the reach is the range margin plus the
 untrimmed offset.
 
-============================  ==============  ==============
-figure                        sf              fs
-============================  ==============  ==============
-samples with figures          200 of 200      FS_N of 200
-untrimmed, rms                4.90            FS_RMS
-untrimmed, largest            14.88           FS_UMAX
-after trim, largest           3.40 (s. 154)   FS_OMAX_AT
-after trim, mean              0.70            FS_OMEAN
-after trim, over 5 mV         none            FS_OVER
-range margin, least           25.59 (s. 33)   FS_MMIN_AT
-reach, least .. largest       35.86 .. 41.80  FS_REACH
-reach, mean                   38.88           FS_RMEAN
-mean step (mean reach / 16)   2.43            FS_STEP
-codes                         10 .. 21        FS_CODES
-============================  ==============  ==============
+============================  ==================  ==================
+figure                        sf                  fs
+============================  ==================  ==================
+samples with figures          200 of 200          200 of 200
+untrimmed, rms                4.90                6.24
+untrimmed, largest            14.88               18.95
+after trim, largest           3.40 (sample 154)   3.48 (sample 41)
+after trim, mean              0.70                1.10
+after trim, over 5 mV         none                none
+range margin, least           25.59 (sample 33)   43.95 (sample 33)
+reach, least .. largest       35.86 .. 41.80      56.17 .. 64.22
+reach, mean                   38.88               60.51
+mean step (mean reach / 16)   2.43                3.78
+codes                         10 .. 21            11 .. 20
+============================  ==================  ==================
 
-FS_SUMMARY
+Both corners meet the rows offset and trim_range in every sample. The
+largest residual is 3.48 mV at fs (sample 41) against the specification's
+limit of 5 mV, and the least range margin is 25.59 mV at sf (sample 33). The
+mean step grows 1.56 times from sf to fs. The untrimmed offset is wider at
+fs than at sf (6.24 mV against 4.90 mV rms), and the cause of that
+difference was not separated by a run.
 
 3 Failures
 ==========
@@ -70,10 +75,17 @@ sample  untrimmed  after trim  range margin  code
 192     1.76       1.84        38.48         15
 ======  =========  ==========  ============  ====
 
-The sf table in section 2 includes these three samples. FS_FAILURES
+The sf figures in section 2 include these three samples.
+
+At fs all 200 samples ran through in one pass, with the wrapper that
+forgives a completed stepping. The store runs of samples 123 and 136 met the
+singular-matrix warning inside dynamic gmin stepping that completed (at the
+noise node of ``xtim.xreg_rdy.xslave_fb.xnb`` and at the internal gate of
+``xtim.xreg_a1.xmaster.xpa``), and both samples passed.
 
 4 CPU time
 ==========
 
 The sf run took 6042 s of CPU for its 200 samples on 4 cores, about 30 s a
-sample. FS_CPU
+sample, and 1602 s of wall time. The fs run took 5880 s of CPU for its 200
+samples on 3 cores, about 29 s a sample, and 2018 s of wall time.

@@ -56,22 +56,31 @@ exists to do.
 
 The trim and the 68 accesses are fixed by the sequencer (52 cycles) and by
 the checkerboard and its inverse on the 17 words held in transistor cells,
-so the attempts went to the solver's settings. Each is listed with its CPU
-time a run at tt and whether the figures held.
+so the attempts went to the solver's settings. Each was run at tt (and the
+last two at ss as well) on the macro with its power switch, one run a core
+with other runs beside it, and is listed with its CPU time a run at tt and
+its figures at tt (schematic, ``signoff sim signoff/huiret.toml rw --corner
+tt,ss --samples 0`` on copies of the project that differ in the deck's
+option line alone).
 
-=====================================  ===========  ========================
-setting                                CPU a run    figures
-=====================================  ===========  ========================
-reltol 1e-4 (the first landing)        about 30 min reference
-reltol 1e-3                            14.7 min     errors 0, access and
-                                                    idd as at 1e-4 within
-                                                    the runs' spread
-reltol 3e-3                            12.5 min     7 read errors at tt and
-                                                    at ss: rejected
-=====================================  ===========  ========================
+======================  ==========  ======  ==========  ========  ==========
+setting                 CPU a run   errors  access_ns   idd_ua    verdict
+======================  ==========  ======  ==========  ========  ==========
+reltol 1e-4             34.6 min    0       1.205       212.2     reference
+reltol 1e-3             15.1 min    0       1.231       214.6     kept
+reltol 3e-3             12.5 min    7       1.249       216.3     rejected
+reltol 1e-3, trap       13.6 min    0       1.301       214.6     rejected
+======================  ==========  ======  ==========  ========  ==========
 
-At 3e-3 bits 0 to 6 of the critical row's odd word read 0 where 1 was
-written, in both corners, and at 1e-3 every bit read right, so the
-figures depend on the tolerance above 1e-3 and the deck keeps 1e-3. With
-the supply at VDD from the start (the note on the initial state) the ramp
-that needed 1e-4 is gone.
+At 1e-3 the access time is 26 ps (2.2%) longer and the supply current 1.1%
+higher than at 1e-4, both on the pessimistic side, and every bit, code and
+ready cycle is the same. At 3e-3 bits 0 to 6 of the critical row's odd
+word read 0 where 1 was written, at tt and at ss, so the figures depend on
+the tolerance above 1e-3. The trapezoidal method saved 10% and moved the
+access time by 8% (1.301 ns at tt, 2.043 ns at ss against 1.947 ns), so it
+was not kept either. With the supply at VDD from the start (the note on the
+initial state) the ramp that needed 1e-4 is gone.
+
+No setting brought rw near the 8 CPU minutes that the plan budgets. The
+deck runs at reltol 1e-3 with gear integration, about 15 CPU minutes a run,
+and the CI time that follows from it is recorded in the README.

@@ -22,5 +22,5 @@ than needed to hold a line, because a line that bounces when lp and ln fall
 feeds the next inverter and couples ln back onto lp. The step across the mid
 code was 1.3 mean steps with inverters of one times that width and 1.15 with
 three times (schematic, run not recorded). Over 200 samples the residual
-after trim is at most 3.40 mV at sf and FS_OMAX mV at fs (schematic, offset
+after trim is at most 3.40 mV at sf and 3.48 mV at fs (schematic, offset
 tail runs at sf and fs).

@@ -15,7 +15,7 @@ while the binding rows are judged by the trim bench at every corner.
 The DAC has since moved to PMOS units in accumulation on lp and ln, where
 the step grows 1.6 times from sf to fs, and the unit length is set for
 2.6 mV at sf. Over 200 samples the mean step is about 2.43 mV at sf and
-FS_STEP mV at fs, a ratio of FS_RATIO (schematic, offset tail runs at sf and
+3.78 mV at fs, a ratio of 1.56 (schematic, offset tail runs at sf and
 fs, the mean reach divided by 16). The sf step lies a little under the
 budget line. The 40 mV reach above was set for the earlier slice's offset.
 With the resized pairs the untrimmed rms at sf is 4.90 mV, and the least

@@ -79,13 +79,18 @@ in mV.
 ==========================  ================  ===========  ===========
 figure                      landed (CI run)   present, sf  present, fs
 ==========================  ================  ===========  ===========
-untrimmed, rms              about 12          4.90         FS_RMS
-untrimmed, largest          31.8              14.88        FS_UMAX
-mean step                   2.7 .. 6.6        2.43         FS_STEP
-after trim, largest         4.41 (fs)         3.40         FS_OMAX
-range margin, least         16.2 (sf)         25.59        FS_MMIN
+untrimmed, rms              about 12          4.90         6.24
+untrimmed, largest          31.8              14.88        18.95
+mean step                   2.7 .. 6.6        2.43         3.78
+after trim, largest         4.41 (fs)         3.40         3.48
+range margin, least         16.2 (sf)         25.59        43.95
 ==========================  ================  ===========  ===========
 
 The mean step is the mean reach over the samples divided by 16. At sf the
 least reach is 35.86 mV, which covers more than seven times the rms of
-4.90 mV. FS_RESULT
+4.90 mV. At fs the residual after trim is at most 3.48 mV against the
+specification's limit of 5 mV, and no sample of either corner exceeds the
+limit. The mean step grows 1.56 times from sf to fs, against 2.5 times on
+the landed slice. The untrimmed rms is larger at fs than at sf (6.24 mV
+against 4.90 mV), and the cause of that difference was not separated by a
+run.

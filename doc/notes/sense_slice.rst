@@ -189,7 +189,7 @@ corner  samples  untrimmed, rms  untrimmed, worst  after trim,  range margin,   
 ======  =======  ==============  ================  ===========  ===============  ======
 tt      2        --              1.05              1.05         46.83            16
 sf      200      4.90            14.88             3.40         25.59            10..21
-fs      FS_N     FS_RMS          FS_UMAX           FS_OMAX      FS_MMIN          FS_CODES
+fs      200      6.24            18.95             3.48         43.95            11..20
 ======  =======  ==============  ================  ===========  ===============  ======
 
 The figures below are of the earlier slice (single-device pairs and NMOS
@@ -234,8 +234,8 @@ The following items are not met or not yet done.
 
 - The resolve time from 30 mV at ss was 0.31 ns against 0.25 ns on the
   earlier slice. No resolve time of the present slice is recorded yet.
-- The mean step of the present slice is about 2.43 mV at sf and FS_STEP mV
-  at fs against the budget of 2.6 mV to 4.5 mV (see the note on the spread
+- The mean step of the present slice is about 2.43 mV at sf, a little under
+  the budget line of 2.6 mV, and 3.78 mV at fs (see the note on the spread
   of the trim step over corners).
 - The standby current was 7.0 nA on the earlier slice, above the aim of a
   few nA. No standby figure of the present slice is recorded yet.
