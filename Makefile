@@ -63,7 +63,7 @@ check: deps rtl
 
 sim: deps all
 	signoff sim signoff/huiret.toml rw --corner tt
-	$(PYTHON) -m huiret.plot_read build/signoff/huiret.sim.rw/spec/rw/tt doc/critical_read.png
+	$(PYTHON) -m huiret.plot_read build/signoff/huiret.sim.rw/spec/rw/tt build/critical_read.png
 
 signoff: all
 	signoff run signoff/huiret.toml

@@ -155,7 +155,9 @@ The last column names the test or run that covers each finding.
      - minor
      - The datasheet's read curve toggles dout at ss with the clock-to-data
        time marked.
-     - datasheet plot (not yet made; listed as pending).
+     - ``doc/critical_read.png``, made by ``huiret/plot_read.py`` from the
+       CI run's rw folder at ss: a read that toggles dout7, with the clock
+       to data time marked.
    * - 19
      - The untrimmed offset had an rms of about 12 mV and the step ran from
        2.7 mV at sf to 6.6 mV at fs, so the sf reach was under four sigma

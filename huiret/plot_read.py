@@ -50,7 +50,7 @@ def main(argv):
         axis.axvline(crossing - edge, color="black", linewidth=0.8, linestyle="--")
         axis.annotate(f"clock to dout7 {crossing - edge:.3f} ns", (crossing - edge, supply / 2),
                       xytext=(6, 6), textcoords="offset points", fontsize=7)
-    axis.set_title("Critical read toggling dout7, row 15 column 15")
+    axis.set_title(f"Critical read toggling dout7, row 15 column 15, {folder.name}")
     axis.grid(alpha=0.3)
     axis.legend(fontsize=7, loc="center right")
     figure.tight_layout()

@@ -139,15 +139,18 @@ stored 0, two to its stored 1 and four word-line gates. The bench holds one
 set of those devices, biased as in standby, on a source of its own, so each
 of the 256 cells is counted once at the current of a transistor cell.
 
-The results are given below (schematic, ``signoff sim signoff/huiret.toml
-leak --corner ff``).
+The results are given below (schematic; ff at 27 C and ss and fs at 125 C
+from the whole CI run, ff at -40 C from ``signoff sim signoff/huiret.toml
+leak --corner ff``). Currents are in nA.
 
-========================  =========  =========  ================  =======
-corner                    per bit    macro      sequencer, switch cell
-========================  =========  =========  ================  =======
-ff, 1.32 V, 27 C          1.380 nA   284.7 nA   3.76 nA           0.406 nA
-ff, 1.32 V, -40 C         0.329 nA   70.4 nA    0.42 nA           0.072 nA
-========================  =========  =========  ================  =======
+=================  =======  ======  ====================  =====
+corner             per bit  macro   sequencer and switch  cell
+=================  =======  ======  ====================  =====
+ff, 1.32 V, 27 C   1.380    284.7   3.76                  0.406
+ss, 1.08 V, 125 C  1.100    253.2   12.56                 0.175
+fs, 1.32 V, 125 C  11.56    2497    27.31                 3.770
+ff, 1.32 V, -40 C  0.329    70.4    0.42                  0.072
+=================  =======  ======  ====================  =====
 
 The deck keeps the configuration's reltol of 1e-4. At 1e-3 the run at ff,
 27 C took 149 s instead of 173 s but gave 1.446 nA a bit (301.5 nA in

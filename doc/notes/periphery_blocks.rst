@@ -113,14 +113,14 @@ and output stage than the data and ready registers.
 
 The outputs in each mode are given in the following table.
 
-===========  =====  ===  ==============  ==============  ==========  ==========
-mode         pre_n  wle  sel0_n          sel1_n          wen0, wen1  sae
-===========  =====  ===  ==============  ==============  ==========  ==========
-trim         0      0    0               1               0           fire
-idle         0      0    1               1               0           0
-read         1      1    0 if a0 = 0     0 if a0 = 1     0           chain
-write        1      1    1               1               wen<a0> = 1 0
-===========  =====  ===  ==============  ==============  ==========  ==========
+===========  =====  ===  ==============  ==============  ===========  ==========
+mode         pre_n  wle  sel0_n          sel1_n          wen0, wen1   sae
+===========  =====  ===  ==============  ==============  ===========  ==========
+trim         0      0    0               1               0            fire
+idle         0      0    1               1               0            0
+read         1      1    0 if a0 = 0     0 if a0 = 1     0            chain
+write        1      1    1               1               wen<a0> = 1  0
+===========  =====  ===  ==============  ==============  ===========  ==========
 
 Trim mode holds while ready_s is low, which includes reset, and every
 access is ignored. In trim mode sae is fire through two gates and a buffer.

@@ -13,8 +13,14 @@ finding 2 is open again in the macro: a trim that walks the wrong way would
 still read right. The fix is not built yet. The sense enable has to follow the
 word line much more closely, or the read current has to fall (a weaker or
 underdriven access path), so that the split at the sense enable sits near
-30 mV at ss. The rw bench prints ``split_mv`` at every corner for review, and
-the item stays in the pending list.
+30 mV at ss. The rw bench prints ``split_mv`` at every corner for review.
+
+The split is no row of the specification, and the access and supply rows
+are met with the present sense point, so the item is no longer on the
+pending list. The replica word line that would set the sense point is the
+first step beyond the specification. Meanwhile rw counts every trim latch
+that differs from the code the sequencer meant as an error, so a trim that
+walks the wrong way now fails rw although every read is right.
 
 The same plot shows blb of the critical column pulled from 1.2 V to about
 0.8 V while the latch evaluates, with the mux still on. That is the

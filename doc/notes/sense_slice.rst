@@ -177,17 +177,20 @@ signoff/huiret.toml trim --corner tt --samples 2``).
 4 Results
 =========
 
-The present slice has been run at tt with two samples and at sf and fs with
-200 samples each, all on the schematic. The tt figures come from ``signoff
-sim signoff/huiret.toml trim --corner tt --samples 2``, and the sf and fs
-figures from the offset tail runs (see the note on the offset tail at sf and
-fs, section 2). Offsets are in mV.
+The present slice was run at every corner over the 20 fixed-seed samples of
+the offset rows in the whole CI run (``.ci/run`` on a clean clone, schematic),
+and at sf and fs with 200 samples each in the offset tail runs (see the
+note on the offset tail at sf and fs, section 2). Offsets are in mV.
 
 ======  =======  ==============  ================  ===========  ===============  ======
 corner  samples  untrimmed, rms  untrimmed, worst  after trim,  range margin,    codes
                                                    worst        least
 ======  =======  ==============  ================  ===========  ===============  ======
-tt      2        --              1.05              1.05         46.83            16
+tt      20       6.30            13.40             2.62         37.70            12..19
+ss      20       6.17            12.77             1.91         33.79            12..20
+ff      20       6.64            14.73             2.23         35.74            12..20
+sf      20       5.71            10.98             1.52         27.54            12..20
+fs      20       7.44            16.99             2.15         44.34            12..19
 sf      200      4.90            14.88             3.40         25.59            10..21
 fs      200      6.24            18.95             3.48         43.95            11..20
 ======  =======  ==============  ================  ===========  ===============  ======
@@ -239,6 +242,4 @@ The following items are not met or not yet done.
   of the trim step over corners).
 - The standby current was 7.0 nA on the earlier slice, above the aim of a
   few nA. No standby figure of the present slice is recorded yet.
-- The offset rows at tt, ss and ff over 20 samples have no recorded run of
-  the present slice.
 - A run takes about 34 s of CPU at tt against about 20 s planned.

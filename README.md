@@ -46,38 +46,66 @@ The blocks and their main signals are shown below.
 
 ## 2 Results
 
-The table below gives the figures of the specification's rows as they stand.
-Every figure is on the schematic (no block is drawn yet) and names the run
-that made it. Runs named `rw` are `signoff sim signoff/huiret.toml rw --corner C`;
-the others are the benches of the same name.
+The table below gives the figures of the specification's rows and of the
+project's own rows as they stand. Every figure is on the schematic (no block
+is drawn yet) and comes from one whole CI run (`.ci/run` on a clean clone of
+this project, `signoff run signoff/huiret.toml`, 2026-12-24), unless its run
+column names another.
 
-| row | limit | figure | corner | source | run |
+| row | limit | figure | corners | source | run |
 |---|---|---|---|---|---|
-| function_tt (errors) | 0 bits | 0 in every sample | tt, 3 samples | schematic | rw (CI run) |
-| function (errors) | 0 bits | 0 at every corner | tt ss ff sf fs | schematic | rw (CI run) |
-| access | 4.0 ns at ss | 1.802 ns (stretch 2.5 ns met) | ss | schematic | rw (CI run) |
-| supply_current | 300 uA at tt | 154.1 uA | tt | schematic | rw (CI run) |
-| offset (after trim) | 5 mV | 4.41 mV worst | 5 corners x 20 samples | schematic | trim |
-| trim_range | 0 mV | 16.2 mV least | 5 corners x 20 samples | schematic | trim |
-| offset_untrimmed (reported) | none | 31.8 mV worst | 5 corners x 20 samples | schematic | trim |
-| hold_snm | 200 mV | 408.5 mV worst | 5 corners x 20 samples | schematic | snm |
-| read_snm_stretch | 100 mV | 139.3 mV worst | 5 corners x 20 samples | schematic | snm |
-| strike (flips) | 0 | 0 | 5 corners | schematic | strike |
-| leakage | 2 nA a bit at ff 27 C | 3.92 nA (unmet) | ff, 27 C | schematic | leak --corner ff |
-| leakage_hot (reported) | none | 2.60 nA at ss, 19.07 nA at fs | ss, fs | schematic | leak (CI run) |
+| function_tt (errors) | 0 bits | 0 in every sample | tt, 3 samples | schematic | CI |
+| function (errors) | 0 bits | 0 at every corner | tt ss ff sf fs | schematic | CI |
+| access | 4.0 ns at ss | 1.947 ns (stretch 2.5 ns met) | ss | schematic | CI |
+| supply_current | 300 uA at tt | 214.6 uA | tt | schematic | CI |
+| offset (after trim) | 5 mV | 2.62 mV worst (tt sample 15) | 5 corners x 20 samples | schematic | CI |
+| trim_range | 0 mV | 27.54 mV least (sf sample 19) | 5 corners x 20 samples | schematic | CI |
+| offset_untrimmed (reported) | none | 16.99 mV worst, rms 5.7 to 7.4 mV a corner | 5 corners x 20 samples | schematic | CI |
+| hold_snm | 200 mV | 408.5 mV worst (ss sample 12) | 5 corners x 20 samples | schematic | CI |
+| read_snm_stretch | 100 mV | 139.3 mV worst (fs sample 1) | 5 corners x 20 samples | schematic | CI |
+| strike (flips) | 0 | 0 | 5 corners | schematic | CI |
+| leakage | 2 nA a bit at ff 27 C | 1.380 nA | ff, 27 C | schematic | CI |
+| leakage_hot (reported) | none | 1.10 nA at ss, 11.56 nA at fs | ss, fs | schematic | CI |
+| offset_typical (own) | 5 mV | 2.62 mV worst | tt, 20 samples | schematic | CI |
+| guard (own) | 0 events | 0 at every corner | tt ss ff sf fs | schematic | CI |
 
-The access time is 1.149 ns at tt, 1.456 ns at sf, 1.025 ns at fs and
-0.772 ns at ff (rw, CI run). The offset rows come from the trim bench, whose search is
-a successive approximation in the ngspice control script standing in for the
-controller; the controller's own search runs in rw, which prints the eight
-codes (10 to 22 over the tt samples, 15 or 16 without mismatch). The critical
-read at tt, from the rw run at tt of the CI run, is plotted below.
+The rw figures at each corner are listed below (CI run). Every run read
+every bit right, and every trim latch held the code that the sequencer
+meant, with done on the 52nd edge after the reset release.
+
+| corner | access_ns | idd_ua | split_mv | codes |
+|---|---|---|---|---|
+| tt | 1.231 | 214.6 | 903.4 | all 16 |
+| ss | 1.947 | 189.8 | 754.9 | all 16 |
+| ff | 0.835 | 245.0 | 1001 | all 16 |
+| sf | 1.549 | 188.6 | 727.1 | all 16 |
+| fs | 1.117 | 251.6 | 923.3 | all 16 |
+| tt, samples 1 to 3 | 1.236 to 1.252 | 217.4 to 218.5 | 874.7 to 931.5 | 15 to 20 |
+
+The offset rows come from the trim bench. Its search is the sequencer's
+algorithm, a successive approximation with the majority of three firings a
+bit, written in the bench's ngspice control script, and each of its row
+writes goes through the timing block's ready gate into a trim store loaded
+as by eight slices. That is the bench's method, because 100 runs of the
+whole macro with the sequencer would not fit CI. The sequencer's own search
+runs in rw, which counts every trim latch that differs from the code the
+sequencer meant as an error. The offset tail over 200 samples at sf and at
+fs (`make offset-tail`) left 3.40 mV and 3.48 mV at most, with a least range
+margin of 25.59 mV (see the offset tail note).
+
+The supply current is taken over the read and the write of the critical
+row's two words, where every bit is a transistor cell (see the note on the
+supply current window). The sequencer is switched off once ready is set, and
+its rail is clamped, so it adds 3.8 nA to the standby current at ff, 27 C
+(leak bench, `signoff sim signoff/huiret.toml leak --corner ff`).
+
+The critical read at ss from the CI run, a read that toggles dout7, is
+plotted below (made by `python3 -m huiret.plot_read` from the run's folder).
 
 ![critical read](doc/critical_read.png)
 
 The model, logic, reset and flow rows have no bench yet. Every open item,
-with its reason and best figure, is listed in `signoff/pending`, which CI
-prints.
+with its reason, is listed in `signoff/pending`, which CI prints.
 
 The macro has no feedback amplifier and no self-biased block, so no stability
 or start-up row applies.
@@ -95,7 +123,7 @@ Two commands do all the set-up on a fresh machine:
 
 | command | does |
 |---|---|
-| `make sim` | installs the Python packages, builds the sequencer, runs the whole macro at tt (rw bench) and writes `doc/critical_read.png` |
+| `make sim` | installs the Python packages, builds the sequencer, runs the whole macro at tt (rw bench) and plots its critical read into `build/critical_read.png` |
 | `make check` | installs the Python packages, builds the sequencer and runs the Python and Icarus tests |
 
 Both install the Python packages that the scripts and tests import from
@@ -117,9 +145,9 @@ the notes named below.
 | folder | content |
 |---|---|
 | `spice/` | one block a file; `generate.py` types out the upper levels and the controller's interface |
-| `rtl/` | trim controller and its d_cosim wrapper |
+| `rtl/` | trim sequencer and its d_cosim wrapper |
 | `flow/` | Yosys synthesis of the controller onto sg13g2_stdcell |
-| `benches/` | ngspice decks; `make_rw.py` and `make_leak.py` type out the long ones |
+| `benches/` | ngspice decks; `make_rw.py`, `make_leak.py` and `make_guard.py` type out the long ones |
 | `huiret/` | measurement scripts (SNM, strike threshold, offset, rw figures) |
 | `tests/` | pytest; `cases/` written here, `faults/` planted test bugs |
 | `doc/` | design review table and design notes |
@@ -127,11 +155,19 @@ the notes named below.
 
 ## 6 CI time
 
-One whole CI run on a clean clone beside the project took about 51 minutes of
-wall time on 8 cores (00:32 to 01:24 by the machine's clock), against the
-plan's aim of 30 minutes. The specification check took 2,248 s, and the
-longest bench is rw: each of its eight runs (tt with three mismatch samples,
-ss, ff, sf, fs) took about 30 minutes on one thread, against the plan's
-estimate of 8 CPU minutes. The planted faults took the remaining 15 minutes.
-That run ended in SIGNOFF FAIL on the fault check of `dac_weight_swap`, which
-is now in the pending list with its reason.
+The whole CI run on a clean clone took 1,704 s of wall time on 8 cores and
+12,515 s (209 minutes) of CPU time, as `.ci/run` printed them, and ended in
+SIGNOFF OPEN with every failed item on the pending list. The aim of 30
+minutes of wall time on 8 cores is met. The budget of 180 CPU minutes is
+not, so a 2-core machine would need about 105 minutes, within the
+120-minute limit of CI with little to spare.
+
+The longest bench is rw: its eight runs (tt, tt with three mismatch samples,
+ss, ff, sf and fs) took 7,811 s, the sum of their run times on one core each,
+and the longest 1,005 s, against a budget of 8 minutes a run. The trim bench
+took 2,833 s over its 100 runs, guard 595 s, leak 505 s, snm and strike 71 s,
+and the two planted faults 177 s of wall time (each figure a sum of run
+times). rw was profiled and three solver settings were tried (see the note on
+where the bench's time goes). Its tolerance went from 1e-4 to 1e-3, which
+halved the run, while 3e-3 gave read errors and the trapezoidal method moved
+the access time by 8%, so neither was kept.
