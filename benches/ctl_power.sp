@@ -40,13 +40,13 @@ xnb y b vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 xdclr  clr_s   clr   vdrv 0 drive
 xlatch_q  clr  ready_n ready   vdrv 0 bench_nor2
-xlatch_qb done ready   ready_n vdrv 0 bench_nor2
+xlatch_qb done  ready   ready_n vdrv 0 bench_nor2
 xdhalf ready_n half  vdrv 0 drive
 .ic v(ready)={vdd} v(ready_n)=0
 
-xpower half rst_n rst_n_ctl vdd_ctl vdd 0 ctl_power
+xpower half rst_n done_ctl rst_n_ctl done vdd_ctl vdd 0 ctl_power
 xctl   clk rst_n_ctl q_one q_zero q_one q_zero q_zero q_one q_zero q_one
-+      tw0 tw1 tw2 tw3 tw4 td0 td1 td2 td3 td4 td5 td6 td7 fire done vdd_ctl 0 trim_ctrl_gates
++      tw0 tw1 tw2 tw3 tw4 td0 td1 td2 td3 td4 td5 td6 td7 fire done_ctl vdd_ctl 0 trim_ctrl_gates
 
 * loads of the gates and trim stores behind every output
 ctw0  tw0  0 5f
@@ -63,7 +63,8 @@ ctd5  td5  0 5f
 ctd6  td6  0 5f
 ctd7  td7  0 5f
 cfire fire 0 5f
-cdone done 0 5f
+cdone done_ctl 0 5f
+cdone_iso done 0 5f
 
 * ------------------------------------------------------------------------------
 * Run
@@ -71,7 +72,7 @@ cdone done 0 5f
 
 .ic v(vdd_ctl)=0
 
-.save v(vdd) v(clk) v(rst_n) v(rst_n_ctl) v(vdd_ctl) v(done) v(half) v(fire) v(tw4) v(td0) i(vdd)
+.save v(vdd) v(clk) v(rst_n) v(rst_n_ctl) v(vdd_ctl) v(done_ctl) v(done) v(half) v(fire) v(tw4) v(td0) i(vdd)
 
 .control
 tran 20p 600n 0 0.5n
@@ -88,6 +89,13 @@ let drop_mv = (supply - rail_min) * 1000
 meas tran rail_off find v(vdd_ctl) at=590n
 let off_mv = rail_off * 1000
 
+* done while the rail comes up, before the first clock edge, at the
+* sequencer's output and after the isolation
+meas tran ctl_early max v(done_ctl) from=0 to=9n
+let ctl_early_mv = ctl_early * 1000
+meas tran done_early max v(done) from=0 to=9n
+let early_mv = done_early * 1000
+
 * reset release behind the rail
 meas tran t_rail when v(vdd_ctl)=$&mid rise=1
 meas tran t_release when v(rst_n_ctl)=$&mid rise=1
@@ -102,7 +110,9 @@ echo "drop_mv = $&drop_mv"
 echo "off_mv = $&off_mv"
 echo "release_ns = $&release_ns"
 echo "off_na = $&off_na"
-wrdata ctl_power.txt v(clk) v(rst_n_ctl) v(vdd_ctl) v(done) v(half) i(vdd)
+echo "ctl_early_mv = $&ctl_early_mv"
+echo "early_mv = $&early_mv"
+wrdata ctl_power.txt v(clk) v(rst_n_ctl) v(vdd_ctl) v(done_ctl) v(done) v(half) i(vdd)
 .endc
 
 .end

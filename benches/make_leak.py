@@ -94,8 +94,9 @@ def deck():
         "* their share can be printed.",
         ".subckt huiret_gates " + " ".join(inputs + outputs + ["ready", "vdd", "vdd_sw", "vss"]),
         "xdatapath " + " ".join(datapath) + " datapath",
-        "xpower half rst_n rst_n_ctl vdd_ctl vdd_sw vss ctl_power",
-        "xcontrol " + " ".join(["clk", "rst_n_ctl"] + controller[2:]) + " vdd_ctl vss trim_ctrl_gates",
+        "xpower half rst_n done_ctl rst_n_ctl done vdd_ctl vdd_sw vss ctl_power",
+        "xcontrol " + " ".join(["clk", "rst_n_ctl"] + [name if name != "done" else "done_ctl" for name in controller[2:]])
+        + " vdd_ctl vss trim_ctrl_gates",
         "xready ready_core ready vdd vss dout_buffer",
         ".ends huiret_gates",
     ]
@@ -161,7 +162,7 @@ def deck():
     # checks at the window
     stored = list(start)
     high = [f"{PREFIX}.xtiming.ready_a", f"{PREFIX}.xtiming.ready_c", "ready"]
-    low = ["xdut.vdd_ctl", "xdut.done"] + [f"xdut.tw{bit}" for bit in range(TRIM_BITS)] + ["xdut.fire"] \
+    low = ["xdut.vdd_ctl", "xdut.done_ctl", "xdut.done"] + [f"xdut.tw{bit}" for bit in range(TRIM_BITS)] + ["xdut.fire"] \
         + [f"xdut.td{bit}" for bit in range(BITS)]
     begin = clock_stop_ns() + SETTLE_NS
     end = begin + WINDOW_NS

@@ -213,9 +213,9 @@ def huiret():
     lines = banner("huiret.sp", "the macro with its cosimulated trim sequencer")
     lines += [f".subckt huiret {' '.join(ports)}", ""]
     inner = [name if name != "ready" else "ready_core" for name in datapath_ports()]
-    controller = ["clk", "rst_n_ctl"] + controller_ports()[2:]
+    controller = ["clk", "rst_n_ctl"] + [name if name != "done" else "done_ctl" for name in controller_ports()[2:]]
     lines.append(f"xdatapath {' '.join(inner)} datapath")
-    lines.append("xpower half rst_n rst_n_ctl vdd_ctl vdd vss ctl_power")
+    lines.append("xpower half rst_n done_ctl rst_n_ctl done vdd_ctl vdd vss ctl_power")
     lines.append(f"xcontrol {' '.join(controller + ['vdd_ctl', 'vss'])} trim_ctrl_cosim")
     lines.append("xready ready_core ready vdd vss dout_buffer")
     lines += ["", ".ends huiret"]

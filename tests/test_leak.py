@@ -96,10 +96,11 @@ def test_clock_samples_ready_and_stops_before_the_window():
 
 def test_sequencer_sits_on_its_switch():
     deck = read("benches/leak.sp")
-    assert re.search(r"^xpower half rst_n rst_n_ctl vdd_ctl vdd_sw vss ctl_power$", deck, re.M)
+    assert re.search(r"^xpower half rst_n done_ctl rst_n_ctl done vdd_ctl vdd_sw vss ctl_power$", deck, re.M)
     control = re.search(r"^xcontrol (.*) trim_ctrl_gates$", deck, re.M)
     assert control and control.group(1).split()[-2:] == ["vdd_ctl", "vss"]
     assert control.group(1).split()[1] == "rst_n_ctl"
+    assert control.group(1).split()[-3] == "done_ctl"
 
 
 def test_every_storage_node_starts_at_a_rail_and_is_checked():
@@ -123,5 +124,5 @@ def test_figures_only_after_every_check():
     assert control.index("if faults = 0") < control.index('echo "per_bit_na')
     for node in ("ready", "xdut.xdatapath.xtiming.ready_a", "xdut.xdatapath.xtiming.ready_c"):
         assert f"{node} is not high after the trim" in control
-    for node in ("xdut.vdd_ctl", "xdut.done", "xdut.fire", "xdut.tw4", "xdut.td7"):
+    for node in ("xdut.vdd_ctl", "xdut.done_ctl", "xdut.done", "xdut.fire", "xdut.tw4", "xdut.td7"):
         assert f"{node} is not low after the trim" in control

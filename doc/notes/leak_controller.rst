@@ -78,31 +78,39 @@ The sequencer is therefore switched off once the ready latch is set
 while the ready latch is clear, and an NMOS clamp holds the rail at 0 V once
 it is set, so that no output of the sequencer can float at a few hundred
 millivolts into the gates and trim stores it feeds. Its reset is held until
-its rail has passed a detector's threshold, so that a short reset cannot
-release a sequencer that is still powering up. Reset clears the ready latch,
+its rail has passed a detector's threshold, near 0.75 VDD, so that a short
+reset cannot release a sequencer that is still powering up, and its done
+output reaches the ready latch only through an isolation gate that the same
+reset holds low. Reset clears the ready latch,
 which turns the header on, so every trim starts from a freshly powered and
 reset sequencer. Once the sequencer is off it holds nothing, which the trim
 store makes safe.
 
 The switch was checked with the gate netlist run through its whole trim on
-it, at ss (1.08 V, 125 C, schematic, ``make ctl-power``). A latch of bench
-gates stands in for the ready latch: set from an earlier trim, cleared at
-1 ns and set again by done. The macro's reset is released at 1.2 ns, while
-the sequencer's rail is still rising. The results are listed below.
+it at every corner (schematic, ``make ctl-power`` at ss and the same bench
+with ``--corner tt,ss,ff,sf,fs``). A latch of bench gates stands in for the
+ready latch: set from an earlier trim, cleared at 1 ns and set again by
+done. The macro's reset is released at 1.2 ns, while the sequencer's rail is
+still rising. The results are listed below.
 
-==========================================  ==========
-figure                                      ss
-==========================================  ==========
-done, rising edge after the reset release   52
-largest drop of the rail while running      114.6 mV
-reset release after the rail passes VDD/2   0.69 ns
-rail once the ready latch is set            0.4 mV
-switch and sequencer current after that     13.2 nA
-==========================================  ==========
+=================================================  =====  =====  =====  =====  =====
+figure                                             tt     ss     ff     sf     fs
+=================================================  =====  =====  =====  =====  =====
+done, rising edge after the reset release          52     52     52     52     52
+largest drop of the rail while running, mV         141    115    171    100    189
+reset release after the rail passes VDD/2, ns      0.56   0.89   0.60   0.58   0.59
+done at the sequencer while powering up, mV        417    359    472    389    454
+done after the isolation while powering up, mV     7.7    6.8    9.7    7.6    8.9
+rail once the ready latch is set, mV               0.23   0.49   0.14   0.18   0.28
+switch and sequencer current after that, nA        1.6    14.6   1.1    0.7    36.1
+=================================================  =====  =====  =====  =====  =====
 
-While the rail comes up, done rises to 0.35 V for about 0.5 ns before the
-sequencer's reset takes hold. The whole-macro bench cannot show this,
-because its sequencer is cosimulated.
+The first version of the switch had no isolation gate, and the same bench
+showed done rising to between 347 mV (ss) and 477 mV (ff) for about 0.5 ns
+while the rail came up, before the sequencer's reset took hold. With the
+macro's reset already released, that pulse went straight to the ready
+latch's set path. The whole-macro bench cannot show this, because its
+sequencer is cosimulated.
 
 4 Leak bench
 ------------
