@@ -147,17 +147,18 @@ stored 0, two to its stored 1 and four word-line gates. The bench holds one
 set of those devices, biased as in standby, on a source of its own, so each
 of the 256 cells is counted once at the current of a transistor cell.
 
-The results are given below (schematic; ff at 27 C and ss and fs at 125 C
-from the whole CI run, ff at -40 C from ``signoff sim signoff/huiret.toml
-leak --corner ff``). Currents are in nA.
+The results of the whole CI run are given below (schematic, with the
+isolation gate and the raised detector threshold). Currents are in nA.
+Before those two changes the same run gave 1.380 nA a bit at ff, 27 C,
+with 3.76 nA in the sequencer and its switch, and ``signoff sim
+signoff/huiret.toml leak --corner ff`` gave 0.329 nA a bit at ff, -40 C.
 
 =================  =======  ======  ====================  =====
 corner             per bit  macro   sequencer and switch  cell
 =================  =======  ======  ====================  =====
-ff, 1.32 V, 27 C   1.380    284.7   3.76                  0.406
-ss, 1.08 V, 125 C  1.100    253.2   12.56                 0.175
-fs, 1.32 V, 125 C  11.56    2497    27.31                 3.770
-ff, 1.32 V, -40 C  0.329    70.4    0.42                  0.072
+ff, 1.32 V, 27 C   1.385    285.9   5.05                  0.406
+ss, 1.08 V, 125 C  1.103    253.9   13.21                 0.175
+fs, 1.32 V, 125 C  11.59    2505    35.10                 3.770
 =================  =======  ======  ====================  =====
 
 The deck keeps the configuration's reltol of 1e-4. At 1e-3 the run at ff,

@@ -64,8 +64,8 @@ column names another.
 | hold_snm | 200 mV | 408.5 mV worst (ss sample 12) | 5 corners x 20 samples | schematic | CI |
 | read_snm_stretch | 100 mV | 139.3 mV worst (fs sample 1) | 5 corners x 20 samples | schematic | CI |
 | strike (flips) | 0 | 0 | 5 corners | schematic | CI |
-| leakage | 2 nA a bit at ff 27 C | 1.380 nA | ff, 27 C | schematic | CI |
-| leakage_hot (reported) | none | 1.10 nA at ss, 11.56 nA at fs | ss, fs | schematic | CI |
+| leakage | 2 nA a bit at ff 27 C | 1.385 nA | ff, 27 C | schematic | CI |
+| leakage_hot (reported) | none | 1.10 nA at ss, 11.59 nA at fs | ss, fs | schematic | CI |
 | offset_typical (own) | 5 mV | 2.62 mV worst | tt, 20 samples | schematic | CI |
 | guard (own) | 0 events | 0 at every corner | tt ss ff sf fs | schematic | CI |
 
@@ -80,7 +80,7 @@ meant, with done on the 52nd edge after the reset release.
 | ff | 0.835 | 245.0 | 1001 | all 16 |
 | sf | 1.549 | 188.6 | 727.1 | all 16 |
 | fs | 1.117 | 251.6 | 923.3 | all 16 |
-| tt, samples 1 to 3 | 1.236 to 1.252 | 217.4 to 218.5 | 874.7 to 931.5 | 15 to 20 |
+| tt, samples 1 to 3 | 1.236 to 1.252 | 216.9 to 218.9 | 874.7 to 931.6 | 15 to 20 |
 
 The offset rows come from the trim bench. Its search is the sequencer's
 algorithm, a successive approximation with the majority of three firings a
@@ -96,8 +96,11 @@ margin of 25.59 mV (see the offset tail note).
 The supply current is taken over the read and the write of the critical
 row's two words, where every bit is a transistor cell (see the note on the
 supply current window). The sequencer is switched off once ready is set, and
-its rail is clamped, so it adds 3.8 nA to the standby current at ff, 27 C
-(leak bench, `signoff sim signoff/huiret.toml leak --corner ff`).
+its rail is clamped, so with its switch it adds 5.0 nA to the standby
+current at ff, 27 C (leak bench, CI run). Its done output reaches the ready
+latch through an isolation gate, so the pulse that its done flip-flop gives
+while the rail comes up never does (see the note on the standby current of
+the controller).
 
 The critical read at ss from the CI run, a read that toggles dout7, is
 plotted below (made by `python3 -m huiret.plot_read` from the run's folder).
@@ -155,19 +158,19 @@ the notes named below.
 
 ## 6 CI time
 
-The whole CI run on a clean clone took 1,704 s of wall time on 8 cores and
-12,515 s (209 minutes) of CPU time, as `.ci/run` printed them, and ended in
+The whole CI run on a clean clone took 1,670 s of wall time on 8 cores and
+12,297 s (205 minutes) of CPU time, as `.ci/run` printed them, and ended in
 SIGNOFF OPEN with every failed item on the pending list. The aim of 30
 minutes of wall time on 8 cores is met. The budget of 180 CPU minutes is
-not, so a 2-core machine would need about 105 minutes, within the
+not, so a 2-core machine would need about 103 minutes, within the
 120-minute limit of CI with little to spare.
 
 The longest bench is rw: its eight runs (tt, tt with three mismatch samples,
-ss, ff, sf and fs) took 7,811 s, the sum of their run times on one core each,
-and the longest 1,005 s, against a budget of 8 minutes a run. The trim bench
-took 2,833 s over its 100 runs, guard 595 s, leak 505 s, snm and strike 71 s,
-and the two planted faults 177 s of wall time (each figure a sum of run
-times). rw was profiled and three solver settings were tried (see the note on
-where the bench's time goes). Its tolerance went from 1e-4 to 1e-3, which
-halved the run, while 3e-3 gave read errors and the trapezoidal method moved
-the access time by 8%, so neither was kept.
+ss, ff, sf and fs) took 7,649 s, the sum of their run times on one core each,
+and the longest 1,002 s, against a budget of 8 minutes a run. The trim bench
+took 2,913 s over its 100 runs, guard 555 s, leak 453 s, snm and strike 83 s,
+and the two planted faults 173 s of wall time. rw was profiled and three
+solver settings were tried (see the note on where the bench's time goes). Its
+tolerance went from 1e-4 to 1e-3, which halved the run, while 3e-3 gave read
+errors and the trapezoidal method moved the access time by 8%, so neither was
+kept.
