@@ -8,7 +8,7 @@ import sys
 
 import numpy as np
 
-from . import offset, spice
+from . import offset, rw_post, spice
 
 # ------------------------------------------------------------------------------
 # Codes and bisection brackets (V)
@@ -340,20 +340,9 @@ def check_store(signals, vdd, writes):
     return longest
 
 
-def crossing(signals, name, threshold, after):
-    times, values = signals[name]
-    above = values > threshold
-    for index in np.nonzero(times > after)[0]:
-        if index and above[index] != above[index - 1]:
-            t0, t1 = times[index - 1], times[index]
-            v0, v1 = values[index - 1], values[index]
-            return t0 + (threshold - v0) * (t1 - t0) / (v1 - v0)
-    return None
-
-
 def write_time(signals, vdd, rows, start):
     """From the first written line at half supply to the last changed node, ns."""
-    rise = crossing(signals, f"twg{rows[0]}", vdd / 2, start)
+    rise = rw_post.crossing(*signals[f"twg{rows[0]}"], vdd / 2, start)
     if rise is None:
         raise TrimError(f"write line {rows[0]} never rose after {start * 1e9:.1f} ns")
     last = rise
@@ -361,7 +350,7 @@ def write_time(signals, vdd, rows, start):
         for node in latch_nodes(bit):
             if rail(vdd, level(signals, node, rise)) is None:
                 continue
-            flip = crossing(signals, node, vdd / 2, rise)
+            flip = rw_post.crossing(*signals[node], vdd / 2, rise)
             if flip is not None and flip < start + (TW_RISE + TW_HIGH) * 1e-9:
                 last = max(last, flip)
     return (last - rise) * 1e9
