@@ -75,7 +75,6 @@ def deck():
     inputs = ["clk", "rst_n", "en", "we"] + [f"a{bit}" for bit in range(5)] + [f"d{bit}" for bit in range(BITS)]
     outputs = [f"dout{bit}" for bit in range(BITS)]
     datapath = [name if name != "ready" else "ready_core" for name in generate.datapath_ports()]
-    controller = generate.controller_ports()
 
     lines = [
         "* huiret standby leakage bench",
@@ -95,8 +94,7 @@ def deck():
         ".subckt huiret_gates " + " ".join(inputs + outputs + ["ready", "vdd", "vdd_sw", "vss"]),
         "xdatapath " + " ".join(datapath) + " datapath",
         "xpower half rst_n done_ctl rst_n_ctl done vdd_ctl vdd_sw vss ctl_power",
-        "xcontrol " + " ".join(["clk", "rst_n_ctl"] + [name if name != "done" else "done_ctl" for name in controller[2:]])
-        + " vdd_ctl vss trim_ctrl_gates",
+        "xcontrol " + " ".join(generate.switched_controller_nets()) + " vdd_ctl vss trim_ctrl_gates",
         "xready ready_core ready vdd vss dout_buffer",
         ".ends huiret_gates",
     ]

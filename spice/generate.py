@@ -52,6 +52,13 @@ def controller_ports():
     return ["clk", "rst_n"] + [f"q{amp}" for amp in range(AMPS)] + write_lines() + data_lines() + ["fire", "done"]
 
 
+def switched_controller_nets():
+    """The sequencer's ports as wired behind its power switch: reset from the
+    switch's reset hold, done into the switch's isolation gate."""
+    wired = {"rst_n": "rst_n_ctl", "done": "done_ctl"}
+    return [wired.get(name, name) for name in controller_ports()]
+
+
 def trim_ctrl_cosim():
     outputs = ["done", "fire"] + list(reversed(data_lines())) + list(reversed(write_lines()))
     inputs = [f"q{amp}" for amp in reversed(range(AMPS))] + ["rst_n", "clk"]
@@ -213,7 +220,7 @@ def huiret():
     lines = banner("huiret.sp", "the macro with its cosimulated trim sequencer")
     lines += [f".subckt huiret {' '.join(ports)}", ""]
     inner = [name if name != "ready" else "ready_core" for name in datapath_ports()]
-    controller = ["clk", "rst_n_ctl"] + [name if name != "done" else "done_ctl" for name in controller_ports()[2:]]
+    controller = switched_controller_nets()
     lines.append(f"xdatapath {' '.join(inner)} datapath")
     lines.append("xpower half rst_n done_ctl rst_n_ctl done vdd_ctl vdd vss ctl_power")
     lines.append(f"xcontrol {' '.join(controller + ['vdd_ctl', 'vss'])} trim_ctrl_cosim")
