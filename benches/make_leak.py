@@ -21,8 +21,8 @@ BITS = make_rw.BITS
 TRIM_BITS = make_rw.TRIM_BITS
 EDGE_NS = make_rw.EDGE_NS
 
-# Two clock edges with en low let the falling-edge sampler take the ready
-# latch, and the clock then stays low.
+# The clock rises EDGES + 1 times with en low, so that the falling-edge
+# sampler takes the ready latch, and then stays low.
 PERIOD_NS = 10.0
 EDGES = 2
 SETTLE_NS = 30.0
