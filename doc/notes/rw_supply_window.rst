@@ -7,7 +7,9 @@ Whole-macro bench: supply current window
 
 With the resized sense slice the rw run at tt gave 341.6 uA of supply
 current against the 300 uA limit (schematic, reltol 1e-3, before the
-sequencer's power switch). The window then spanned every read and write of
+sequencer's power switch, ``signoff sim signoff/huiret.toml rw --corner tt
+--samples 0`` on a copy of the project, the run profiled in the note on
+where the bench's time goes). The window then spanned every read and write of
 the alternating phase, 17 words. The supply current over 0.5 ns bins showed
 4 to 6 mA for the whole of each sense-enable pulse when a word of the
 critical column below row 15 was read, and under 1 mA elsewhere.
