@@ -81,6 +81,38 @@ access time by 8% (1.301 ns at tt, 2.043 ns at ss against 1.947 ns), so it
 was not kept either. With the supply at VDD from the start (the note on the
 initial state) the ramp that needed 1e-4 is gone.
 
+A fourth attempt went to the tolerances that the iterations might follow
+rather than the step: the absolute current tolerance, the absolute voltage
+tolerance, the charge tolerance and the iteration limit a time point. Each
+was run at tt alone, six runs side by side with a baseline at the kept
+setting (``signoff sim signoff/huiret.toml rw --corner tt --samples 0`` on
+copies of the project whose deck adds the setting to its option line,
+2026-12-24). With six runs on the machine at once every run took about a
+quarter longer than in the runs above.
+
+==============================  ==========  ======  ==========  ===========
+setting, beside reltol 1e-3     CPU a run   errors  access_ns   time points
+==============================  ==========  ======  ==========  ===========
+none (baseline)                 18.7 min    0       1.231       10,931
+abstol 1e-10                    18.9 min    0       1.231       10,933
+vntol 1e-5                      18.6 min    0       1.231       10,931
+itl4 20                         18.8 min    0       1.231       10,931
+chgtol 1e-13                    stopped     none    none        none
+==============================  ==========  ======  ==========  ===========
+
+The first three left the time points, the figures (supply current 214.6 uA,
+every code 16, ready on edge 52) and the CPU time where they were, to within
+the spread between runs: the step follows the truncation error alone, and
+Newton's iterations converge on the voltage tolerance, not the current or
+the absolute one. With the charge tolerance at 1e-13 (and with all three
+loosened together) the run stopped at 551 ns with "timestep too small" on
+the mid node of the bench's we driver, the first write edge after ready. No
+setting was kept.
+
 No setting brought rw near the 8 CPU minutes that the plan budgets. The
 deck runs at reltol 1e-3 with gear integration, about 15 CPU minutes a run,
-and the CI time that follows from it is recorded in the README.
+and the CI time that follows from it is recorded in the README. The cost
+is the macro's 2,913 MOS devices (the timing block alone has 616 and the
+eight sense slices 704) evaluated about 60,000 times, and what remains is
+to simulate fewer of them or fewer time points, which is a change to the
+bench or the design, not to the solver.
