@@ -158,19 +158,27 @@ the notes named below.
 
 ## 6 CI time
 
-The whole CI run on a clean clone took 1,670 s of wall time on 8 cores and
-12,297 s (205 minutes) of CPU time, as `.ci/run` printed them, and ended in
-SIGNOFF OPEN with every failed item on the pending list. The aim of 30
-minutes of wall time on 8 cores is met. The budget of 180 CPU minutes is
-not, so a 2-core machine would need about 103 minutes, within the
-120-minute limit of CI with little to spare.
+The whole CI run on a clean clone of this project (`.ci/run` with an empty
+HOME, 2026-12-24) took 2,138 s of wall time on 8 cores and 15,858 s (264
+minutes) of CPU time, as `.ci/run` printed them, and ended in SIGNOFF OPEN
+with every failed item on the pending list. Neither aim is met: the wall
+time is over the 30 minutes aimed at on 8 cores, and the CPU time is over
+the budget of 180 minutes, so a 2-core machine would need about 132 minutes,
+over the 120-minute limit of CI. The CPU time of the same benches has varied
+between whole runs with the same figures: 12,297 s and 15,403 s for two
+earlier runs of the same decks and bench scripts (between them only two
+generators and the trim bench were refactored, with the same decks and
+figures), so the machine's speed varies by about a quarter from run to run.
 
 The longest bench is rw: its eight runs (tt, tt with three mismatch samples,
-ss, ff, sf and fs) took 7,649 s, the sum of their run times on one core each,
-and the longest 1,002 s, against a budget of 8 minutes a run. The trim bench
-took 2,913 s over its 100 runs, guard 555 s, leak 453 s, snm and strike 83 s,
-and the two planted faults 173 s of wall time. rw was profiled and three
-solver settings were tried (see the note on where the bench's time goes). Its
-tolerance went from 1e-4 to 1e-3, which halved the run, while 3e-3 gave read
-errors and the trapezoidal method moved the access time by 8%, so neither was
-kept.
+ss, ff, sf and fs) took 9,438 s, the sum of their run times on one core each,
+and the longest 1,219 s, against a budget of 8 minutes a run. The trim bench
+took 4,168 s over its 100 runs, guard 681 s, leak 581 s, snm and strike 128 s,
+and the two planted faults 207 s of wall time. rw was profiled and four
+rounds of solver settings were tried (see the note on where the bench's time
+goes). Its tolerance went from 1e-4 to 1e-3, which halved the run, while 3e-3
+gave read errors and the trapezoidal method moved the access time by 8%, and
+the absolute, voltage and charge tolerances and the iteration limit changed
+nothing or stopped the run, so none of those was kept. The time is set by
+the deck's 2,913 MOS devices over about 11,000 time points; `signoff/pending`
+keeps the budget open.
