@@ -103,8 +103,8 @@ chgtol 1e-13                    stopped     none    none        none
 The first three left the time points, the figures (supply current 214.6 uA,
 every code 16, ready on edge 52) and the CPU time where they were, to within
 the spread between runs: the step follows the truncation error alone, and
-Newton's iterations converge on the voltage tolerance, not the current or
-the absolute one. With the charge tolerance at 1e-13 (and with all three
+Newton's iterations converge on the relative tolerance, not on the absolute
+current or voltage tolerance. With the charge tolerance at 1e-13 (and with all three
 loosened together) the run stopped at 551 ns with "timestep too small" on
 the mid node of the bench's we driver, the first write edge after ready. No
 setting was kept.
@@ -112,7 +112,7 @@ setting was kept.
 No setting brought rw near the 8 CPU minutes that the plan budgets. The
 deck runs at reltol 1e-3 with gear integration, about 15 CPU minutes a run,
 and the CI time that follows from it is recorded in the README. The cost
-is the macro's 2,913 MOS devices (the timing block alone has 616 and the
-eight sense slices 704) evaluated about 60,000 times, and what remains is
+is the deck's 2,913 MOS devices (the timing block has 616 besides its ready
+latch, and the eight sense slices 704) evaluated about 60,000 times, and what remains is
 to simulate fewer of them or fewer time points, which is a change to the
 bench or the design, not to the solver.
