@@ -93,7 +93,7 @@ def deck():
         "* their share can be printed.",
         ".subckt huiret_gates " + " ".join(inputs + outputs + ["ready", "vdd", "vdd_sw", "vss"]),
         "xdatapath " + " ".join(datapath) + " datapath",
-        "xpower half rst_n done_ctl rst_n_ctl done vdd_ctl vdd_sw vss ctl_power",
+        generate.ctl_power_instance("vdd_sw"),
         "xcontrol " + " ".join(generate.switched_controller_nets()) + " vdd_ctl vss trim_ctrl_gates",
         "xready ready_core ready vdd vss dout_buffer",
         ".ends huiret_gates",

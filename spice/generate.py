@@ -59,6 +59,12 @@ def switched_controller_nets():
     return [wired.get(name, name) for name in controller_ports()]
 
 
+def ctl_power_instance(supply):
+    """The sequencer's power switch, fed from supply, with the nets that
+    switched_controller_nets() wires the sequencer to."""
+    return f"xpower half rst_n done_ctl rst_n_ctl done vdd_ctl {supply} vss ctl_power"
+
+
 def trim_ctrl_cosim():
     outputs = ["done", "fire"] + list(reversed(data_lines())) + list(reversed(write_lines()))
     inputs = [f"q{amp}" for amp in reversed(range(AMPS))] + ["rst_n", "clk"]
@@ -222,7 +228,7 @@ def huiret():
     inner = [name if name != "ready" else "ready_core" for name in datapath_ports()]
     controller = switched_controller_nets()
     lines.append(f"xdatapath {' '.join(inner)} datapath")
-    lines.append("xpower half rst_n done_ctl rst_n_ctl done vdd_ctl vdd vss ctl_power")
+    lines.append(ctl_power_instance("vdd"))
     lines.append(f"xcontrol {' '.join(controller + ['vdd_ctl', 'vss'])} trim_ctrl_cosim")
     lines.append("xready ready_core ready vdd vss dout_buffer")
     lines += ["", ".ends huiret"]
