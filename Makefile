@@ -8,7 +8,7 @@ KIT     := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
 RTL     := rtl/trim_ctrl.sv
 export TMPDIR := /tmp
 
-.PHONY: all deps rtl synth generated check sim signoff ci offset-tail ctl-power clean
+.PHONY: all deps rtl synth generated check sim signoff ci offset-tail ctl-power crossings clean
 
 all: rtl synth generated
 
@@ -80,6 +80,18 @@ offset-tail: all
 # slow corner, where the switch drops most; recorded in the leak note.
 ctl-power: all
 	signoff sim signoff/huiret.toml ctl_power --corner ss
+
+# Each block's shortest bench once at the corners that cross the ranges
+# (slow and cold, fast and hot at low supply, typical with worst and with best
+# passives); too long for CI, so its results are recorded in a document.
+CORES     ?= $(shell nproc)
+CROSSINGS := ss_cold,ff_hot_low,tt_worst_passives,tt_best_passives
+
+crossings: all
+	signoff sim benches/crossings.toml trim snm strike leak ctl_power guard \
+	    -j $(CORES) --corner $(CROSSINGS) --samples 2 --out build/crossings/blocks
+	signoff sim benches/crossings.toml rw -j $(CORES) --corner $(CROSSINGS) --samples 0 \
+	    --out build/crossings/rw
 
 clean:
 	rm -rf build
