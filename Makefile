@@ -8,7 +8,7 @@ KIT     := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
 RTL     := rtl/trim_ctrl.sv
 export TMPDIR := /tmp
 
-.PHONY: all deps rtl synth generated check sim signoff ci offset-tail ctl-power clean
+.PHONY: all deps rtl synth generated layout check sim signoff ci offset-tail ctl-power clean
 
 all: rtl synth generated
 
@@ -38,6 +38,14 @@ build/rtl/trim_ctrl_gates.v: $(RTL) flow/synth.ys
 
 build/rtl/trim_ctrl_gates.sp: build/rtl/trim_ctrl_gates.v huiret/netlist.py
 	$(PYTHON) -m huiret.netlist $< $(KIT)/spice/sg13g2_stdcell.spice $@
+
+# ------------------------------------------------------------------------------
+# Drawn cells
+# ------------------------------------------------------------------------------
+
+layout:
+	mkdir -p build/gds
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/core.py -rd out=build/gds
 
 # ------------------------------------------------------------------------------
 # Generated netlists must match their generators
