@@ -92,12 +92,12 @@ def device(cell, kind, width, x, y):
 # lines in y on Metal2. Rows mirror about the rails.
 
 CELL_W  = 5.34
-CELL_H  = 4.15
+CELL_H  = 3.66
 HALF_A  = 0.675
 HALF_C  = HALF_A + 2.67
 N_ROW   = 0.90
-P_ROW   = N_ROW + 2.37
-LEVELS  = [N_ROW + 0.625 + 0.48 * step for step in range(4)]
+P_ROW   = N_ROW + 1.88
+LEVELS  = [N_ROW + 0.625 + 0.48 * step for step in range(3)]
 X_LINE  = (-0.10, 0.12)
 Y_LINE  = (1.20, 1.42)
 TAP_H   = 0.32
@@ -107,12 +107,13 @@ TAP_H   = 0.32
 # ------------------------------------------------------------------------------
 
 
-def bitcell_half(cell, x0, levels):
+def bitcell_half(cell, x0):
     """Devices and local wiring of nodes X (a or c) and Y (b or d).
 
     Gates: n_X by Y and p_Y by X inside the half, n_Y and p_X from the other half
-    on Metal2 islands.
+    on Metal2 islands. The two islands share the middle level.
     """
+    low, middle, high = LEVELS
     device(cell, "nmos", "0.15u", x0 - 0.57, N_ROW)
     device(cell, "nmos", "0.3u",  x0,        N_ROW)
     device(cell, "nmos", "0.3u",  x0 + 0.51, N_ROW)
@@ -129,27 +130,27 @@ def bitcell_half(cell, x0, levels):
         rect(cell, "gatpoly", x0 + gate, N_ROW - 0.49, x0 + gate + 0.13, N_ROW)
 
     # n_X gate to node Y
-    level = levels["n_x"]
+    level = low
     rect(cell, "gatpoly", x0 + 0.34, N_ROW + 0.3, x0 + 0.47, level)
     gate_contact(cell, x0 + 0.405, level)
     rect(cell, "metal1", x0 + 0.30, level - 0.13, x0 + Y_LINE[1], level + 0.13)
 
     # n_Y gate island
-    level = levels["n_y"]
+    level = middle
     rect(cell, "gatpoly", x0 + 0.85, N_ROW + 0.3, x0 + 0.98, level)
     gate_contact(cell, x0 + 0.915, level)
-    rect(cell, "metal1", x0 + 0.70, level - 0.145, x0 + 1.02, level + 0.145)
+    rect(cell, "metal1", x0 + 0.75, level - 0.17, x0 + 1.02, level + 0.17)
     via(cell, "via1", x0 + 0.915, level)
 
     # p_X gate island
-    level = levels["p_x"]
+    level = middle
     rect(cell, "gatpoly", x0 + 0.34, level, x0 + 0.47, P_ROW)
     gate_contact(cell, x0 + 0.405, level)
-    rect(cell, "metal1", x0 + 0.30, level - 0.145, x0 + 0.62, level + 0.145)
-    via(cell, "via1", x0 + 0.405, level)
+    rect(cell, "metal1", x0 + 0.30, level - 0.17, x0 + 0.57, level + 0.17)
+    via(cell, "via1", x0 + 0.465, level)
 
     # p_Y gate to node X; the pad sits left of the gate to clear the Y line
-    level = levels["p_y"]
+    level = high
     rect(cell, "gatpoly", x0 + 0.91, level, x0 + 1.04, P_ROW)
     rect(cell, "gatpoly", x0 + 0.66, level - 0.15, x0 + 1.04, level + 0.15)
     gate_contact(cell, x0 + 0.81, level)
@@ -165,10 +166,12 @@ def bitcell_half(cell, x0, levels):
         via(cell, "via1", x0 + pad, N_ROW + 0.15)
 
 
-def track(cell, x1, x2, y):
-    rect(cell, "metal2", x1, y - 0.1, x2, y + 0.1)
-    via(cell, "via1", x1, y)
-    via(cell, "via1", x2, y)
+def wire(cell, points):
+    """Metal2 path of 0.2 um through points, with a Via1 at each end."""
+    for (x1, y1), (x2, y2) in zip(points, points[1:]):
+        rect(cell, "metal2", min(x1, x2) - 0.1, min(y1, y2) - 0.1, max(x1, x2) + 0.1, max(y1, y2) + 0.1)
+    for x, y in (points[0], points[-1]):
+        via(cell, "via1", x, y)
 
 
 # ------------------------------------------------------------------------------
@@ -178,15 +181,16 @@ def track(cell, x1, x2, y):
 
 def draw_bitcell():
     cell = layout.create_cell("bitcell")
-    first, second, third, fourth = LEVELS
-    bitcell_half(cell, HALF_A, {"n_y": first, "n_x": second, "p_x": third, "p_y": fourth})
-    bitcell_half(cell, HALF_C, {"n_x": first, "n_y": second, "p_y": third, "p_x": fourth})
+    low, middle, high = LEVELS
+    bitcell_half(cell, HALF_A)
+    bitcell_half(cell, HALF_C)
 
-    # cross-coupling between halves
-    track(cell, HALF_A + 0.915, HALF_C + 0.01,  first)
-    track(cell, HALF_A + 0.01,  HALF_C + 0.915, second)
-    track(cell, HALF_A + 0.405, HALF_C + 1.31,  third)
-    track(cell, HALF_A + 1.31,  HALF_C + 0.405, fourth)
+    # cross-coupling between halves; d runs over the p-channel row
+    over_p = P_ROW + 0.16
+    wire(cell, [(HALF_A + 0.01, low), (HALF_C + 0.915, low), (HALF_C + 0.915, middle)])
+    wire(cell, [(HALF_A + 1.31, high), (HALF_C + 0.465, high), (HALF_C + 0.465, middle)])
+    wire(cell, [(HALF_A + 0.915, middle), (HALF_C + 0.01, middle)])
+    wire(cell, [(HALF_A + 0.465, middle), (HALF_A + 0.465, over_p), (HALF_C + 1.31, over_p)])
 
     # bit lines: bl strapped on Metal3 at the contact row, blb below it
     bl_x, blb_x = HALF_A - 0.42, HALF_C + 1.74
@@ -230,8 +234,8 @@ def draw_bitcell():
     label(cell, "metal2_tx", "bl",  bl_x, CELL_H / 2)
     label(cell, "metal2_tx", "blb", blb_x, CELL_H / 2)
     label(cell, "metal3_tx", "wl",  CELL_W / 2, N_ROW - 0.69)
-    label(cell, "metal1_tx", "a",   HALF_A + 0.01, LEVELS[0])
-    label(cell, "metal1_tx", "c",   HALF_C + 0.01, LEVELS[1] + 0.24)
+    label(cell, "metal1_tx", "a",   HALF_A + 0.01, N_ROW + 0.40)
+    label(cell, "metal1_tx", "c",   HALF_C + 0.01, N_ROW + 0.40)
     label(cell, "metal1_tx", "vdd", CELL_W / 2, CELL_H)
     label(cell, "metal1_tx", "vss", CELL_W / 2, 0)
     return cell
