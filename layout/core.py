@@ -27,8 +27,8 @@ LAYERS = {
 }
 
 CUT      = {"cont": 0.16, "via1": 0.19, "via2": 0.19}
-BELOW    = {"cont": "gatpoly", "via1": "metal1", "via2": "metal2"}
-ABOVE    = {"cont": "metal1", "via1": "metal2", "via2": "metal3"}
+BELOW    = {"via1": "metal1", "via2": "metal2"}
+ABOVE    = {"via1": "metal2", "via2": "metal3"}
 SIDE     = {"metal1": 0.01, "metal2": 0.005, "metal3": 0.005}
 ENDCAP   = 0.05
 POLY_PAD = 0.30
@@ -74,6 +74,8 @@ def gate_contact(cell, x, y):
 
 
 def label(cell, layer, text, x, y):
+    # Keep labels clear of any higher metal. Magic gave a Metal1 label placed
+    # under a crossing Metal2 wire to the Metal2 net.
     cell.shapes(LAYER[layer]).insert(pya.DText(text, pya.DTrans(x, y)))
 
 
@@ -86,10 +88,10 @@ def device(cell, kind, width, x, y):
 # Bitcell floorplan
 # ------------------------------------------------------------------------------
 
-# Both halves hold one node of each same-value pair, so a and c (and b and d)
-# sit in different halves. Drawn node diffusions are 2.26 um apart for a to c
-# and for b to d, at the n-channel row. Word lines run in x on Metal3, bit
-# lines in y on Metal2. Rows mirror about the rails.
+# Each half holds one node of each same-value pair, so a and c (and b and d)
+# sit in different halves. The nearest diffusions of a and c are 2.26 um
+# apart, as are those of b and d, both in the n-channel row. Word lines run
+# in x on Metal3, bit lines in y on Metal2, and rows mirror about the rails.
 
 CELL_W  = 5.34
 CELL_H  = 3.66
@@ -185,14 +187,16 @@ def draw_bitcell():
     bitcell_half(cell, HALF_A)
     bitcell_half(cell, HALF_C)
 
-    # cross-coupling between halves; d runs over the p-channel row
+    # cross-coupling between halves
+    # Node d runs over the p-channel row to clear the islands at the middle level.
     over_p = P_ROW + 0.16
     wire(cell, [(HALF_A + 0.01, low), (HALF_C + 0.915, low), (HALF_C + 0.915, middle)])
     wire(cell, [(HALF_A + 1.31, high), (HALF_C + 0.465, high), (HALF_C + 0.465, middle)])
     wire(cell, [(HALF_A + 0.915, middle), (HALF_C + 0.01, middle)])
     wire(cell, [(HALF_A + 0.465, middle), (HALF_A + 0.465, over_p), (HALF_C + 1.31, over_p)])
 
-    # bit lines: bl strapped on Metal3 at the contact row, blb below it
+    # bit lines
+    # The inner bl and blb contacts reach the edge lines through Metal3 straps.
     bl_x, blb_x = HALF_A - 0.42, HALF_C + 1.74
     rect(cell, "metal2", bl_x - 0.1, 0, bl_x + 0.1, CELL_H)
     rect(cell, "metal2", blb_x - 0.1, 0, blb_x + 0.1, CELL_H)
@@ -205,7 +209,9 @@ def draw_bitcell():
     rect(cell, "metal3", bl_x - 0.145, N_ROW + 0.05, HALF_C - 0.275, N_ROW + 0.25)
     rect(cell, "metal3", HALF_A + 1.595, N_ROW - 0.38, blb_x + 0.145, N_ROW - 0.18)
 
-    # word line: poly under the n-channel row, one stack up to Metal3
+    # word line
+    # A poly strip under the n-channel row joins the access gates, with one
+    # stack up to Metal3.
     stack_x, stack_y = HALF_A + 1.28, N_ROW - 0.44
     rect(cell, "gatpoly", 0, N_ROW - 0.49, CELL_W, N_ROW - 0.36)
     square(cell, "gatpoly", stack_x, stack_y, POLY_PAD)
@@ -221,9 +227,9 @@ def draw_bitcell():
     cell.insert(pya.DCellInstArray(tap.cell_index(), pya.DTrans(0, -TAP_H / 2)))
     rect(cell, "metal1", 0, -0.10, CELL_W, 0.10)
 
-    # well tie under vdd, drawn by hand because ntap1 adds nBuLay that a
-    # strip this narrow breaks (NBL.a). The tie stops 0.25 um short of
-    # the cell sides for the well enclosure (NW.e)
+    # well tie under vdd
+    # Drawn by hand, because ntap1 adds nBuLay that a strip this narrow breaks
+    # (NBL.a). The tie stops 0.25 um short of the cell sides for NW.e.
     rect(cell, "nwell", 0, P_ROW - 0.40, CELL_W, CELL_H + 0.40)
     rect(cell, "activ", 0.25, CELL_H - TAP_H / 2, CELL_W - 0.25, CELL_H + TAP_H / 2)
     for step in range(int((CELL_W - 1.0) / 0.5) + 1):
