@@ -74,8 +74,6 @@ def gate_contact(cell, x, y):
 
 
 def label(cell, layer, text, x, y):
-    # Keep labels clear of any higher metal. Magic gave a Metal1 label placed
-    # under a crossing Metal2 wire to the Metal2 net.
     cell.shapes(LAYER[layer]).insert(pya.DText(text, pya.DTrans(x, y)))
 
 
