@@ -42,10 +42,10 @@ TW_RISE   = 1.0
 TW_HIGH   = 4.0
 STORE_STEP = 1.0        # largest time step
 
-# Other slices on each write line, and its wire of 16 columns of 4.5 um at
+# Other slices on each write line, and its wire of 16 columns of 5.34 um at
 # 0.2 fF/um.
 OTHER_SLICES = 7
-WIRE_FF      = 14.4
+WIRE_FF      = 17.09
 
 # Timing registers, cleared by the reset and static while clk is held low.
 REGISTERS = ["we", "a0", "a1", "a2", "a3", "a4", "d0", "d1", "d2", "d3", "d4",

@@ -12,9 +12,10 @@ BITS = 5
 ROWS = 16
 CRITICAL_ROW = ROWS - 1
 
-# Wire estimates until the array is drawn: cell pitch and Metal1/Metal2 load.
-CELL_WIDTH_UM = 4.5
-CELL_HEIGHT_UM = 2.4
+# Wire estimates until the array is drawn: the drawn bitcell's pitch and a
+# Metal2/Metal3 load.
+CELL_WIDTH_UM = 5.34
+CELL_HEIGHT_UM = 3.66
 WIRE_FF_PER_UM = 0.2
 
 ACCESS = "w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u"
@@ -147,7 +148,7 @@ def column():
     ports = " ".join(wordlines() + ["pre_n", "sel0_n", "sel1_n", "sae"] + gated_lines()
                      + ["td", "half", "d", "wen0", "wen1", "q", "vdd", "vss"])
     lines = banner("column.sp", "one bit: bitline pairs, trim store, sense, write")
-    lines += ["* Bitline wire estimate: %d cells of %.1f um at %.1f fF/um."
+    lines += ["* Bitline wire estimate: %d cells of %.2f um at %.1f fF/um."
               % (ROWS, CELL_HEIGHT_UM, WIRE_FF_PER_UM)]
     lines += ruled("Bits 0 to 6")
     lines += [f".subckt column {ports}"] + column_body(True) + [".ends column"]
@@ -177,7 +178,7 @@ def array():
         lines.append(f"xbit{bit} {' '.join(nodes)} {kind}")
     lines += ruled("Word-line load")
     lines += ["* Four access gates of each lumped cell, drain and source at vdd, and the",
-              "* wire estimate of %d cells of %.1f um at %.1f fF/um." % (2 * AMPS, CELL_WIDTH_UM, WIRE_FF_PER_UM)]
+              "* wire estimate of %d cells of %.2f um at %.1f fF/um." % (2 * AMPS, CELL_WIDTH_UM, WIRE_FF_PER_UM)]
     for row in range(ROWS):
         transistor_cells = 2 * AMPS if row == CRITICAL_ROW else 1
         lumped = 2 * AMPS - transistor_cells
