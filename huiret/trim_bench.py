@@ -234,11 +234,13 @@ def store_netlist(vdd, code, writes):
         + [f"twg{bit}" for bit in range(BITS)] + ["half_t", "ready"] + [f"dr{bit}" for bit in range(8)]
     lines += [
         "",
-        "* timing block and trim store, the store loaded by the slice's DAC",
+        "* timing block and trim store, the store loaded by its slice (precharge on, mux off, sense",
+        "* enable low)",
         "xtim      " + " ".join(inputs) + "\n+ " + " ".join(outputs) + " vdd vss timing",
         "xst       " + " ".join(f"twg{bit}" for bit in range(BITS)) + " td "
         + " ".join(f"t{bit}" for bit in range(BITS)) + " vdd vss trim_store",
-        "xdac      vdd vdd " + " ".join(f"t{bit}" for bit in range(BITS)) + " half_t vdd vss sense_trim_dac",
+        "xslice    vdd vdd vdd vdd vss vdd vdd vss " + " ".join(f"t{bit}" for bit in range(BITS))
+        + " half_t q_load vdd vss sense_slice",
         "",
         "* access gates of the other stores, drain and source at vdd, and the wire",
     ]
