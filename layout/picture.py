@@ -9,7 +9,7 @@ import pya
 folder = globals().get("gds", "build/gds")
 target = globals().get("doc", "doc")
 cells  = globals().get("cells", "bitcell_tile sense_slice").split()
-width  = 800
+side   = 900
 
 for name in cells:
     view = pya.LayoutView()
@@ -20,4 +20,5 @@ for name in cells:
     view.set_config("background-color", "#ffffff")
     view.set_config("grid-visible", "false")
     box = view.cellview(0).cell.dbbox()
-    view.save_image(os.path.join(target, f"{name}.png"), width, int(width * box.height() / box.width()))
+    scale = side / max(box.width(), box.height())
+    view.save_image(os.path.join(target, f"{name}.png"), int(scale * box.width()), int(scale * box.height()))
