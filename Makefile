@@ -8,7 +8,7 @@ KIT     := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
 RTL     := rtl/trim_ctrl.sv
 export TMPDIR := /tmp
 
-.PHONY: all deps rtl synth generated layout check sim signoff ci offset-tail ctl-power crossings clean
+.PHONY: all deps rtl synth generated layout layout-rules check sim signoff ci offset-tail ctl-power crossings clean
 
 all: rtl synth generated layout
 
@@ -73,10 +73,18 @@ sim: deps all
 	signoff sim signoff/huiret.toml rw --corner tt
 	$(PYTHON) -m huiret.plot_read build/signoff/huiret.sim.rw/spec/rw/tt build/critical_read.png
 
+# The drawn cells' own rule check; signoff takes no figure from a bench that
+# reads no netlist, so this target holds the rule rows at 0 in its place.
+GDS := build/gds/bitcell.gds build/gds/bitcell_tile.gds build/gds/sense_slice.gds
+
+layout-rules: layout
+	$(PYTHON) -m huiret.rules --fail $(GDS)
+
 signoff: all
 	signoff run signoff/huiret.toml
+	signoff run signoff/core.toml
 
-ci: all check signoff
+ci: all check layout-rules signoff
 
 # Trim over 200 samples at the corners that bound the reach (sf) and the
 # residual (fs); too long for CI, so its result is recorded in a note.

@@ -291,6 +291,7 @@ def main(argv=None):
                                      description="LU.b and wide-metal spacing on GDS files; "
                                                  "each file's top cell is named after the file")
     parser.add_argument("gds", nargs="+")
+    parser.add_argument("--fail", action="store_true", help="exit 2 when any rule is broken")
     arguments = parser.parse_args(argv)
 
     latchup, spacing = [], []
@@ -307,7 +308,7 @@ def main(argv=None):
         print(f"{path}: {violation}", file=sys.stderr)
     print(f"lu_b_violations = {len(latchup)}")
     print(f"wide_spacing_violations = {len(spacing)}")
-    return 0
+    return 2 if arguments.fail and (latchup or spacing) else 0
 
 
 if __name__ == "__main__":

@@ -362,3 +362,12 @@ def test_command_fails_without_figures(tmp_path, case):
     result = run(good, bad)
     assert result.returncode != 0
     assert "=" not in result.stdout
+
+
+@pytest.mark.parametrize("broken", [False, True])
+def test_command_fails_on_violation_when_asked(tmp_path, broken):
+    far = 21.1 if broken else 19.1
+    layout = write(tmp_path, combine({ACTIV: [(0, 0, 1, 1)]}, tie(far, 0, far + 1, 1)), name="layout")
+    result = run("--fail", layout)
+    assert result.returncode == (2 if broken else 0)
+    assert result.stdout.splitlines()[0] == f"lu_b_violations = {int(broken)}"
