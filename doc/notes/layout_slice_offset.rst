@@ -1,0 +1,43 @@
+========================================
+Drawn sense slice: offset from its wiring
+========================================
+
+1 Failure
+=========
+
+The first drawing of the sense slice passed DRC and LVS, but its extracted
+netlist gave an untrimmed offset of 10.43 mV at tt without mismatch, where
+the schematic gives 0.12 mV (``signoff sim signoff/core.toml trim --corner
+tt``). The trim took it out (code 10, residual 0.27 mV), but the range
+margin fell from 51.8 mV to 16.6 mV before any mismatch.
+
+2 Cause
+=======
+
+Each device row of the slice has horizontal Metal2 channels, one track a
+net. The tracks of the pairs were nested about the middle of a channel
+(sp inp lp ln inn sn), and every other net of the channel, the sense enable
+among them, ran above the nest. The right-hand nets ln, inn and sn were
+therefore nearer the sense enable and the supply tracks than lp, inp and sp.
+The extracted netlist showed 0.50 fF from sae to ln against 0.15 fF to lp,
+0.29 fF to inn against 0.10 fF to inp, and 1.1 fF more from sn to the
+supplies than from sp. Rebuilding the netlist without chosen groups of
+capacitors located the offset on lp and ln: without the sense enable's
+capacitors it fell to 4.9 mV, without every capacitor on lp and ln to
+1.5 mV.
+
+3 Fix
+=====
+
+The sense enable now has a Metal3 spine on each side of the axis and runs in
+the middle of each nest, so it couples alike into both halves (1.12 fF to lp,
+1.22 fF to ln). That took the offset to 7.54 mV. Each nest now also has a
+vss guard track on each side, one free track away, so the nets at both ends
+of a nest see the same neighbour. The offset at tt without mismatch is
+1.37 mV (code 15, residual 0.20 mV, range margin 22.5 mV; same command).
+The guards add about 8 fF to lp and ln, a sixth of their wiring, and the
+slice grew from 4,903 to 5,674 um2.
+
+The lp and ln wiring still differs by 0.3 fF (52.6 fF and 52.9 fF), the
+code-line wells of the two DAC halves by 0.4 fF, and sp and sn by 0.6 fF.
+The trim removes what is left with the mismatch.
