@@ -36,3 +36,20 @@ The cell is left as sized. Shrinking the devices to lower the critical charge
 would weaken the design against real strikes. The strike row runs at all five
 corners, so the fault fails that row at ss, and the fault entry relies on that
 corner.
+
+4 On the extracted cell
+=======================
+
+Once the bitcell was drawn, the fault as planted (the pull-up of a alone,
+gated by b, in the schematic and in the layout) no longer flipped the cell.
+The extracted netlist adds wiring capacitance to every node, and with it
+the strike bench counted no flip at any of the five corners (pair threshold
+11.23 fC at ss; ``signoff sim signoff/huiret.toml strike`` on a faulted
+copy). The fault now wires both p-channel gate islands to the node beside
+them in their own half, so the pull-ups of a and c are gated by b and d.
+That is one slip in the layout, the two crossing wires drawn to the near
+node line, and it passes DRC and matches the equally faulted schematic. On
+the extracted cell the strike bench counts one flip at ss and none at tt,
+ff, sf or fs, so the fault entry again relies on the ss corner. The good
+extracted cell keeps its data at every corner, with a pair threshold of
+10.74 fC at ss and 15.43 fC at tt.
