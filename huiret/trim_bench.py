@@ -2,6 +2,7 @@
 # trim_bench.py : sense slice offset before and after the trim search
 # ==============================================================================
 
+import argparse
 import pathlib
 import re
 import sys
@@ -388,7 +389,11 @@ def figures(text):
     }
 
 
-def main():
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m huiret.trim_bench")
+    parser.add_argument("--slice", action="store_true",
+                        help="the slice alone, its codes set on the code lines without the trim store run")
+    arguments = parser.parse_args(argv)
     corner = spice.corner()
     folder = pathlib.Path(corner["dir"])
     vdd = corner["vdd"]
@@ -399,9 +404,10 @@ def main():
         writes = schedule(decisions(text), int(offset.read(text, ["untrimmed"])["untrimmed"] > 0))
         if writes[-2][2] != values["code"]:
             raise TrimError("the write schedule does not end at the searched code")
-        spice.run(store_deck(vdd, start_code(corner["seed"]), writes), "store")
-        longest = check_store(load(folder / "store.txt", STORE_SAVED), vdd, writes)
-        (folder / "store_write.txt").write_text(f"longest write {longest:.3f} ns\n")
+        if not arguments.slice:
+            spice.run(store_deck(vdd, start_code(corner["seed"]), writes), "store")
+            longest = check_store(load(folder / "store.txt", STORE_SAVED), vdd, writes)
+            (folder / "store_write.txt").write_text(f"longest write {longest:.3f} ns\n")
     except (spice.SimulationError, offset.OffsetError, TrimError) as error:
         print(f"trim bench failed: {error}", file=sys.stderr)
         sys.exit(1)
