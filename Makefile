@@ -8,7 +8,7 @@ KIT     := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
 RTL     := rtl/trim_ctrl.sv
 export TMPDIR := /tmp
 
-.PHONY: all deps rtl synth generated layout layout-rules check sim signoff ci offset-tail ctl-power crossings clean
+.PHONY: all deps rtl synth generated layout layout-rules pictures check sim signoff ci offset-tail ctl-power crossings clean
 
 all: rtl synth generated layout
 
@@ -43,9 +43,15 @@ build/rtl/trim_ctrl_gates.sp: build/rtl/trim_ctrl_gates.v huiret/netlist.py
 # Drawn cells
 # ------------------------------------------------------------------------------
 
+KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
+
 layout:
 	mkdir -p build/gds
-	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/core.py -rd out=build/gds
+	$(KLAYOUT) -r layout/core.py -rd out=build/gds
+
+# The committed pictures of the drawn tile and slice in doc/
+pictures: layout
+	$(KLAYOUT) -r layout/picture.py -rd gds=build/gds -rd doc=doc
 
 # ------------------------------------------------------------------------------
 # Generated netlists must match their generators
