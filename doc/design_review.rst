@@ -8,7 +8,10 @@ reading of the plan later added finding 13. The first whole macro was then
 read as a landing, and the plan that changed after it (trim store, ready
 latch, sequencer, replica word line) went to a reviewer who saw only the
 specification and the changed plan; findings 14 to 29 come from that round.
-The last column names the test or run that covers each finding.
+The last column names the test or run that covers each finding. Since the
+bitcell and the sense slice are drawn, every bench that names them simulates
+their extracted netlists, and the planted faults in them patch the layout
+script as well as the schematic.
 
 .. list-table::
    :header-rows: 1
@@ -26,7 +29,7 @@ The last column names the test or run that covers each finding.
      - Each half's input is swept with its same-value partner (a with c, b with
        d), so each half is a whole inverter.
      - ``tests/test_snm.py`` known squares; snm bench at five corners with 20
-       samples; butterfly plot read once.
+       samples on the extracted bitcell; butterfly plot read once.
    * - 2
      - A 100 mV split plus 0.2 ns of margin reads right with a broken trim, and
        the trim bench never passes the timing block's trim path.
@@ -41,7 +44,8 @@ The last column names the test or run that covers each finding.
      - serious
      - The trim bench bisects the offset at the end code on the offset's side;
        ``range_margin_mv`` is that measured shift less the untrimmed offset.
-     - trim bench, row trim_range; fault ``dac_weight_swap``.
+     - trim bench on the extracted slice, row trim_range; fault
+       ``dac_weight_swap`` (schematic and layout).
    * - 4
      - Noiseless runs start cells and latches at their metastable point, so a
        leak or supply figure carries crowbar current.
@@ -111,8 +115,9 @@ The last column names the test or run that covers each finding.
        latches of the bitcell (``spice/trim_store.sp`` and the ready latch in
        ``spice/timing.sp``), which ride out a single-node strike, and the
        controller keeps no state that matters after ready.
-     - strike bench (the trim and ready latches are the bitcell); guard
-       bench, row guard.
+     - strike bench on the extracted bitcell (the trim and ready latches are
+       the bitcell); core configuration, row cell_strike; guard bench, row
+       guard.
    * - 14
      - Hold leakage was 3.92 nA a bit at ff 1.32 V 27 C against 2 nA, 766 nA
        of it in the synthesised controller's 155 flip-flops.
@@ -167,8 +172,9 @@ The last column names the test or run that covers each finding.
        sized so that the sf reach covers four sigma with the fs residual well
        under 5 mV.
      - trim bench, rows offset and trim_range; ``make offset-tail`` with 200
-       samples at sf and fs, recorded in the offset tail note, and the
-       sizing note of the sense slice.
+       samples at sf and fs on the schematic and on the extracted slice,
+       recorded in the offset tail note, and the sizing note of the sense
+       slice; the note on the drawn slice's wiring offset.
    * - 20
      - Trim latches power up with any code and a search that never clears
        them ends five steps off.
