@@ -131,30 +131,37 @@ Two commands do all the set-up on a fresh machine:
 
 Both install the Python packages that the scripts and tests import from
 `requirements.txt`, which `.ci/run` uses too. The test command that CI runs
-is `make ci` (through `.ci/run`): it builds everything from source, runs
-pytest and runs `signoff run signoff/huiret.toml` whole. ngspice with
-d_cosim, Icarus Verilog and Yosys are used as installed.
+is `make ci` (through `.ci/run`): it builds everything from source, draws
+the core, runs pytest and the layout rule check, and runs `signoff run`
+whole on `signoff/huiret.toml` and on `signoff/core.toml`. ngspice with
+d_cosim, Icarus Verilog, Yosys and KLayout are used as installed.
 
-Two longer records are make targets outside CI, and their results are in
+Three longer records are make targets outside CI, and their results are in
 the notes named below.
 
 | command | does | note |
 |---|---|---|
 | `make offset-tail` | trim bench with 200 samples at sf and at fs | offset tail |
 | `make ctl-power` | the synthesised sequencer through its trim on its power switch at ss | standby current of the controller |
+| `make crossings` | each block's shortest bench at the corners that cross the ranges | `doc/crossings.rst` |
+
+The drawn cells are built by `make layout` into `build/gds`, and
+`make layout-rules` runs the project's own LU.b and wide-metal spacing check
+on them. `make pictures` redraws the two layout pictures in `doc/`.
 
 ## 5 Files
 
 | folder | content |
 |---|---|
 | `spice/` | one block a file; `generate.py` types out the upper levels and the controller's interface |
+| `layout/` | KLayout script that draws the bitcell, its 2 x 2 tile and the sense slice from the kit's PCells; picture script |
 | `rtl/` | trim sequencer and its d_cosim wrapper |
 | `flow/` | Yosys synthesis of the controller onto sg13g2_stdcell |
 | `benches/` | ngspice decks; `make_rw.py`, `make_leak.py` and `make_guard.py` type out the long ones |
-| `huiret/` | measurement scripts (SNM, strike threshold, offset, rw figures) |
+| `huiret/` | measurement scripts (SNM, strike threshold, offset, rw figures, layout rules) |
 | `tests/` | pytest; `cases/` written here, `faults/` planted test bugs |
 | `doc/` | design review table and design notes |
-| `signoff/` | configuration, locked limits and the pending list |
+| `signoff/` | configurations of the macro and of the drawn core, locked limits and the pending list |
 
 ## 6 CI time
 
