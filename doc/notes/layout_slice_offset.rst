@@ -41,3 +41,21 @@ slice grew from 4,903 to 5,674 um2.
 The lp and ln wiring still differs by 0.3 fF (52.6 fF and 52.9 fF), the
 code-line wells of the two DAC halves by 0.4 fF, and sp and sn by 0.6 fF.
 The trim removes what is left with the mismatch.
+
+4 Reach of the trim on the drawn slice
+=======================================
+
+The DAC moves the offset by loading lp or ln with its units, so its step is
+the units' share of the load on lp and ln. The drawn slice adds 52.6 fF of
+wiring to each of them, and the step shrinks with it. Over the samples of
+``make offset-tail`` that ran (section 4 of the offset tail note), the mean
+step at sf is 1.02 mV against 2.43 mV on the schematic, and the reach 15.1
+to 17.5 mV against 35.9 to 41.8 mV. Sample 6 at sf (one of the 20 samples of
+the trim_range row) ends at code 0 with a range margin of -0.20 mV, so the
+row trim_range is missed on the drawn slice. The residual after trim stays
+small (3.36 mV at most at sf), because the step is small.
+
+The DAC was sized for the schematic's load. Scaling its units up would
+restore the reach but load lp and ln further, which already sets the read
+access (the note on the drawn slice's read access). The fix for both is a
+compact slice with short lp and ln routes, which the pending list keeps open.
