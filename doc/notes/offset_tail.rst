@@ -89,3 +89,38 @@ noise node of ``xtim.xreg_rdy.xslave_fb.xnb`` and at the internal gate of
 The sf run took 6042 s of CPU for its 200 samples on 4 cores, about 30 s a
 sample, and 1602 s of wall time. The fs run took 5880 s of CPU for its 200
 samples on 3 cores, about 29 s a sample, and 2018 s of wall time.
+
+5 Drawn slice
+=============
+
+The tail was run once more with the drawn sense slice in the macro's
+configuration (``signoff sim signoff/huiret.toml trim --corner sf --samples
+200`` and the same at fs, with the slice's layout key set, extracted
+netlist, two runs side by side on 3 and 2 cores). Each sample took about
+72 s of CPU, so both runs were stopped before their end, at sf after 138
+finished samples and at fs after 52. The samples that were running when
+they were stopped gave no figure and are not counted.
+
+============================  ==================  ==================
+figure                        sf                  fs
+============================  ==================  ==================
+samples with figures          138 of 200          52 of 200
+untrimmed, rms                5.47                7.19
+untrimmed, largest            20.35               20.82
+after trim, largest           3.36 (sample 75)    1.21 (sample 45)
+after trim, mean              0.32                0.49
+range margin, least           -3.32 (sample 75)   8.79 (sample 6)
+samples with margin below 0   2                   0
+codes pinned at 0 or 31       2                   0
+reach, least .. largest       15.08 .. 17.46      27.27 .. 30.86
+mean step (mean reach / 16)   1.02                1.82
+codes                         0 .. 28             5 .. 21
+============================  ==================  ==================
+
+The residual after trim meets the offset row in every sample, but the reach
+at sf is less than half of the schematic's and two samples run out of
+range, sample 6 among them, which is one of the 20 samples of the trim_range
+row. The cause is the wiring on lp and ln (the note on the drawn slice's
+wiring offset, section 4). The macro's configuration therefore keeps the
+schematic slice, whose tail is given in section 2, and the pending list
+keeps the drawn slice open.
