@@ -9,9 +9,11 @@ read as a landing, and the plan that changed after it (trim store, ready
 latch, sequencer, replica word line) went to a reviewer who saw only the
 specification and the changed plan; findings 14 to 29 come from that round.
 The last column names the test or run that covers each finding. Since the
-bitcell and the sense slice are drawn, every bench that names them simulates
-their extracted netlists, and the planted faults in them patch the layout
-script as well as the schematic.
+bitcell is drawn, every bench of the macro that names it simulates its
+extracted netlist. The drawn sense slice is checked in the core's
+configuration, and the macro still simulates its schematic (the note on the
+drawn slice's read access). The planted faults in both cells patch the
+layout script as well as the schematic.
 
 .. list-table::
    :header-rows: 1
@@ -44,8 +46,8 @@ script as well as the schematic.
      - serious
      - The trim bench bisects the offset at the end code on the offset's side;
        ``range_margin_mv`` is that measured shift less the untrimmed offset.
-     - trim bench on the extracted slice, row trim_range; fault
-       ``dac_weight_swap`` (schematic and layout).
+     - trim bench, row trim_range; fault ``dac_weight_swap`` (schematic and
+       layout).
    * - 4
      - Noiseless runs start cells and latches at their metastable point, so a
        leak or supply figure carries crowbar current.
@@ -172,7 +174,7 @@ script as well as the schematic.
        sized so that the sf reach covers four sigma with the fs residual well
        under 5 mV.
      - trim bench, rows offset and trim_range; ``make offset-tail`` with 200
-       samples at sf and fs on the schematic and on the extracted slice,
+       samples at sf and fs on the schematic, and in part on the drawn slice,
        recorded in the offset tail note, and the sizing note of the sense
        slice; the note on the drawn slice's wiring offset.
    * - 20

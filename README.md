@@ -113,14 +113,51 @@ with its reason, is listed in `signoff/pending`, which CI prints.
 The macro has no feedback amplifier and no self-biased block, so no stability
 or start-up row applies.
 
-## 3 Sign-off
+## 3 Drawn core
+
+The drawn core is one column slice: the sense slice and a 2 x 2 tile of
+bitcells, drawn by `layout/core.py` from the kit's PCells and checked by
+`signoff run signoff/core.toml` (DRC in the kit's KLayout deck, LVS by
+Magic and netgen, capacitance extraction). The cells are listed below with
+the figures of that check.
+
+| cell | size, um | devices | DRC | LVS | wiring, fF |
+|---|---|---|---|---|---|
+| bitcell | 5.34 x 3.66 pitch (5.40 x 4.25 with its tie overhang) | 12 | 0 | match | 9.58 |
+| bitcell_tile | 10.74 x 7.70 | 48 | 0 | match | 37.37 |
+| sense_slice | 35.62 x 159.28 | 103 (147 fingers) | 0 | match | 580.4 |
+
+The bitcell keeps a and c, and b and d, in different halves, 2.26 um apart
+at their nearest diffusions. The tile mirrors its upper row about the vdd
+rail, so DRC and LVS check the abutment. The sense slice draws the input
+pair and the NMOS latch pair as cross-quads over two rows, the two halves of
+the DAC as mirror images with one well a code line, and every pair's tracks
+nested and guarded alike (see the note on the drawn slice's wiring offset).
+The project's own rule check (`make layout-rules`) finds no LU.b and no
+wide-metal spacing violation in the three cells.
+
+![bitcell tile](doc/bitcell_tile.png) ![sense slice](doc/sense_slice.png)
+
+The macro's benches simulate the extracted bitcell. The drawn sense slice
+meets its own row in `signoff/core.toml` (0.20 mV after trim at tt), but in
+the macro it misses rows that the schematic slice meets, so the macro still
+simulates the schematic slice. With the drawn slice, rw gave 3 read errors
+at sf, a read access of 4.168 ns at ss and 305.7 uA at tt, and the trim
+reach at sf fell to about 16 mV with a least range margin of -0.20 mV over
+the row's 20 samples (notes on the drawn slice's read access and wiring
+offset, and section 5 of the offset tail note). Its wiring on lp, ln, inp,
+inn and sae is the cause, and the slice is 35.62 um wide against the
+10.68 um of two bitcell columns, so it must be redrawn compact before it
+enters the macro. `signoff/pending` keeps it open.
+
+## 4 Sign-off
 
 The project needs the `signoff` command of this machine; it judges what the
 project builds and is not part of it. Only its last line `SIGNOFF PASS` means
 signed off. `SIGNOFF OPEN` means that everything that failed is in
 `signoff/pending`.
 
-## 4 Use
+## 5 Use
 
 Two commands do all the set-up on a fresh machine:
 
@@ -149,7 +186,7 @@ The drawn cells are built by `make layout` into `build/gds`, and
 `make layout-rules` runs the project's own LU.b and wide-metal spacing check
 on them. `make pictures` redraws the two layout pictures in `doc/`.
 
-## 5 Files
+## 6 Files
 
 | folder | content |
 |---|---|
@@ -163,7 +200,7 @@ on them. `make pictures` redraws the two layout pictures in `doc/`.
 | `doc/` | design review table and design notes |
 | `signoff/` | configurations of the macro and of the drawn core, locked limits and the pending list |
 
-## 6 CI time
+## 7 CI time
 
 The whole CI run on a clean clone of this project (`.ci/run` with an empty
 HOME, 2026-12-24) took 2,138 s of wall time on 8 cores and 15,858 s (264
