@@ -47,3 +47,47 @@ tt_best_passives    0       1.231       214.6     903.4     all 16
 
 Every crossing reads every bit right, with done on the 52nd edge after the
 reset release, and meets the access and supply limits.
+
+3 Blocks
+========
+
+The short benches of the bitcell, the sense slice with its trim store, and
+the leak bench ran at each crossing with two mismatch samples where their
+rows have samples (``signoff sim benches/crossings.toml trim snm strike
+leak --corner ss_cold,ff_hot_low,tt_worst_passives,tt_best_passives
+--samples 2``). The bitcell is the extracted one and the slice the
+schematic, as in the macro's configuration. The ctl_power and guard benches
+were not run at the crossings, for lack of CPU time.
+
+==================  ==============  =============  ================  ===============
+crossing            hold / read     strike flips,  trim offset,      leak, nA a bit
+                    SNM, mV         pair fC        margin, mV        (27 C, crossing)
+==================  ==============  =============  ================  ===============
+ss_cold             474.2 / 225.2   0, 13.82       failed            failed, failed
+ff_hot_low          376.3 / 149.1   0, 12.99       0.59, 23.63       0.955, 33.35
+tt_worst_passives   471.7 / 213.6   0, 15.43       1.13, 46.68       0.200, 0.200
+tt_best_passives    471.7 / 213.6   0, 15.43       1.05, 46.68       0.200, not done
+==================  ==============  =============  ================  ===============
+
+The SNM figures are the worse of the two samples, the trim figures the
+worst offset and least margin. Three cases failed, and both are listed in
+``signoff/pending``:
+
+- The trim bench at ss_cold stops in both samples in its store run. The
+  ready latch is cleared within 0.5 ns of the reset, but the C-element that
+  observes it lifts its output only at 6.74 ns, because its two series PMOS
+  (0.3 um by 0.18 um) are slow against the long keeper at -40 C and 1.08 V,
+  and the bench looks for trim mode 2 ns after the reset release. The
+  macro holds its reset for cycles, and its rw run at this crossing trims
+  and reads right (section 2), so the macro works there. The C-element's
+  pull-up is to be widened or the bench's check moved, and the case kept as
+  a row; neither is done yet.
+- The leak bench at ss_cold finds no operating point at either temperature
+  (gmin and source stepping both fail), so the standby current there is not
+  measured.
+- The leak run of tt_best_passives at 27 C had not finished when this
+  document was written.
+
+At ff_hot_low the standby current is 33.35 nA a bit at 125 C, of which the
+sequencer's switch leaks 175.5 nA; the specification limits the standby
+current at 27 C only, where it is 0.955 nA a bit.

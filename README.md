@@ -47,27 +47,42 @@ The blocks and their main signals are shown below.
 ## 2 Results
 
 The table below gives the figures of the specification's rows and of the
-project's own rows as they stand. Every figure is on the schematic (no block
-is drawn yet) and comes from one whole CI run (`.ci/run` on a clean clone of
-this project, `signoff run signoff/huiret.toml`, 2026-12-24), unless its run
-column names another.
+project's own rows as they stand. The bitcell is simulated from its
+extracted netlist wherever the macro uses it (array, trim store and ready
+latch), and every other block from its schematic; the drawn sense slice is
+not yet in the macro (section 3). Every figure comes from one whole CI run
+(`.ci/run` on a clean clone of this project, `signoff run
+signoff/huiret.toml`, 2026-12-24), unless its run column names another.
 
 | row | limit | figure | corners | source | run |
 |---|---|---|---|---|---|
-| function_tt (errors) | 0 bits | 0 in every sample | tt, 3 samples | schematic | CI |
-| function (errors) | 0 bits | 0 at every corner | tt ss ff sf fs | schematic | CI |
-| access | 4.0 ns at ss | 1.947 ns (stretch 2.5 ns met) | ss | schematic | CI |
-| supply_current | 300 uA at tt | 214.6 uA | tt | schematic | CI |
-| offset (after trim) | 5 mV | 2.62 mV worst (tt sample 15) | 5 corners x 20 samples | schematic | CI |
-| trim_range | 0 mV | 27.54 mV least (sf sample 19) | 5 corners x 20 samples | schematic | CI |
-| offset_untrimmed (reported) | none | 16.99 mV worst, rms 5.7 to 7.4 mV a corner | 5 corners x 20 samples | schematic | CI |
-| hold_snm | 200 mV | 408.5 mV worst (ss sample 12) | 5 corners x 20 samples | schematic | CI |
-| read_snm_stretch | 100 mV | 139.3 mV worst (fs sample 1) | 5 corners x 20 samples | schematic | CI |
-| strike (flips) | 0 | 0 | 5 corners | schematic | CI |
-| leakage | 2 nA a bit at ff 27 C | 1.385 nA | ff, 27 C | schematic | CI |
-| leakage_hot (reported) | none | 1.10 nA at ss, 11.59 nA at fs | ss, fs | schematic | CI |
-| offset_typical (own) | 5 mV | 2.62 mV worst | tt, 20 samples | schematic | CI |
-| guard (own) | 0 events | 0 at every corner | tt ss ff sf fs | schematic | CI |
+| function_tt (errors) | 0 bits | 0 in every sample | tt, 3 samples | extracted bitcell | CI |
+| function (errors) | 0 bits | 0 at every corner | tt ss ff sf fs | extracted bitcell | CI |
+| access | 4.0 ns at ss | 1.954 ns (stretch 2.5 ns met) | ss | extracted bitcell | CI |
+| supply_current | 300 uA at tt | 235.2 uA | tt | extracted bitcell | CI |
+| offset (after trim) | 5 mV | 2.62 mV worst (tt sample 15) | 5 corners x 20 samples | schematic slice | CI |
+| trim_range | 0 mV | 27.54 mV least (sf sample 19) | 5 corners x 20 samples | schematic slice | CI |
+| offset_untrimmed (reported) | none | 16.99 mV worst (fs sample 7) | 5 corners x 20 samples | schematic slice | CI |
+| hold_snm | 200 mV | 419.2 mV worst (ss sample 19) | 5 corners x 20 samples | extracted bitcell | CI |
+| read_snm_stretch | 100 mV | 128.6 mV worst (fs sample 14) | 5 corners x 20 samples | extracted bitcell | CI |
+| strike (flips) | 0 | 0, pair threshold 10.74 fC (ss) to 20.95 fC (ff) | 5 corners | extracted bitcell | CI |
+| leakage | 2 nA a bit at ff 27 C | 1.375 nA | ff, 27 C | extracted bitcell | CI |
+| leakage_hot (reported) | none | 1.07 nA at ss, 11.58 nA at fs | ss, fs | extracted bitcell | CI |
+| offset_typical (own) | 5 mV | 2.62 mV worst | tt, 20 samples | schematic slice | CI |
+| guard (own) | 0 events | 0 at every corner | tt ss ff sf fs | extracted bitcell | CI |
+| slice_offset (core) | 5 mV | 0.20 mV | tt | extracted slice | CI, `signoff/core.toml` |
+| cell_strike (core) | 0 | 0 | tt | extracted bitcell | CI, `signoff/core.toml` |
+
+Against the previous whole CI run, on the schematic bitcell with wire
+estimates from a 4.5 um by 2.4 um pitch, the extracted bitcell with the
+estimates of its drawn pitch (5.34 um by 3.66 um) moved the access at ss by
+0.4% (1.947 to 1.954 ns), the supply current at tt by 9.6% (214.6 to
+235.2 uA), the worst read SNM by -7.7% (139.3 to 128.6 mV) and the worst
+hold SNM by 2.6% (408.5 to 419.2 mV), and left the standby current at
+1.375 nA a bit (1.385 before). The least split at the sense enable at tt fell
+from 903.4 mV to 203.2 mV, because the bitline of the read cell now carries
+its drawn wiring and a longer wire estimate. The offset rows are unchanged,
+since the slice is still the schematic one.
 
 The rw figures at each corner are listed below (CI run). Every run read
 every bit right, and every trim latch held the code that the sequencer
@@ -75,12 +90,12 @@ meant, with done on the 52nd edge after the reset release.
 
 | corner | access_ns | idd_ua | split_mv | codes |
 |---|---|---|---|---|
-| tt | 1.231 | 214.6 | 903.4 | all 16 |
-| ss | 1.947 | 189.8 | 754.9 | all 16 |
-| ff | 0.835 | 245.0 | 1001 | all 16 |
-| sf | 1.549 | 188.6 | 727.1 | all 16 |
-| fs | 1.117 | 251.6 | 923.3 | all 16 |
-| tt, samples 1 to 3 | 1.236 to 1.252 | 216.9 to 218.9 | 874.7 to 931.6 | 15 to 20 |
+| tt | 1.231 | 235.2 | 203.2 | all 16 |
+| ss | 1.954 | 207.6 | 161.0 | all 16 |
+| ff | 0.832 | 267.6 | 256.6 | all 16 |
+| sf | 1.550 | 207.6 | 157.1 | all 16 |
+| fs | 1.116 | 272.5 | 252.0 | all 16 |
+| tt, samples 1 to 3 | 1.232 to 1.255 | 237.0 to 239.7 | 177.0 to 197.9 | 15 to 20 |
 
 The offset rows come from the trim bench. Its search is the sequencer's
 algorithm, a successive approximation with the majority of three firings a
@@ -90,8 +105,9 @@ as by eight slices. That is the bench's method, because 100 runs of the
 whole macro with the sequencer would not fit CI. The sequencer's own search
 runs in rw, which counts every trim latch that differs from the code the
 sequencer meant as an error. The offset tail over 200 samples at sf and at
-fs (`make offset-tail`) left 3.40 mV and 3.48 mV at most, with a least range
-margin of 25.59 mV (see the offset tail note).
+fs (`make offset-tail`, schematic slice, an earlier run) left 3.40 mV and
+3.48 mV at most, with a least range margin of 25.59 mV (see the offset tail
+note, which also records the part of the tail that ran on the drawn slice).
 
 The supply current is taken over the read and the write of the critical
 row's two words, where every bit is a transistor cell (see the note on the
@@ -203,26 +219,21 @@ on them. `make pictures` redraws the two layout pictures in `doc/`.
 ## 7 CI time
 
 The whole CI run on a clean clone of this project (`.ci/run` with an empty
-HOME, 2026-12-24) took 2,138 s of wall time on 8 cores and 15,858 s (264
-minutes) of CPU time, as `.ci/run` printed them, and ended in SIGNOFF OPEN
-with every failed item on the pending list. Neither aim is met: the wall
-time is over the 30 minutes aimed at on 8 cores, and the CPU time is over
-the budget of 180 minutes, so a 2-core machine would need about 132 minutes,
-over the 120-minute limit of CI. The CPU time of the same benches has varied
-between whole runs with the same figures: 12,297 s and 15,403 s for two
-earlier runs of the same decks and bench scripts (between them only two
-generators and the trim bench were refactored, with the same decks and
-figures), so the machine's speed varies by about a quarter from run to run.
+HOME, 2026-12-24, both configurations) took 3,078 s of wall time on 8 cores
+and 17,846 s (297 minutes) of CPU time, as `.ci/run` printed them, and ended
+in SIGNOFF OPEN for `signoff/huiret.toml` and for `signoff/core.toml`, with
+every failed item on the pending list. Neither aim is met: the wall time is
+over the 30 minutes aimed at on 8 cores, and the CPU time is over the budget
+of 180 minutes, so a 2-core machine would need about 149 minutes, over the
+120-minute limit of CI. The previous whole run, on the schematic bitcell,
+took 2,138 s and 15,858 s; the CPU time of the same decks has varied by
+about a quarter between runs on this machine.
 
-The longest bench is rw: its eight runs (tt, tt with three mismatch samples,
-ss, ff, sf and fs) took 9,438 s, the sum of their run times on one core each,
-and the longest 1,219 s, against a budget of 8 minutes a run. The trim bench
-took 4,168 s over its 100 runs, guard 681 s, leak 581 s, snm and strike 128 s,
-and the two planted faults 207 s of wall time. rw was profiled and four
-rounds of solver settings were tried (see the note on where the bench's time
-goes). Its tolerance went from 1e-4 to 1e-3, which halved the run, while 3e-3
-gave read errors and the trapezoidal method moved the access time by 8%, and
-the absolute, voltage and charge tolerances and the iteration limit changed
-nothing or stopped the run, so none of those was kept. The time is set by
-the deck's 2,913 MOS devices over about 11,000 time points; `signoff/pending`
-keeps the budget open.
+The longest bench is rw, eight runs of about 20 to 25 CPU minutes each
+against a budget of 8 minutes a run. It was profiled and four rounds of
+solver settings were tried (see the note on where the bench's time goes):
+its tolerance went from 1e-4 to 1e-3, which halved the run, while 3e-3 gave
+read errors and the trapezoidal method moved the access time by 8%, and the
+absolute, voltage and charge tolerances and the iteration limit changed
+nothing or stopped the run. The time is set by the deck's 2,913 MOS devices
+over about 11,000 time points; `signoff/pending` keeps the budget open.
