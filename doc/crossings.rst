@@ -70,8 +70,8 @@ tt_best_passives    471.7 / 213.6   0, 15.43       1.05, 46.68       0.200, not 
 ==================  ==============  =============  ================  ===============
 
 The SNM figures are the worse of the two samples, the trim figures the
-worst offset and least margin. Three cases failed, and both are listed in
-``signoff/pending``:
+worst offset and least margin. Two cases failed, and both are listed in
+``signoff/pending``; a third run had not finished:
 
 - The trim bench at ss_cold stops in both samples in its store run. The
   ready latch is cleared within 0.5 ns of the reset, but the C-element that
@@ -88,6 +88,6 @@ worst offset and least margin. Three cases failed, and both are listed in
 - The leak run of tt_best_passives at 27 C had not finished when this
   document was written.
 
-At ff_hot_low the standby current is 33.35 nA a bit at 125 C, of which the
-sequencer's switch leaks 175.5 nA; the specification limits the standby
+At ff_hot_low the standby current is 33.35 nA a bit at 125 C, with 175.5 nA
+of the macro's total behind the sequencer's switch; the specification limits the standby
 current at 27 C only, where it is 0.955 nA a bit.
