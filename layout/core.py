@@ -155,7 +155,7 @@ def gate_pad(cell, x, y):
 
 
 def device(cell, kind, width, x, y):
-    pcell = cell.layout().create_cell(kind, PCELL_LIBRARY, {"w": width, "l": "0.13u", "ng": "1"})
+    pcell = footprint(cell.layout(), kind, {"w": width, "l": "0.13u", "ng": "1"}).cell
     cell.insert(pya.DCellInstArray(pcell.cell_index(), pya.DTrans(x, y)))
 
 
