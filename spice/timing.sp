@@ -129,8 +129,11 @@ xready   rl_bl  rl_blb rl_wl  ready_a ready_c vdd vss bitcell
 
 * C-element of the same-value nodes a and c, so a strike on one of them
 * never reaches the sampler. The keeper is long to lose against either stack.
-xce_pa   ce_m   ready_a vdd   vdd sg13_lv_pmos w=0.3u l=0.18u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xce_pc   ce_n   ready_c ce_m  vdd sg13_lv_pmos w=0.3u l=0.18u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+* The pull-up PMOS are 1 um because at 0.3 um the stack barely beat the keeper
+* at ss, 1.08 V, -40 C and lifted ce_n 9 ns after the clear. At 1 um both
+* edges take about 0.1 ns there, and one input alone still opens no stack.
+xce_pa   ce_m   ready_a vdd   vdd sg13_lv_pmos w=1u   l=0.18u as=0.34p  ad=0.34p  ps=2.68u pd=2.68u
+xce_pc   ce_n   ready_c ce_m  vdd sg13_lv_pmos w=1u   l=0.18u as=0.34p  ad=0.34p  ps=2.68u pd=2.68u
 xce_nc   ce_n   ready_c ce_s  vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xce_na   ce_s   ready_a vss   vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xce_out  ce_n   rdy           vdd vss timing_inv
