@@ -32,6 +32,10 @@ STEP_NS = 0.5
 ACCESS = "w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u"
 PREFIX = "xdut.xdatapath"
 
+# Timing registers that hold 0 after a trim with en low. The ready sampler
+# holds the set latch.
+REGISTERS = ["we", "a0", "a1", "a2", "a3", "a4"] + [f"d{bit}" for bit in range(BITS)] + ["acc"]
+
 
 # ------------------------------------------------------------------------------
 # Pieces
@@ -147,6 +151,12 @@ def deck():
         start.update(make_rw.latch_levels(make_rw.array_cell(PREFIX, bit, side, row), (row + side + bit) % 2))
     for bit in range(BITS):
         start.update({f"xdut.q{bit}": "0", f"{PREFIX}.xarray.xbit{bit}.xsense.qb": "{vdd}"})
+
+    # timing registers as a trim leaves them
+    timing = f"{PREFIX}.xtiming"
+    for name in REGISTERS:
+        start.update({f"{timing}.xreg_{name}.master": "0", f"{timing}.xreg_{name}.slave": "{vdd}"})
+    start.update({f"{timing}.xreg_rdy.master": "{vdd}", f"{timing}.xreg_rdy.slave": "0"})
     references = {"xref1": ("ref1_a", "xref1.b", "ref1_c", "xref1.d"), "xref0": ("ref0_a", "xref0.b", "ref0_c", "xref0.d")}
     for name, value in (("xref1", 1), ("xref0", 0)):
         start.update(make_rw.latch_levels(dict(zip("abcd", references[name])), value))
@@ -155,6 +165,9 @@ def deck():
     lines += [
         "* Every DICE node starts at a rail, the ready latch set and the trim",
         "* latches holding codes of both values in every bit, as after a trim.",
+        "* The timing registers start as the trim leaves them, because with the",
+        "* reset released their holding loops give the operating point no",
+        "* solution at ss and 27 C or colder.",
     ] + make_rw.ic_lines(start)
 
     # checks at the window

@@ -126,3 +126,15 @@ def test_figures_only_after_every_check():
         assert f"{node} is not high after the trim" in control
     for node in ("xdut.vdd_ctl", "xdut.done_ctl", "xdut.done", "xdut.fire", "xdut.tw4", "xdut.td7"):
         assert f"{node} is not low after the trim" in control
+
+
+def test_every_timing_register_starts_as_a_trim_leaves_it():
+    deck = read("benches/leak.sp")
+    timing = read("spice/timing.sp")
+    initial = dict(re.findall(r"v\(([^)]+)\)=(\{vdd\}|0)", "\n".join(re.findall(r"^\.ic .*$", deck, re.M))))
+    registers = re.findall(r"^xreg_(\w+) .* timing_dff\b", timing, re.M)
+    assert "rdy" in registers and len(registers) == len(make_leak.REGISTERS) + 1
+    prefix = f"{make_leak.PREFIX}.xtiming.xreg_"
+    for name in registers:
+        held = (initial.get(f"{prefix}{name}.master"), initial.get(f"{prefix}{name}.slave"))
+        assert held == (("{vdd}", "0") if name == "rdy" else ("0", "{vdd}")), name
