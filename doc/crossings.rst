@@ -34,7 +34,8 @@ benches/crossings.toml rw --corner ss_cold,ff_hot_low,tt_worst_passives,
 tt_best_passives --samples 0``). That run was made on the schematic of every
 block, before the cells were drawn, with the wire estimates of the earlier
 cell pitch (4.5 um by 2.4 um). It was not repeated with the extracted
-bitcell, for lack of CPU time in the session that drew the core.
+bitcell, for lack of CPU time in the session that drew the core, nor after
+the changes of section 5.
 
 ==================  ======  ==========  ========  ========  =========
 crossing            errors  access_ns   idd_ua    split_mv  codes
@@ -51,43 +52,104 @@ reset release, and meets the access and supply limits.
 3 Blocks
 ========
 
-The short benches of the bitcell, the sense slice with its trim store, and
-the leak bench ran at each crossing with two mismatch samples where their
-rows have samples (``signoff sim benches/crossings.toml trim snm strike
-leak --corner ss_cold,ff_hot_low,tt_worst_passives,tt_best_passives
---samples 2``). The bitcell is the extracted one and the slice the
-schematic, as in the macro's configuration. The ctl_power and guard benches
-were not run at the crossings, for lack of CPU time.
+The short benches of the bitcell, the sense slice with its trim store, the
+sequencer on its power switch, the guard of the ready latch and the leak
+bench ran at each crossing. The runs are listed below. The bitcell is the
+extracted one and every other block the schematic, as in the macro's
+configuration. Mismatch runs use two samples with the fixed seeds.
 
-==================  ==============  =============  ================  ===============
-crossing            hold / read     strike flips,  trim offset,      leak, nA a bit
+=====  ==================================================================  =======================
+run    command (every crossing is ``ss_cold,ff_hot_low,tt_worst_passives,  design
+       tt_best_passives``)
+=====  ==================================================================  =======================
+A      ``signoff sim benches/crossings.toml trim snm strike leak           before section 5
+       --corner`` every crossing ``--samples 2``
+B      ``signoff sim benches/crossings.toml trim --corner ss_cold          1 um C-element pull-up
+       --samples 2``
+C      ``signoff sim benches/crossings.toml leak --corner ss_cold``        all of section 5
+D      ``signoff sim benches/crossings.toml ctl_power guard --corner``     all of section 5
+       every crossing ``-j 2``
+E      ``signoff sim benches/crossings.toml leak --corner                  all of section 5
+       tt_best_passives``
+=====  ==================================================================  =======================
+
+The figures of the bitcell, the trim and the leak bench are given below.
+The SNM figures are the worse of the two samples, the trim figures the worst
+offset and the least range margin. The leak figures are at 27 C and at the
+crossing's own temperature.
+
+==================  ==============  =============  ================  ==================  =======
+crossing            hold / read     strike flips,  trim offset,      leak, nA a bit      runs
                     SNM, mV         pair fC        margin, mV        (27 C, crossing)
-==================  ==============  =============  ================  ===============
-ss_cold             474.2 / 225.2   0, 13.82       failed            failed, failed
-ff_hot_low          376.3 / 149.1   0, 12.99       0.59, 23.63       0.955, 33.35
-tt_worst_passives   471.7 / 213.6   0, 15.43       1.13, 46.68       0.200, 0.200
-tt_best_passives    471.7 / 213.6   0, 15.43       1.05, 46.68       0.200, not done
-==================  ==============  =============  ================  ===============
+==================  ==============  =============  ================  ==================  =======
+ss_cold             474.2 / 225.2   0, 13.82       1.45, 40.82       0.0178, 0.0079      A, B, C
+ff_hot_low          376.3 / 149.1   0, 12.99       0.59, 23.63       0.955, 33.35        A
+tt_worst_passives   471.7 / 213.6   0, 15.43       1.13, 46.68       0.200, 0.200        A
+tt_best_passives    471.7 / 213.6   0, 15.43       1.05, 46.68       0.174, 0.174        A, E
+==================  ==============  =============  ================  ==================  =======
 
-The SNM figures are the worse of the two samples, the trim figures the
-worst offset and least margin. Two cases failed, and both are listed in
-``signoff/pending``; a third run had not finished:
+The trim figures of ff_hot_low and the typical crossings and their leak
+figures come from run A, before the changes of section 5. The offsets come
+from the sense run, which those changes do not touch, but the store runs and
+the leak deck were not repeated there. At ff_hot_low the standby current is
+33.35 nA a bit at 125 C, with 175.5 nA of the macro's total behind the
+sequencer's switch. The specification limits the standby current at 27 C
+only, where it is 0.955 nA a bit.
 
-- The trim bench at ss_cold stops in both samples in its store run. The
-  ready latch is cleared within 0.5 ns of the reset, but the C-element that
-  observes it lifts its output only at 6.74 ns, because its two series PMOS
-  (0.3 um by 0.18 um) are slow against the long keeper at -40 C and 1.08 V,
-  and the bench looks for trim mode 2 ns after the reset release. The
-  macro holds its reset for cycles, and its rw run at this crossing trims
-  and reads right (section 2), so the macro works there. The C-element's
-  pull-up is to be widened or the bench's check moved, and the case kept as
-  a row; neither is done yet.
-- The leak bench at ss_cold finds no operating point at either temperature
-  (gmin and source stepping both fail), so the standby current there is not
-  measured.
-- The leak run of tt_best_passives at 27 C had not finished when this
-  document was written.
+The leak run of tt_best_passives (run E, with the deck of section 5) gives
+0.174 nA a bit, with 38.80 nA in the macro, 0.703 nA in the sequencer and
+its switch and 0.0345 nA in the worse reference cell. The two typical
+crossings are the same circuit, so the difference of 13% from the 0.200 nA
+of tt_worst_passives in run A comes from the changes of section 5.
 
-At ff_hot_low the standby current is 33.35 nA a bit at 125 C, with 175.5 nA
-of the macro's total behind the sequencer's switch; the specification limits the standby
-current at 27 C only, where it is 0.955 nA a bit.
+The trim bench at ss_cold is also held by a row of the crossings' own,
+trim_ss_cold, the offset row's limit of 5 mV at ss_cold with two samples. It
+was met in run B with 1.45 mV.
+
+4 Sequencer and guard
+=====================
+
+Run D took the sequencer's gate netlist through its whole trim on its power
+switch, with a bench latch in place of the ready latch, and struck the ready
+latch with the controller's outputs held at their worst after ready. The
+figures are listed below. The two typical crossings give the same figures,
+because the macro uses none of the kit's passives.
+
+=================================================  =======  ==========  =================  =================
+figure                                             ss_cold  ff_hot_low  tt_worst_passives  tt_best_passives
+=================================================  =======  ==========  =================  =================
+done, rising edge after the reset release          52       52          52                 52
+largest drop of the rail while running, mV         91.8     145.8       141.5              141.5
+reset release after the rail passes VDD/2, ns      0.77     0.65        0.56               0.56
+done at the sequencer while powering up, mV        305      294         399                399
+done after the isolation while powering up, mV     5.9      8.9         7.7                7.7
+rail once the ready latch is set, mV               0.20     0.23        0.21               0.21
+switch and sequencer current after that, nA        0.85     175.6       1.38               1.38
+guard events (row guard, 0 allowed)                0        0           0                  0
+=================================================  =======  ==========  =================  =================
+
+5 Misses and fixes
+==================
+
+Run A met every row at ff_hot_low and the typical crossings, except that
+the leak run of tt_best_passives did not finish in the time of that session.
+At ss_cold it failed twice, and the fix of the second failure uncovered a
+third. Each is described in its design note.
+
+- The trim bench stopped in both samples of its store run. The C-element of
+  the ready latch lifted ce_n against its keeper only about 9 ns after the
+  clear, and the bench looks for trim mode 2 ns after the reset release. Its
+  pull-up PMOS were widened from 0.3 um to 1 um (note "Ready latch:
+  C-element too weak when cold").
+- The leak bench found no operating point at -40 C or at 27 C. The timing
+  registers had no initial condition while the reset was released from the
+  start, and the steppings could not choose their states. The bench now
+  starts them as a trim leaves them (note "Leak bench: no operating point
+  at ss, 27 C and colder").
+- With the operating point found, the leak bench at -40 C printed no
+  figures, because the sleeping sequencer's outputs sat at 107 mV to
+  167 mV. The power switch now clamps them to vss while the sequencer
+  sleeps (note "Sequencer outputs while the sequencer sleeps").
+
+After these fixes nothing fails at the four crossings in the runs above.
+The rw bench was not rerun with the wider C-element or the output clamps.

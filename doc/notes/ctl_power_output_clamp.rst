@@ -5,8 +5,8 @@ Sequencer outputs while the sequencer sleeps
 1 Symptom
 =========
 
-Once the leak bench found its operating point at ss, 1.08 V, -40 C (note on
-the leak bench's registers), it printed no figures there, because the
+Once the leak bench found its operating point at ss, 1.08 V, -40 C (note
+"Leak bench: no operating point at ss, 27 C and colder"), it printed no figures there, because the
 sequencer's write lines, data lines and fire were above 10% of VDD when the
 window opened (``signoff sim benches/crossings.toml leak --corner
 ss_cold``). The same run at 27 C met every check. The levels at the window,

@@ -49,4 +49,4 @@ registers, and the opposite for the ready sampler, which holds the set
 latch. These nodes are also checked for a rail when the window opens, as the
 DICE nodes are. The operating point is then found at both temperatures. The
 run at -40 C then stopped on the bench's checks of the sequencer's outputs
-(note on the sequencer's outputs while it sleeps).
+(note "Sequencer outputs while the sequencer sleeps").
