@@ -6,9 +6,9 @@ Sequencer outputs while the sequencer sleeps
 =========
 
 Once the leak bench found its operating point at ss, 1.08 V, -40 C (note
-"Leak bench: no operating point at ss, 27 C and colder"), it printed no figures there, because the
-sequencer's write lines, data lines and fire were above 10% of VDD when the
-window opened (``signoff sim benches/crossings.toml leak --corner
+"Leak bench: no operating point at ss, 27 C and colder"), it printed no
+figures there, because the sequencer's write lines, data lines and fire
+were above 10% of VDD when the window opened (``signoff sim benches/crossings.toml leak --corner
 ss_cold``). The same run at 27 C met every check. The levels at the window,
 from the same deck rerun by hand, are listed below. They hold from the
 operating point to the end of the run.
