@@ -9,11 +9,9 @@ read as a landing, and the plan that changed after it (trim store, ready
 latch, sequencer, replica word line) went to a reviewer who saw only the
 specification and the changed plan; findings 14 to 29 come from that round.
 The last column names the test or run that covers each finding. Since the
-bitcell is drawn, every bench of the macro that names it simulates its
-extracted netlist. The drawn sense slice is checked in the core's
-configuration, and the macro still simulates its schematic (the note on the
-drawn slice's read access). The planted faults in both cells patch the
-layout script as well as the schematic.
+bitcell and the sense slice are drawn, every bench of the macro that names
+them simulates their extracted netlists. The planted faults in both cells
+patch the layout script as well as the schematic.
 
 .. list-table::
    :header-rows: 1
@@ -174,7 +172,7 @@ layout script as well as the schematic.
        sized so that the sf reach covers four sigma with the fs residual well
        under 5 mV.
      - trim bench, rows offset and trim_range; ``make offset-tail`` with 200
-       samples at sf and fs on the schematic, and in part on the drawn slice,
+       samples at sf and fs on the schematic and on the drawn slice,
        recorded in the offset tail note, and the sizing note of the sense
        slice; the note on the drawn slice's wiring offset.
    * - 20

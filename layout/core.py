@@ -453,7 +453,9 @@ SENSE_DEVICES = {
 # trailing "~" on a device swaps its source and drain strips so that mirrored
 # halves mirror their nets. A flipped row is drawn upside down and shares its
 # gate channel with the row below; with as many places, the two rows share
-# columns too, so that gates of one net meet in the channel.
+# columns too, so that gates of one net meet in the channel. The SR latch sits
+# between the DAC and the latch pair and the input pair beside the mux, so
+# that lp, ln, inp and inn span as few rows as the nets allow.
 SENSE_ROWS = [
     ("inv_n", [(None, ["tap", "xdac.xi4p_n", "xdac.xi3p_n", "xdac.xi2p_n", "xdac.xi1p_n", "xdac.xi0p_n",
                        "xdac.xiz_n", "xdac.xihn_n", "xdac.xio_n",
@@ -461,10 +463,6 @@ SENSE_ROWS = [
     ("inv_p", [("vdd", ["tap", "xdac.xi4p_p", "xdac.xi3p_p", "xdac.xi2p_p", "xdac.xi1p_p", "xdac.xi0p_p",
                         "xdac.xiz_p", "xdac.xihn_p", "xdac.xio_p",
                         "xdac.xi0n_p", "xdac.xi1n_p", "xdac.xi2n_p", "xdac.xi3n_p", "xdac.xi4n_p", "tap"])], "flip"),
-    ("sr_n", [(None, ["tap", "xsr.xq_n", "xsr.xrclr", "-", "xsr.xdp_n", "xsr.xbp_n",
-                      "xsr.xbn_n~", "xsr.xdn_n~", "-", "xsr.xclr~", "xsr.xqb_n~", "tap"])]),
-    ("sr_p", [("vdd", ["tap", "xsr.xq_p", "-", "xsr.xrst", "xsr.xdp_p", "xsr.xbp_p",
-                       "xsr.xbn_p~", "xsr.xdn_p~", "xsr.xset~", "-", "xsr.xqb_p~", "tap"])], "flip"),
     ("dac_d", [("half_n", ["tap", "xdac.xhalf"]), ("zero", ["tap", "xdac.xfix"]),
                ("one", ["xdac.xbal0", 3.6, "xdac.xbal1", "tap"])]),
     ("dac_c", [("t1_p", ["tap", "xdac.xp1"]), ("t0_p", ["tap", "xdac.xp0"]),
@@ -473,13 +471,17 @@ SENSE_ROWS = [
                ("t2_n", ["xdac.xn2", "tap"]), ("t3_n", ["xdac.xn3b", "xdac.xn3a", "tap"])]),
     ("dac_a", [("t4_p", ["tap", "xdac.xp4a", "xdac.xp4b", "xdac.xp4c", "xdac.xp4d"]),
                ("t4_n", ["xdac.xn4d", "xdac.xn4c", "xdac.xn4b", "xdac.xn4a", "tap"])]),
-    ("in_b", [(None, ["tap", "xsa.xin_n2", "xsa.xin_p2", "xsa.xtail", "xsa.xin_p3~", "xsa.xin_n3~", "tap"])]),
-    ("in_a", [(None, ["tap", "xsa.xin_p0", "xsa.xin_n0", "xsa.xin_n1~", "xsa.xin_p1~", "tap"])]),
+    ("sr_n", [(None, ["tap", "xsr.xq_n", "xsr.xrclr", "-", "xsr.xdp_n", "xsr.xbp_n",
+                      "xsr.xbn_n~", "xsr.xdn_n~", "-", "xsr.xclr~", "xsr.xqb_n~", "tap"])]),
+    ("sr_p", [("vdd", ["tap", "xsr.xq_p", "-", "xsr.xrst", "xsr.xdp_p", "xsr.xbp_p",
+                       "xsr.xbn_p~", "xsr.xdn_p~", "xsr.xset~", "-", "xsr.xqb_p~", "tap"])], "flip"),
     ("lat_b", [(None, ["tap", "xsa.xlat_nn2", "xsa.xlat_np2", "xsa.xlat_np3~", "xsa.xlat_nn3~", "tap"])]),
     ("lat_a", [(None, ["tap", "-", "-", "xsa.xlat_np0", "xsa.xlat_nn0", "xsa.xlat_nn1~", "xsa.xlat_np1~",
                        "-", "-", "tap"])]),
     ("lat_p", [("vdd", ["tap", "xsa.xrst_sp", "xsa.xrst_lp", "xsa.xlat_pp0", "xsa.xlat_pn0",
                         "xsa.xlat_pn1~", "xsa.xlat_pp1~", "xsa.xrst_ln~", "xsa.xrst_sn~", "tap"])], "flip"),
+    ("in_a", [(None, ["tap", "xsa.xin_p0", "xsa.xin_n0", "xsa.xin_n1~", "xsa.xin_p1~", "tap"])]),
+    ("in_b", [(None, ["tap", "xsa.xin_n2", "xsa.xin_p2", "xsa.xtail", "xsa.xin_p3~", "xsa.xin_n3~", "tap"])]),
     ("mux", [("vdd", ["tap", "xcol0.xmux_p0", "xcol0.xmux_p1", "xcol0.xmux_n0", "xcol0.xmux_n1",
                       "xcol1.xmux_n1~", "xcol1.xmux_n0~", "xcol1.xmux_p1~", "xcol1.xmux_p0~", "tap"])]),
     ("pre", [("vdd", ["tap", "xcol0.xpre_bl", "xcol0.xeq", "xcol0.xpre_blb",
@@ -487,17 +489,24 @@ SENSE_ROWS = [
 ]
 
 # Metal3 spine of each net that joins more than one channel, at x in um from
-# the slice axis. Pairs sit at mirrored places; sae, pre_n, vdd and vss have one each side, so the sense enable couples alike into both halves.
+# the slice axis; None leaves a place empty. Pairs sit at mirrored places, and
+# sae, pre_n, vdd and vss have one each side, so the sense enable couples
+# alike into both halves. The vss spines shield lp from ln, and the empty
+# places beside lp and ln and between sae and vdd keep those spines light;
+# lp and ln side by side coupled 19.3 fF, which the latch sees doubled.
 SPINE_PITCH = 0.5
 SPINE_PAIRS = [
-    ("lp", "ln"), ("inp", "inn"), ("sp", "sn"), ("lp_b", "ln_b"), ("lp_d", "ln_d"),
+    ("vss", "vss"), None, ("lp", "ln"), None, ("inp", "inn"), ("sp", "sn"), ("lp_b", "ln_b"), ("lp_d", "ln_d"),
     ("t0_p", "t0_n"), ("t1_p", "t1_n"), ("t2_p", "t2_n"), ("t3_p", "t3_n"), ("t4_p", "t4_n"),
     ("zero", "one"), ("half_n", "half"), ("bl0", "blb1"), ("blb0", "bl1"), ("sel0_n", "sel1_n"),
     ("pre_n", "pre_n"), ("q", "qb"), ("t0", "t1"), ("t2", "t3"), ("t4", "tail"),
-    ("sae", "sae"), ("vss", "vss"), ("vdd", "vdd"),
+    ("sae", "sae"), None, ("vdd", "vdd"),
 ]
 SPINES = {}
-for rank, (left, right) in enumerate(SPINE_PAIRS):
+for rank, pair in enumerate(SPINE_PAIRS):
+    if pair is None:
+        continue
+    left, right = pair
     offset = SPINE_PITCH / 2 + rank * SPINE_PITCH
     SPINES.setdefault(left, []).append(-offset)
     SPINES.setdefault(right, []).append(offset)
@@ -615,10 +624,11 @@ def draw_sense_slice(layout):
     top = layout.create_cell("sense_slice")
     rows = _place_rows(layout)
 
-    partner = {left: right for left, right in SPINE_PAIRS if left != right}
+    pairs = [pair for pair in SPINE_PAIRS if pair]
+    partner = {left: right for left, right in pairs if left != right}
     partner |= {right: left for left, right in partner.items()}
     net_rank = {"vss": -1000, "vdd": 1000}
-    for rank, (left, right) in enumerate(SPINE_PAIRS):
+    for rank, (left, right) in enumerate(pairs):
         net_rank.setdefault(left, -rank)
         net_rank.setdefault(right, rank + 0.5)
 

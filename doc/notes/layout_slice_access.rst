@@ -82,3 +82,61 @@ ff      0       1.230       348.1     213.0
 sf      3       2.922       269.1     86.32
 fs      0       1.940       360.3     251.5
 ======  ======  ==========  ========  ========
+
+5 Fix
+=====
+
+The slice was rearranged in two ways, at the same outline.
+
+- The rows were reordered so that the SR latch sits between the DAC and
+  the latch pair, and the input pair next to the mux. The lp and ln spines
+  now span the DAC, the SR latch and the latch pair only, and the inp and
+  inn spines three rows instead of six.
+- The Metal3 spines of lp and ln had run side by side at the slice axis,
+  0.28 um apart, and coupled 19.3 fF, which the latch sees twice because
+  the two nodes move apart. The vss spines now take the axis and shield
+  them, with an empty place on each side of lp and ln, and the sense
+  enable has an empty place between itself and vdd.
+
+The table below compares the wiring of one slice before and after (one
+extraction each, ``signoff extract signoff/core.toml sense_slice``,
+capacitance only).
+
+========  ===========  ==========  ========================
+net       before, fF   after, fF   of which to the partner
+========  ===========  ==========  ========================
+lp, ln    52.6, 52.9   32.7, 33.2  19.3 before, 5.2 after
+inp, inn  24.8, 24.7   14.3, 14.4  4.3 before, 4.3 after
+sae       21.9         16.2
+all nets  580.4        414.0
+========  ===========  ==========  ========================
+
+A free track between lp and ln in every channel halved their coupling once
+more, but moved the untrimmed offset of the slice without mismatch from
+2.15 mV to 6.21 mV (``signoff sim signoff/core.toml trim --corner tt``), so
+it was not kept.
+
+The macro with the extracted bitcell and the rearranged slice was then run
+at each corner (``signoff sim signoff/huiret.toml rw --corner C --samples
+0``, one run a corner, extracted bitcell and slice). Every row is met.
+
+======  ======  ==========  ========  ========  =========
+corner  errors  access_ns   idd_ua    split_mv  codes
+======  ======  ==========  ========  ========  =========
+tt      0       1.544       290.1     177.0     all 16
+ss      0       2.468       268.1     136.9     all 15
+ff      0       1.024       329.1     236.5     all 16
+sf      0       1.923       269.0     109.3     all 15
+fs      0       1.384       350.1     264.5     all 15
+======  ======  ==========  ========  ========  =========
+
+The read access at ss is 2.468 ns, within the stretch of 2.5 ns, against
+1.954 ns on the schematic slice. The supply current at tt is 290.1 uA
+against the limit of 300 uA, 54.9 uA above the schematic slice. The rise
+is the charge of the slice's wiring on the nets that swing at every read
+(lp, ln, sp, sn, tail, sae and the SR latch's four inner nodes), which the
+schematic carries no estimate for. Their wiring sums to 156 fF a slice in
+the extraction, which would draw 75 uA for eight slices at 1.2 V if every
+net swung fully at each read, one read in two cycles of 10 ns. The supply
+current is limited at tt alone, so the figures at ff and fs are reported
+only.

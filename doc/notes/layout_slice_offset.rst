@@ -59,3 +59,16 @@ The DAC was sized for the schematic's load. Scaling its units up would
 restore the reach but load lp and ln further, which already sets the read
 access (the note on the drawn slice's read access). The fix for both is a
 compact slice with short lp and ln routes, which the pending list keeps open.
+
+5 Rearranged slice
+==================
+
+The slice was later rearranged to shorten lp, ln, inp and inn and to shield
+lp from ln (section 5 of the note on the drawn slice's read access). Its
+offset at tt without mismatch is then 2.15 mV (code 15, residual 0.12 mV,
+range margin 29.49 mV; ``signoff sim signoff/core.toml trim --corner tt``).
+The remaining split of the wiring is 0.5 fF between lp and ln (32.7 fF and
+33.2 fF) and 0.8 fF between sp and sn. With a third of the wiring gone from
+lp and ln, the DAC's reach at sf returns to most of the schematic's, and
+the trim_range row is met on the drawn slice (section 6 of the offset tail
+note).

@@ -141,7 +141,7 @@ the figures of that check.
 |---|---|---|---|---|---|
 | bitcell | 5.34 x 3.66 pitch (5.40 x 4.25 with its tie overhang) | 12 | 0 | match | 9.58 |
 | bitcell_tile | 10.74 x 7.70 | 48 | 0 | match | 37.37 |
-| sense_slice | 35.62 x 159.28 | 103 (147 fingers) | 0 | match | 580.4 |
+| sense_slice | 35.62 x 159.28 | 103 (147 fingers) | 0 | match | 414.0 |
 
 The bitcell keeps a and c, and b and d, in different halves, 2.26 um apart
 at their nearest diffusions. The tile mirrors its upper row about the vdd
@@ -154,17 +154,20 @@ wide-metal spacing violation in the three cells.
 
 ![bitcell tile](doc/bitcell_tile.png) ![sense slice](doc/sense_slice.png)
 
-The macro's benches simulate the extracted bitcell. The drawn sense slice
-meets its own row in `signoff/core.toml` (0.20 mV after trim at tt), but in
-the macro it misses rows that the schematic slice meets, so the macro still
-simulates the schematic slice. With the drawn slice, rw gave 3 read errors
-at sf, a read access of 4.168 ns at ss and 305.7 uA at tt, and the trim
-reach at sf fell to about 16 mV with a least range margin of -0.20 mV over
-the row's 20 samples (notes on the drawn slice's read access and wiring
-offset, and section 5 of the offset tail note). Its wiring on lp, ln, inp,
-inn and sae is the cause, and the slice is 35.62 um wide against the
-10.68 um of two bitcell columns, so it must be redrawn compact before it
-enters the macro. `signoff/pending` keeps it open.
+The macro's benches simulate the extracted bitcell and the extracted sense
+slice. The slice's rows are ordered so that lp, ln, inp and inn span as few
+rows as their devices allow, and vss spines shield lp from ln. Its first
+arrangement carried 580.4 fF of wiring, 52.6 fF of it on lp, and missed the
+read access at ss (4.168 ns), the function at sf and the supply current at
+tt (note on the drawn slice's read access); the present one carries
+414.0 fF, 32.7 fF on lp. Without mismatch its offset before trim is
+2.15 mV at tt, against 0.12 mV on the schematic (note on the drawn slice's
+wiring offset).
+
+The slice is 35.62 um wide, where the two bitcell columns that it serves
+are 10.68 um wide. The array is not drawn, so no bench depends on the
+pitch, but an array of these slices would need a fan-out of the bitlines
+or a slice redrawn at the column pitch; `signoff/pending` keeps that open.
 
 ## 4 Sign-off
 
