@@ -56,7 +56,9 @@ The short benches of the bitcell, the sense slice with its trim store, the
 sequencer on its power switch, the guard of the ready latch and the leak
 bench ran at each crossing. The runs are listed below. The bitcell is the
 extracted one and every other block the schematic, as in the macro's
-configuration. Mismatch runs use two samples with the fixed seeds.
+configuration at the time. The drawn sense slice entered the macro's
+configuration after these runs, so their trim figures are those of the
+schematic slice. Mismatch runs use two samples with the fixed seeds.
 
 =====  ==================================================================  =======================
 run    command (every crossing is ``ss_cold,ff_hot_low,tt_worst_passives,  design
