@@ -124,3 +124,40 @@ row. The cause is the wiring on lp and ln (the note on the drawn slice's
 wiring offset, section 4). The macro's configuration therefore keeps the
 schematic slice, whose tail is given in section 2, and the pending list
 keeps the drawn slice open.
+
+6 Rearranged slice
+==================
+
+After the slice was rearranged (section 5 of the note on the drawn slice's
+read access), the tail was run in full on it, with the slice's layout key
+set in the macro's configuration (``signoff sim signoff/huiret.toml trim
+--corner sf --samples 200`` on 3 cores and the same at fs on 4 cores,
+extracted netlist). The figures are listed below.
+
+============================  ==================  ==================
+figure                        sf                  fs
+============================  ==================  ==================
+samples with figures          199 of 200          200 of 200
+untrimmed, rms                5.40                7.50
+untrimmed, largest            16.05               21.05
+after trim, largest           0.98 (sample 171)   1.99 (sample 103)
+after trim, mean              0.39                0.69
+after trim, over 5 mV         none                none
+range margin, least           6.84 (sample 78)    18.95 (sample 78)
+reach, least .. largest       20.47 .. 23.60      35.31 .. 40.39
+reach, mean                   22.12               38.44
+mean step (mean reach / 16)   1.38                2.40
+codes                         5 .. 25             8 .. 23
+============================  ==================  ==================
+
+Every sample with figures meets the rows offset and trim_range. The reach at
+sf is 57% of the schematic's, against 39% on the first arrangement, and
+the least range margin is 6.84 mV. The residual after trim is smaller
+than on the schematic, because the step is smaller.
+
+Sample 37 at sf gave no figure. Its store run stopped at 6.37 ns with
+"Timestep too small" at node td, the bench's trim data line, while the
+store was written. The same sample ran on the schematic slice. The case
+is kept as a listed miss in ``signoff/pending``; it lies outside the 20
+samples that CI runs.
+

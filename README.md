@@ -105,9 +105,12 @@ as by eight slices. That is the bench's method, because 100 runs of the
 whole macro with the sequencer would not fit CI. The sequencer's own search
 runs in rw, which counts every trim latch that differs from the code the
 sequencer meant as an error. The offset tail over 200 samples at sf and at
-fs (`make offset-tail`, schematic slice, an earlier run) left 3.40 mV and
-3.48 mV at most, with a least range margin of 25.59 mV (see the offset tail
-note, which also records the part of the tail that ran on the drawn slice).
+fs (`make offset-tail` on the extracted slice, section 6 of the offset tail
+note) left 0.98 mV and 1.99 mV at most, with a least range margin of
+6.84 mV at sf. One sample at sf (sample 37) gave no figure, because its
+store run stopped on a time step too small, and `signoff/pending` lists it.
+On the schematic slice the same tail left 3.40 mV and 3.48 mV, with a least
+margin of 25.59 mV.
 
 The supply current is taken over the read and the write of the critical
 row's two words, where every bit is a transistor cell (see the note on the
