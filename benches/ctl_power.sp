@@ -44,8 +44,7 @@ xlatch_qb done  ready   ready_n vdrv 0 bench_nor2
 xdhalf ready_n half  vdrv 0 drive
 .ic v(ready)={vdd} v(ready_n)=0
 
-xpower half rst_n done_ctl rst_n_ctl done vdd_ctl vdd 0
-+      tw0 tw1 tw2 tw3 tw4 td0 td1 td2 td3 td4 td5 td6 td7 fire ctl_power
+xpower half rst_n done_ctl rst_n_ctl done vdd_ctl vdd 0 ctl_power
 xctl   clk rst_n_ctl q_one q_zero q_one q_zero q_zero q_one q_zero q_one
 +      tw0 tw1 tw2 tw3 tw4 td0 td1 td2 td3 td4 td5 td6 td7 fire done_ctl vdd_ctl 0 trim_ctrl_gates
 

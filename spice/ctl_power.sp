@@ -8,7 +8,6 @@
 * the sequencer's leakage, and outputs at a few hundred millivolts would draw
 * crowbar current in the gates and trim stores they feed.
 .subckt ctl_power half rst_n done_ctl rst_n_ctl done vdd_ctl vdd vss
-+ tw0 tw1 tw2 tw3 tw4 td0 td1 td2 td3 td4 td5 td6 td7 fire
 
 * sleep
 xsl_p  sleep    half     vdd     vdd sg13_lv_pmos w=1.0u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
@@ -47,24 +46,4 @@ xis_na done_b   done_ctl is_s    vss sg13_lv_nmos w=0.4u l=0.13u as=0.136p ad=0.
 xis_nb is_s     rst_n_ctl vss    vss sg13_lv_nmos w=0.4u l=0.13u as=0.136p ad=0.136p ps=1.48u pd=1.48u
 xis_p  done     done_b   vdd     vdd sg13_lv_pmos w=1.0u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xis_n  done     done_b   vss     vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-
-* Output clamps. With its rail at 0 V the sequencer holds its outputs low only
-* through NMOS at zero gate voltage, which at ss, 1.08 V, -40 C conduct less
-* than the loads leak, and the outputs sat at 0.11 V to 0.17 V. Each output
-* is therefore tied to vss while the sequencer sleeps.
-xoc_done done_ctl sleep    vss     vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xoc_tw0  tw0      sleep    vss     vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xoc_tw1  tw1      sleep    vss     vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xoc_tw2  tw2      sleep    vss     vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xoc_tw3  tw3      sleep    vss     vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xoc_tw4  tw4      sleep    vss     vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xoc_td0  td0      sleep    vss     vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xoc_td1  td1      sleep    vss     vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xoc_td2  td2      sleep    vss     vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xoc_td3  td3      sleep    vss     vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xoc_td4  td4      sleep    vss     vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xoc_td5  td5      sleep    vss     vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xoc_td6  td6      sleep    vss     vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xoc_td7  td7      sleep    vss     vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xoc_fire fire     sleep    vss     vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 .ends ctl_power

@@ -63,8 +63,7 @@ def switched_controller_nets():
 def ctl_power_instance(supply):
     """The sequencer's power switch, fed from supply, with the nets that
     switched_controller_nets() wires the sequencer to."""
-    outputs = " ".join(write_lines() + data_lines() + ["fire"])
-    return f"xpower half rst_n done_ctl rst_n_ctl done vdd_ctl {supply} vss {outputs} ctl_power"
+    return f"xpower half rst_n done_ctl rst_n_ctl done vdd_ctl {supply} vss ctl_power"
 
 
 def trim_ctrl_cosim():

@@ -96,7 +96,7 @@ def test_clock_samples_ready_and_stops_before_the_window():
 
 def test_sequencer_sits_on_its_switch():
     deck = read("benches/leak.sp")
-    assert re.search(r"^xpower half rst_n done_ctl rst_n_ctl done vdd_ctl vdd_sw vss tw0 .* fire ctl_power$", deck, re.M)
+    assert re.search(r"^xpower half rst_n done_ctl rst_n_ctl done vdd_ctl vdd_sw vss ctl_power$", deck, re.M)
     control = re.search(r"^xcontrol (.*) trim_ctrl_gates$", deck, re.M)
     assert control and control.group(1).split()[-2:] == ["vdd_ctl", "vss"]
     assert control.group(1).split()[1] == "rst_n_ctl"
