@@ -150,8 +150,13 @@ third. Each is described in its design note.
   at ss, 27 C and colder").
 - With the operating point found, the leak bench at -40 C printed no
   figures, because the sleeping sequencer's outputs sat at 107 mV to
-  167 mV. The power switch now clamps them to vss while the sequencer
-  sleeps (note "Sequencer outputs while the sequencer sleeps").
+  167 mV. The power switch then clamped them to vss while the sequencer
+  slept (note "Sequencer outputs while the sequencer sleeps"), and the
+  leak run at ss_cold met its checks. The clamps raised the supply current
+  at tt to 303.5 uA against the limit of 300 uA, so they were taken back
+  (section 4 of that note), and this case is listed in ``signoff/pending``.
 
-After these fixes nothing fails at the four crossings in the runs above.
-The rw bench was not rerun with the wider C-element or the output clamps.
+With the wider C-element and the registers' initial state, the trim bench
+and the operating point of the leak bench pass at ss_cold. The leak bench's
+check of the sleeping sequencer's outputs at -40 C is missed again. The rw
+bench was not rerun at the crossings.

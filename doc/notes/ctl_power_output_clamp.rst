@@ -55,3 +55,19 @@ temperature  per bit  macro  sequencer and switch  cell
 The switch's ports gained the fourteen outputs, so the whole-macro netlist
 and the leak and ctl_power benches changed with it. The rw bench was not
 rerun with the change.
+
+4 Clamps taken back
+===================
+
+The whole CI run with the clamps (clean clone, 2026-12-24) gave 303.5 uA of
+supply current at tt against the limit of 300 uA, where the macro without
+them gives 290.1 uA (``signoff sim signoff/huiret.toml rw --corner tt
+--samples 0``, extracted bitcell and slice, one run with the clamps' three
+files taken back and one with the C-element's change taken back, which
+gave 303.5 uA). With the clamps every slice trimmed to code 15 instead of
+16, and the current over the access window rose by 13.4 uA. The mechanism
+by which the clamps move the tt trim decision, and the code the current,
+was not separated by a run. The clamps were taken back, so the sleeping
+sequencer's outputs again sit at 0.11 V to 0.17 V at ss, 1.08 V, -40 C,
+and the leak bench misses its check there, which ``signoff/pending``
+lists.

@@ -47,55 +47,58 @@ The blocks and their main signals are shown below.
 ## 2 Results
 
 The table below gives the figures of the specification's rows and of the
-project's own rows as they stand. The bitcell is simulated from its
-extracted netlist wherever the macro uses it (array, trim store and ready
-latch), and every other block from its schematic; the drawn sense slice is
-not yet in the macro (section 3). Every figure comes from one whole CI run
-(`.ci/run` on a clean clone of this project, `signoff run
-signoff/huiret.toml`, 2026-12-24), unless its run column names another.
+project's own rows as they stand. The bitcell and the sense slice are
+simulated from their extracted netlists wherever the macro uses them, and
+every other block from its schematic. The figures come from the last whole
+CI run (`.ci/run` on a clean clone of commit ac8ee00, empty HOME,
+2026-12-24), unless the run column names another. That run ended in SIGNOFF
+FAIL for two reasons: the supply current at tt was 303.5 uA, because the
+sequencer's output clamps of that commit moved every slice's trim code at tt
+from 16 to 15, and the layout hunk of the DAC fault no longer applied to the
+reordered slice. The clamps were taken back and the patch redone afterwards
+(section 7), and no whole CI run has been made since.
 
 | row | limit | figure | corners | source | run |
 |---|---|---|---|---|---|
-| function_tt (errors) | 0 bits | 0 in every sample | tt, 3 samples | extracted bitcell | CI |
-| function (errors) | 0 bits | 0 at every corner | tt ss ff sf fs | extracted bitcell | CI |
-| access | 4.0 ns at ss | 1.954 ns (stretch 2.5 ns met) | ss | extracted bitcell | CI |
-| supply_current | 300 uA at tt | 235.2 uA | tt | extracted bitcell | CI |
-| offset (after trim) | 5 mV | 2.62 mV worst (tt sample 15) | 5 corners x 20 samples | schematic slice | CI |
-| trim_range | 0 mV | 27.54 mV least (sf sample 19) | 5 corners x 20 samples | schematic slice | CI |
-| offset_untrimmed (reported) | none | 16.99 mV worst (fs sample 7) | 5 corners x 20 samples | schematic slice | CI |
-| hold_snm | 200 mV | 419.2 mV worst (ss sample 19) | 5 corners x 20 samples | extracted bitcell | CI |
+| function_tt (errors) | 0 bits | 0 in every sample | tt, 3 samples | extracted | CI |
+| function (errors) | 0 bits | 0 at every corner | tt ss ff sf fs | extracted | CI |
+| access | 4.0 ns at ss | 2.468 ns (stretch 2.5 ns met) | ss | extracted | CI |
+| supply_current | 300 uA at tt | 290.1 uA (303.5 uA in CI with the clamps) | tt | extracted | `signoff sim signoff/huiret.toml rw --corner tt --samples 0` without the clamps |
+| offset (after trim) | 5 mV | 1.76 mV worst (fs sample 14) | 5 corners x 20 samples | extracted | CI |
+| trim_range | 0 mV | 9.57 mV least (sf sample 17) | 5 corners x 20 samples | extracted | CI |
+| offset_untrimmed (reported) | none | 16.99 mV worst (fs sample 7) | 5 corners x 20 samples | extracted | CI |
+| hold_snm | 200 mV | 419.2 mV worst | 5 corners x 20 samples | extracted bitcell | CI |
 | read_snm_stretch | 100 mV | 128.6 mV worst (fs sample 14) | 5 corners x 20 samples | extracted bitcell | CI |
-| strike (flips) | 0 | 0, pair threshold 10.74 fC (ss) to 20.95 fC (ff) | 5 corners | extracted bitcell | CI |
-| leakage | 2 nA a bit at ff 27 C | 1.375 nA | ff, 27 C | extracted bitcell | CI |
-| leakage_hot (reported) | none | 1.07 nA at ss, 11.58 nA at fs | ss, fs | extracted bitcell | CI |
-| offset_typical (own) | 5 mV | 2.62 mV worst | tt, 20 samples | schematic slice | CI |
-| guard (own) | 0 events | 0 at every corner | tt ss ff sf fs | extracted bitcell | CI |
-| slice_offset (core) | 5 mV | 0.20 mV | tt | extracted slice | CI, `signoff/core.toml` |
-| cell_strike (core) | 0 | 0 | tt | extracted bitcell | CI, `signoff/core.toml` |
+| strike (flips) | 0 | 0 at every corner | 5 corners | extracted bitcell | CI |
+| leakage | 2 nA a bit at ff 27 C | 1.343 nA (with the clamps) | ff, 27 C | extracted bitcell | CI |
+| leakage_hot (reported) | none | 1.09 nA at ss, 11.69 nA at fs (with the clamps) | ss, fs | extracted bitcell | CI |
+| offset_typical (own) | 5 mV | 1.52 mV worst | tt, 20 samples | extracted | CI |
+| guard (own) | 0 events | 0 at every corner | tt ss ff sf fs | extracted | CI |
+| slice_offset (core) | 5 mV | 0.12 mV | tt | extracted slice | `signoff run signoff/core.toml`, clean clone of dc13412 |
+| cell_strike (core) | 0 | 0 | tt | extracted bitcell | `signoff run signoff/core.toml`, clean clone of dc13412 |
 
-Against the previous whole CI run, on the schematic bitcell with wire
-estimates from a 4.5 um by 2.4 um pitch, the extracted bitcell with the
-estimates of its drawn pitch (5.34 um by 3.66 um) moved the access at ss by
-0.4% (1.947 to 1.954 ns), the supply current at tt by 9.6% (214.6 to
-235.2 uA), the worst read SNM by -7.7% (139.3 to 128.6 mV) and the worst
-hold SNM by 2.6% (408.5 to 419.2 mV), and left the standby current at
-1.375 nA a bit (1.385 before). The least split at the sense enable at tt fell
-from 903.4 mV to 203.2 mV, because the bitline of the read cell now carries
-its drawn wiring and a longer wire estimate. The offset rows are unchanged,
-since the slice is still the schematic one.
+Against the CI run on the schematic slice (commit 5066ffc), the extracted
+slice moved the access at ss from 1.954 ns to 2.468 ns (+26%), the supply
+current at tt from 235.2 uA to 290.1 uA (+23%), the least range margin from
+27.54 mV to 9.57 mV and the worst residual after trim from 2.62 mV to
+1.76 mV. The supply current is the row with the least margin, and it moves
+with the trim code: the three mismatch samples at tt drew 295.5 uA to
+300.7 uA in the CI run (only the nominal tt is a row). The leak figures
+were taken with the clamps and were not rerun without them.
 
-The rw figures at each corner are listed below (CI run). Every run read
-every bit right, and every trim latch held the code that the sequencer
-meant, with done on the 52nd edge after the reset release.
+The rw figures at each corner are listed below (CI run, tt from the run
+without the clamps). Every run read every bit right, and every trim latch
+held the code that the sequencer meant, with done on the 52nd edge after the
+reset release.
 
 | corner | access_ns | idd_ua | split_mv | codes |
 |---|---|---|---|---|
-| tt | 1.231 | 235.2 | 203.2 | all 16 |
-| ss | 1.954 | 207.6 | 161.0 | all 16 |
-| ff | 0.832 | 267.6 | 256.6 | all 16 |
-| sf | 1.550 | 207.6 | 157.1 | all 16 |
-| fs | 1.116 | 272.5 | 252.0 | all 16 |
-| tt, samples 1 to 3 | 1.232 to 1.255 | 237.0 to 239.7 | 177.0 to 197.9 | 15 to 20 |
+| tt | 1.544 | 290.1 | 177.0 | all 16 |
+| ss | 2.468 | 268.1 | 136.9 | all 15 |
+| ff | 1.024 | 329.1 | 236.5 | all 16 |
+| sf | 1.923 | 269.0 | 109.3 | all 15 |
+| fs | 1.384 | 350.0 | 264.5 | all 15 |
+| tt, samples 1 to 3 | 1.564 to 1.572 | 295.5 to 300.7 | 166.9 to 189.2 | not listed |
 
 The offset rows come from the trim bench. Its search is the sequencer's
 algorithm, a successive approximation with the majority of three firings a
@@ -224,16 +227,19 @@ on them. `make pictures` redraws the two layout pictures in `doc/`.
 
 ## 7 CI time
 
-The whole CI run on a clean clone of this project (`.ci/run` with an empty
-HOME, 2026-12-24, both configurations) took 3,078 s of wall time on 8 cores
-and 17,846 s (297 minutes) of CPU time, as `.ci/run` printed them, and ended
-in SIGNOFF OPEN for `signoff/huiret.toml` and for `signoff/core.toml`, with
-every failed item on the pending list. Neither aim is met: the wall time is
-over the 30 minutes aimed at on 8 cores, and the CPU time is over the budget
-of 180 minutes, so a 2-core machine would need about 149 minutes, over the
-120-minute limit of CI. The previous whole run, on the schematic bitcell,
-took 2,138 s and 15,858 s; the CPU time of the same decks has varied by
-about a quarter between runs on this machine.
+The last whole CI run (`.ci/run` on a clean clone of commit ac8ee00 with an
+empty HOME, 2026-12-24) ran from 22:23 to 23:17, about 3,200 s of wall time
+on 8 cores, while two single rw runs shared the machine. It stopped after
+`signoff/huiret.toml` with SIGNOFF FAIL (section 2), so `.ci/run` printed
+no times and `signoff/core.toml` was not reached. After the clamps were
+taken back and the fault patch redone, `signoff run signoff/core.toml`
+ended in SIGNOFF OPEN with its fault caught, and the macro's faults were
+checked with `signoff run signoff/huiret.toml --only faults` (clean clones
+of commit dc13412). The previous whole run that printed its times, on the
+schematic slice, took 3,078 s of wall time and 17,846 s (297 minutes) of
+CPU time, over the 30 minutes aimed at on 8 cores and the budget of 180 CPU
+minutes, and a 2-core machine would need about 149 minutes, over the
+120-minute limit of CI.
 
 The longest bench is rw, eight runs of about 20 to 25 CPU minutes each
 against a budget of 8 minutes a run. It was profiled and four rounds of
