@@ -63,7 +63,7 @@ reordered slice. The clamps were taken back and the patch redone afterwards
 | function_tt (errors) | 0 bits | 0 in every sample | tt, 3 samples | extracted | CI |
 | function (errors) | 0 bits | 0 at every corner | tt ss ff sf fs | extracted | CI |
 | access | 4.0 ns at ss | 2.468 ns (stretch 2.5 ns met) | ss | extracted | CI |
-| supply_current | 300 uA at tt | 290.1 uA (303.5 uA in CI with the clamps) | tt | extracted | `signoff sim signoff/huiret.toml rw --corner tt --samples 0` without the clamps |
+| supply_current | 300 uA at tt | 290.1 uA (303.5 uA in CI with the clamps) | tt | extracted | clean-spec run of `signoff run signoff/huiret.toml --only faults`, clean clone of dc13412 |
 | offset (after trim) | 5 mV | 1.76 mV worst (fs sample 14) | 5 corners x 20 samples | extracted | CI |
 | trim_range | 0 mV | 9.57 mV least (sf sample 17) | 5 corners x 20 samples | extracted | CI |
 | offset_untrimmed (reported) | none | 16.99 mV worst (fs sample 7) | 5 corners x 20 samples | extracted | CI |
@@ -86,8 +86,8 @@ with the trim code: the three mismatch samples at tt drew 295.5 uA to
 300.7 uA in the CI run (only the nominal tt is a row). The leak figures
 were taken with the clamps and were not rerun without them.
 
-The rw figures at each corner are listed below (CI run, tt from the run
-without the clamps). Every run read every bit right, and every trim latch
+The rw figures at each corner are listed below (CI run, tt and its samples
+from the fault check's clean run on commit dc13412, without the clamps). Every run read every bit right, and every trim latch
 held the code that the sequencer meant, with done on the 52nd edge after the
 reset release.
 
@@ -98,7 +98,7 @@ reset release.
 | ff | 1.024 | 329.1 | 236.5 | all 16 |
 | sf | 1.923 | 269.0 | 109.3 | all 15 |
 | fs | 1.384 | 350.0 | 264.5 | all 15 |
-| tt, samples 1 to 3 | 1.564 to 1.572 | 295.5 to 300.7 | 166.9 to 189.2 | not listed |
+| tt, samples 1 to 3 | 1.564 to 1.572 | 295.5 to 300.7 | not listed | not listed |
 
 The offset rows come from the trim bench. Its search is the sequencer's
 algorithm, a successive approximation with the majority of three firings a
