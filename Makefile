@@ -79,8 +79,8 @@ sim: deps all
 	signoff sim signoff/huiret.toml rw --corner tt
 	$(PYTHON) -m huiret.plot_read build/signoff/huiret.sim.rw/spec/rw/tt build/critical_read.png
 
-# The drawn cells' own rule check; signoff takes no figure from a bench that
-# reads no netlist, so this target holds the rule rows at 0 in its place.
+# The drawn cells' own rule check for designers; CI takes the rule rows from
+# the rules bench of the macro's configuration.
 GDS := build/gds/bitcell.gds build/gds/bitcell_tile.gds build/gds/sense_slice.gds
 
 layout-rules: layout
@@ -90,7 +90,7 @@ signoff: all
 	signoff run signoff/huiret.toml
 	signoff run signoff/core.toml
 
-ci: all check layout-rules signoff
+ci: all check signoff
 
 # Trim over 200 samples at the corners that bound the reach (sf) and the
 # residual (fs); too long for CI, so its result is recorded in a note.
