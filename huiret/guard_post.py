@@ -24,6 +24,9 @@ def figures(waves, meta, vdd):
     end = float(waves["time"][-1])
     if end < meta["stop_ns"] * 1e-9 * 0.999:
         raise BenchError(f"run ended at {end * 1e9:.2f} ns")
+    checks = [at * 1e-9 for at in meta["checks_ns"]]
+    if not checks or min(checks) <= ready_at or max(checks) > end:
+        raise BenchError(f"checks at {meta['checks_ns']} ns fall outside the attack")
     try:
         if not holds(waves, meta["ready"], 1, ready_at, vdd):
             raise BenchError("the ready latch was not set before the attack")
@@ -33,7 +36,7 @@ def figures(waves, meta, vdd):
             value = (meta["codes"][amp] >> bit) & 1
             if not holds(waves, nodes, value, ready_at, vdd):
                 raise BenchError(f"trim latch {bit} of slice {amp} did not start from its code")
-            trim_changed += int(not holds(waves, nodes, value, end, vdd))
+            trim_changed += int(not all(holds(waves, nodes, value, at, vdd) for at in checks))
         ready_changed = int(not holds(waves, meta["ready"], 1, end, vdd))
         time = waves["time"]
         rises = [edge for edge in edges(time, waves[meta["sense"]], vdd / 2) if edge > ready_at]
