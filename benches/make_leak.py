@@ -173,8 +173,10 @@ def deck():
     # checks at the window
     stored = list(start)
     high = [f"{PREFIX}.xtiming.ready_a", f"{PREFIX}.xtiming.ready_c", "ready"]
-    low = ["xdut.vdd_ctl", "xdut.done_ctl", "xdut.done"] + [f"xdut.tw{bit}" for bit in range(TRIM_BITS)] + ["xdut.fire"] \
+    closed = [f"{PREFIX}.twg{bit}" for bit in range(TRIM_BITS)] + [f"{PREFIX}.sae"]
+    outputs = ["xdut.done_ctl"] + [f"xdut.tw{bit}" for bit in range(TRIM_BITS)] + ["xdut.fire"] \
         + [f"xdut.td{bit}" for bit in range(BITS)]
+    low = ["xdut.vdd_ctl", "xdut.done"] + closed + outputs
     begin = clock_stop_ns() + SETTLE_NS
     end = begin + WINDOW_NS
     sample = round(begin / STEP_NS)
@@ -194,6 +196,8 @@ def deck():
         "linearize",
         "let vdd_level = v(vdd)[length(time)-1]",
         "let faults = 0",
+        "let state_faults = 0",
+        "let ctl_output = 0",
     ]
     for node in stored:
         lines += [
@@ -201,6 +205,7 @@ def deck():
             "if ( level > 0.1 * vdd_level ) & ( level < 0.9 * vdd_level )",
             f"  echo \"mid-rail storage node {node}\"",
             "  let faults = faults + 1",
+            "  let state_faults = state_faults + 1",
             "end",
         ]
     for node in high:
@@ -208,6 +213,7 @@ def deck():
             f"if v({node})[{sample}] < 0.9 * vdd_level",
             f"  echo \"{node} is not high after the trim\"",
             "  let faults = faults + 1",
+            "  let state_faults = state_faults + 1",
             "end",
         ]
     for node in low:
@@ -215,6 +221,15 @@ def deck():
             f"if v({node})[{sample}] > 0.1 * vdd_level",
             f"  echo \"{node} is not low after the trim\"",
             "  let faults = faults + 1",
+            *([] if node in outputs else ["  let state_faults = state_faults + 1"]),
+            "end",
+        ]
+    lines.append("")
+    lines.append("* highest output of the sleeping sequencer")
+    for node in outputs:
+        lines += [
+            f"if v({node})[{sample}] > ctl_output",
+            f"  let ctl_output = v({node})[{sample}]",
             "end",
         ]
     lumped = CELLS - len(cells)
@@ -239,12 +254,23 @@ def deck():
         "let macro_na = macro * 1e9",
         "let controller_na = -i_ctl * 1e9",
         "let cell_na = cell * 1e9",
+        "let ctl_output_mv = ctl_output * 1e3",
         "if faults = 0",
         "  echo \"per_bit_na = $&per_bit\"",
         "  echo \"macro_na = $&macro_na\"",
         "  echo \"controller_na = $&controller_na\"",
         "  echo \"cell_na = $&cell_na\"",
         "end",
+        "",
+        "* The sleeping sequencer's outputs can float above 10% of VDD when cold. With",
+        "* every other check met, the current is then printed under names of its own,",
+        "* which no row reads, and the rows stay without a figure.",
+        "if ( faults > 0 ) & ( state_faults = 0 )",
+        "  echo \"floating_per_bit_na = $&per_bit\"",
+        "  echo \"floating_macro_na = $&macro_na\"",
+        "  echo \"floating_controller_na = $&controller_na\"",
+        "end",
+        "echo \"ctl_output_mv = $&ctl_output_mv\"",
         ".endc",
         "",
         ".end",

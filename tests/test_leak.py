@@ -138,3 +138,27 @@ def test_every_timing_register_starts_as_a_trim_leaves_it():
     for name in registers:
         held = (initial.get(f"{prefix}{name}.master"), initial.get(f"{prefix}{name}.slave"))
         assert held == (("{vdd}", "0") if name == "rdy" else ("0", "{vdd}")), name
+
+
+def checks(control):
+    """(node, message, whether it counts a state fault) of every level check."""
+    found = re.findall(r'^if v\(([^)]+)\)\[\d+\] [<>] 0\.\d \* vdd_level\n  echo "\S+ (is not \w+) after the trim"\n'
+                       r'  let faults = faults \+ 1\n(  let state_faults = state_faults \+ 1\n)?end$', control, re.M)
+    return {node: (message, bool(state)) for node, message, state in found}
+
+
+def test_floating_outputs_alone_print_the_current_apart():
+    deck = read("benches/leak.sp")
+    control = deck[deck.index(".control"):]
+    found = checks(control)
+    outputs = {"xdut.done_ctl", "xdut.fire"} | {f"xdut.tw{bit}" for bit in range(make_rw.TRIM_BITS)} \
+        | {f"xdut.td{bit}" for bit in range(make_rw.BITS)}
+    assert {node for node, (_, state) in found.items() if not state} == outputs
+    closed = {f"{make_leak.PREFIX}.twg{bit}" for bit in range(make_rw.TRIM_BITS)} | {f"{make_leak.PREFIX}.sae"}
+    assert closed | {"xdut.vdd_ctl", "xdut.done"} <= {node for node, (_, state) in found.items() if state}
+    assert all(found[node][0] == "is not low" for node in closed)
+    assert control.count("let state_faults = state_faults + 1") == len(found) - len(outputs) \
+        + control.count('echo "mid-rail storage node')
+    apart = control.index("if ( faults > 0 ) & ( state_faults = 0 )")
+    assert control.index('echo "floating_per_bit_na') > apart > control.index('echo "per_bit_na')
+    assert 'echo "per_bit_na' not in control[apart:]
