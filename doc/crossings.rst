@@ -73,6 +73,8 @@ D      ``signoff sim benches/crossings.toml ctl_power guard --corner``     all o
        every crossing ``-j 2``
 E      ``signoff sim benches/crossings.toml leak --corner                  all of section 5
        tt_best_passives``
+F      ``signoff sim benches/crossings.toml leak --corner ss_cold``        clamps taken back,
+                                                                           drawn slice
 =====  ==================================================================  =======================
 
 The figures of the bitcell, the trim and the leak bench are given below.
@@ -84,11 +86,17 @@ crossing's own temperature.
 crossing            hold / read     strike flips,  trim offset,      leak, nA a bit      runs
                     SNM, mV         pair fC        margin, mV        (27 C, crossing)
 ==================  ==============  =============  ================  ==================  =======
-ss_cold             474.2 / 225.2   0, 13.82       1.45, 40.82       0.0178, 0.0079      A, B, C
+ss_cold             474.2 / 225.2   0, 13.82       1.45, 40.82       0.0174, 0.0076      A, B, F
 ff_hot_low          376.3 / 149.1   0, 12.99       0.59, 23.63       0.955, 33.35        A
 tt_worst_passives   471.7 / 213.6   0, 15.43       1.13, 46.68       0.200, 0.200        A
 tt_best_passives    471.7 / 213.6   0, 15.43       1.05, 46.68       0.174, 0.174        A, E
 ==================  ==============  =============  ================  ==================  =======
+
+The leak figures of ss_cold come from run F, on the circuit without the
+sequencer's output clamps and with the drawn slice. Its figure at -40 C is
+floating_per_bit_na, which the bench prints when the sleeping sequencer's
+outputs are the only check missed (section 5). Run C, with the clamps,
+gave 0.0178 nA and 0.0079 nA a bit.
 
 The trim figures of ff_hot_low and the typical crossings and their leak
 figures come from run A, before the changes of section 5. The offsets come
@@ -158,5 +166,15 @@ third. Each is described in its design note.
 
 With the wider C-element and the registers' initial state, the trim bench
 and the operating point of the leak bench pass at ss_cold. The leak bench's
-check of the sleeping sequencer's outputs at -40 C is missed again. The rw
-bench was not rerun at the crossings.
+check of the sleeping sequencer's outputs at -40 C is missed again, with
+the outputs at 107 mV to 167 mV (ctl_output_mv 166.6 in run F). These
+outputs enter only gates that the ready latch or the reset hold keep
+closed, and the data pairs of the trim stores, whose write lines are low.
+Two hand runs of the same deck, with the outputs floating and with them
+held at 0 V, gave the same standby current to 0.1 pA in 1.75 nA (section 5
+of the note "Sequencer outputs while the sequencer sleeps"). The leak bench
+now also checks the gated write lines and the sense enable, and prints the
+current at this crossing as floating_per_bit_na, 0.0076 nA a bit in run F,
+which no row reads. The check of the outputs is kept, so the row
+leakage_hot still has no figure at ss_cold. The rw bench was not rerun at
+the crossings.

@@ -71,3 +71,76 @@ was not separated by a run. The clamps were taken back, so the sleeping
 sequencer's outputs again sit at 0.11 V to 0.17 V at ss, 1.08 V, -40 C,
 and the leak bench misses its check there, which ``signoff/pending``
 lists.
+
+5 What the floating outputs reach
+=================================
+
+Without the clamps, every output of the sleeping sequencer enters a gate
+that is closed, or drives only a line that no open device passes on. The
+levels below are averages over the bench's window at ss, 1.08 V, -40 C.
+
+=========  ==========  =========================================  ==========================================
+output     level, mV   enters                                     downstream levels
+=========  ==========  =========================================  ==========================================
+tw0..4     123         write-line NAND of the timing block,       tw0_n 1.08 V, twg0 1.7 nV
+                       other input rdy_n (29 nV)
+fire       115         sense-enable NAND of the timing block,     sae_t_n 1.08 V, sae 28 nV
+                       other input rdy_n
+done_ctl   107         isolation NAND of the power switch,        done_b 1.08 V, done 9.7 nV
+                       other input rst_n_ctl (reset hold)
+td0..7     167         data-pair drivers of the trim store        td_n 1.08 V, blb 1.08 V, bl 1.2 nV
+                       (inverter, 1 um blb NMOS), not gated
+=========  ==========  =========================================  ==========================================
+
+Each of tw, fire and done_ctl meets a NAND whose series NMOS is held off,
+so its output stays high whatever level the output takes. The guard bench
+holds these lines at full VDD after ready and counts no event. td is not
+gated by the ready latch, but it only sets the data pair of the stores,
+whose access devices are held off by the write lines. At 167 mV the data
+drivers keep the pair at full rails. No gate downstream is partly on, so
+there is no functional risk at these levels.
+
+The standby current was compared with the outputs held at 0 V. The deck of
+``signoff sim benches/crossings.toml leak --corner ss_cold`` (run folder
+``spec/leak/ss_cold``) was run by hand with ngspice as written and with a
+0.15 um by 0.13 um NMOS from each of the fourteen outputs to vss, gate at
+VDD, added inside the macro's subcircuit. Both copies carried averages of
+the levels above and printed the currents whatever the checks found
+(timing block, power switch and sequencer on the schematic, bitcell and
+sense slice extracted). The currents are listed below in nA.
+
+==============================  ===========  ==========  ====================
+sequencer outputs               per bit      macro       sequencer and switch
+==============================  ===========  ==========  ====================
+floating (107 mV to 167 mV)     0.0076436    1.7463      0.014986
+held by the clamps (< 24 nV)    0.0076440    1.7464      0.015167
+==============================  ===========  ==========  ====================
+
+The floating outputs change the macro's current by 0.1 pA, 0.006 %, and
+leave every downstream node where the clamped outputs leave it to the
+printed digits. At ss and -40 C the NMOS that these outputs drive are still
+in deep subthreshold at 167 mV.
+
+6 Standby current at the crossing
+=================================
+
+The leak bench keeps its check of the sequencer's outputs against 10% of
+VDD, and prints the row's figures only when every check is met. It also
+checks that the gated write lines (twg0 to twg4) and the sense enable are
+low, and prints the highest output of the sleeping sequencer
+(ctl_output_mv). When the outputs are the only check missed, it prints the
+current as floating_per_bit_na, floating_macro_na and
+floating_controller_na, which no row reads. The run ``signoff sim
+benches/crossings.toml leak --corner ss_cold`` then gave the figures below.
+
+===========  ==============  ========================  =============
+temperature  ctl_output, mV  per bit, nA               macro, nA
+===========  ==============  ========================  =============
+27 C         66.0            0.01742 (per_bit_na)      4.0416
+-40 C        166.6           0.0076436 (floating)      1.7463
+===========  ==============  ========================  =============
+
+The standby current at ss, 1.08 V, -40 C is 0.0076 nA a bit. It stands
+without a circuit change, because the floating outputs add nothing
+measurable to it and reach no open gate. The row leakage_hot still gets no
+figure at this crossing, because the check of the outputs is kept.
