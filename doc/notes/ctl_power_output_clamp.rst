@@ -140,6 +140,20 @@ temperature  ctl_output, mV  per bit, nA               macro, nA
 -40 C        166.6           0.0076436 (floating)      1.7463
 ===========  ==============  ========================  =============
 
+The bench with these checks still meets the leak rows at the corners of
+the macro's configuration (``signoff sim signoff/huiret.toml leak
+--corner ff,ss,fs``, same sources), with the figures below in nA a bit.
+The sequencer's outputs stay below 10% of VDD there, at 84 mV at most
+(ff, 1.32 V, -40 C).
+
+===============  ==========  ==================
+row              corner      per bit, nA
+===============  ==========  ==================
+leakage          ff, 27 C    1.3484 (limit 2)
+leakage_hot      ss, 125 C   1.0915
+leakage_hot      fs, 125 C   11.692
+===============  ==========  ==================
+
 The standby current at ss, 1.08 V, -40 C is 0.0076 nA a bit. It stands
 without a circuit change, because the floating outputs add nothing
 measurable to it and reach no open gate. The row leakage_hot still gets no
