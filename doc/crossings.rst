@@ -75,6 +75,8 @@ E      ``signoff sim benches/crossings.toml leak --corner                  all o
        tt_best_passives``
 F      ``signoff sim benches/crossings.toml leak --corner ss_cold``        clamps taken back,
                                                                            drawn slice
+G      ``signoff sim benches/crossings.toml guard --corner`` each          reduced guard bench,
+       crossing                                                            drawn slice
 =====  ==================================================================  =======================
 
 The figures of the bitcell, the trim and the leak bench are given below.
@@ -137,6 +139,12 @@ rail once the ready latch is set, mV               0.20     0.23        0.21    
 switch and sequencer current after that, nA        0.85     175.6       1.38               1.38
 guard events (row guard, 0 allowed)                0        0           0                  0
 =================================================  =======  ==========  =================  =================
+
+The guard bench now holds the timing block, one trim store and one sense
+slice with the load of the other seven (note "Guard bench: the whole
+datapath is slow"). It was run again at each crossing (run G, ``signoff sim
+benches/crossings.toml guard --corner`` each crossing in turn, drawn slice)
+and counted no event at any of them, in 33 CPU s to 46 CPU s a run.
 
 5 Misses and fixes
 ==================
