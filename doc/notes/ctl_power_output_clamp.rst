@@ -144,7 +144,9 @@ The bench with these checks still meets the leak rows at the corners of
 the macro's configuration (``signoff sim signoff/huiret.toml leak
 --corner ff,ss,fs``, same sources), with the figures below in nA a bit.
 The sequencer's outputs stay below 10% of VDD there, at 84 mV at most
-(ff, 1.32 V, -40 C).
+(ff, 1.32 V, -40 C). At sf, 1.08 V, -40 C, which no leak row names, they
+reach 84.5 mV against 108 mV and every check is met, with 0.0308 nA a bit
+(``signoff sim signoff/huiret.toml leak --corner sf``).
 
 ===============  ==========  ==================
 row              corner      per bit, nA

@@ -7,10 +7,9 @@ Guard bench: the whole datapath is slow
 
 The guard bench simulated the whole datapath (array, decoder, word-line
 drivers, eight slices and their trim stores) for 80 ns. A run took about
-222 CPU s in the whole CI and 153.9 CPU s alone at tt (``signoff sim
-signoff/huiret.toml guard --corner tt`` on a clone of commit 4031d18,
-measured with ``/usr/bin/time``), so the five corners of row guard cost
-between 770 and 1,110 CPU s.
+222 CPU s in the drawn macro's CI (the plan, section 5) and 150 CPU s to
+168 CPU s alone (section 3), so
+the five corners of row guard cost about 800 CPU s to 1,100 CPU s.
 Only the timing block, one trim store and the sense enable take part in
 what the row counts.
 
@@ -43,8 +42,8 @@ sae         7 tail NMOS (9 um by 0.13 um), 28 reset PMOS (0.5 um by
 ==========  ===========================================================
 
 The attacks are unchanged: after ready every write line is high with td
-all 0 and then all 1, fire toggles, done is low, and a 50 fC strike hits node a
-of the ready latch 0.1 ns before a falling clock edge. The store holds
+all 0 and then all 1, fire toggles, done is low, and a 50 fC strike hits
+node a of the ready latch 0.1 ns before a falling edge of clk. The store holds
 code 10110, so each latch meets the opposite data in one of the two
 attacks. Because the second attack would write back a latch that the first
 had changed, the post script checks the store 2 ns after the first attack
@@ -52,22 +51,25 @@ as well as at the end, and a latch counts once if it lost its code at
 either check.
 
 The row was met with 0 events at every corner. The CPU times below are
-those of the ``signoff sim`` command, measured with ``/usr/bin/time``.
+those of the ``signoff sim`` command, measured with ``/usr/bin/time``, for
+the bench on the whole datapath (clone of commit 4031d18) and for the
+reduced one.
 
-======  ======  ============
-corner  events  CPU time, s
-======  ======  ============
-tt      0       36.8
-ss      0       37.3
-ff      0       39.4
-sf      0       44.3
-fs      0       44.3
-======  ======  ============
+======  ======  ====================  ==================
+corner  events  whole datapath, s     reduced bench, s
+======  ======  ====================  ==================
+tt      0       153.9                 36.8
+ss      0       167.9                 37.3
+ff      0       150.0                 39.4
+sf      0       160.5                 44.3
+fs      0       158.9                 44.3
+total           791.2                 202.1
+======  ======  ====================  ==================
 
 The runs were ``signoff sim signoff/huiret.toml guard --corner C --out
 /tmp/guard_C`` for each corner C (timing block and trim store on the
-schematic, bitcell and sense slice extracted). At tt the run takes a
-quarter of the time of the bench on the whole datapath.
+schematic, bitcell and sense slice extracted) and the same command on a
+clone of commit 4031d18. The reduced bench takes a quarter of the time.
 
 4 Check with broken circuits
 ============================
