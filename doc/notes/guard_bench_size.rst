@@ -8,9 +8,8 @@ Guard bench: the whole datapath is slow
 The guard bench simulated the whole datapath (array, decoder, word-line
 drivers, eight slices and their trim stores) for 80 ns. A run took about
 222 CPU s in the drawn macro's CI (the plan, section 5) and 150 CPU s to
-168 CPU s alone (section 3), so
-the five corners of row guard cost about 800 CPU s to 1,100 CPU s.
-Only the timing block, one trim store and the sense enable take part in
+168 CPU s alone (section 3), so the five corners of row guard cost about
+800 CPU s to 1,100 CPU s. Only the timing block, one trim store and the sense enable take part in
 what the row counts.
 
 2 Cause
