@@ -31,6 +31,9 @@ STEP = 10
 # Nodes of the slice instance xsl that must sit at a rail when the window opens.
 STORAGE = ["q", "xsl.qb", "xsl.lp", "xsl.ln"]
 
+# A firing ends early once this pair has resolved and q has followed.
+LATCH = ("xsl.lp", "xsl.ln")
+
 DIGITAL = ["pre_n", "sel0_n", "sel1_n", "t0", "t1", "t2", "t3", "t4", "half"]
 
 FIGURE = re.compile(r"^\s*(?:const\.)?(\w+)\s*=\s*(\S+)\s*$")
@@ -128,9 +131,12 @@ def firing(vdd, storage=STORAGE, strict=True):
     the firing is repeated with fire held for LONG_FALL, as the controller
     holds it for a whole cycle, and a q still undecided leaves
     const.undecided at 1 and the decision taken at VDD / 2, as the
-    controller's input bridge takes it.
+    controller's input bridge takes it. Where STORAGE holds the latch pair,
+    the transient stops as soon as the pair has resolved to the rails and q
+    has followed, because q can no longer change before the read.
     """
-    lines = [f"tran {STEP}p {STOP}n"] + check(vdd, storage) + read_q(vdd)
+    lines = resolved(vdd, storage, STOP) + [f"tran {STEP}p {STOP}n", "delete all"] \
+        + check(vdd, storage) + read_q(vdd)
     if strict:
         return lines + [
             "if undecided gt 0.5",
@@ -140,9 +146,29 @@ def firing(vdd, storage=STORAGE, strict=True):
         ]
     short = pulse(vdd, FIRE_FALL)
     long = pulse(vdd, LONG_FALL)
-    repeat = [f"alter @vfire[pwl] = [ {long} ]", f"tran {STEP}p {LONG_FALL + STOP - FIRE_FALL:.2f}n"] \
+    length = LONG_FALL + STOP - FIRE_FALL
+    repeat = [f"alter @vfire[pwl] = [ {long} ]"] + resolved(vdd, storage, length) \
+        + [f"tran {STEP}p {length:.2f}n", "delete all"] \
         + check(vdd, storage) + read_q(vdd) + [f"alter @vfire[pwl] = [ {short} ]"]
     return lines + ["if undecided gt 0.5"] + ["  " + line for line in repeat] + ["end"]
+
+
+def resolved(vdd, storage, end):
+    """Stops of a firing's transient, ending at END ns, once the latch pair
+    has resolved.
+
+    A stop met on the transient's last point stays pending in ngspice and
+    pauses the next transient at its start, so no stop is armed there.
+    """
+    if not all(node in storage for node in LATCH):
+        return []
+    low, high = f"{0.1 * vdd:.4g}", f"{0.9 * vdd:.4g}"
+    first, second = LATCH
+    before = f"when time < {end - 0.001:.3f}n"
+    return [
+        f"stop when v({first}) < {low} when v({second}) > {high} when v(q) > {high} {before}",
+        f"stop when v({second}) < {low} when v({first}) > {high} when v(q) < {low} {before}",
+    ]
 
 
 def pulse(vdd, fall):

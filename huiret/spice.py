@@ -13,6 +13,8 @@ FATAL = re.compile(r"(?i)(^error|simulation interrupted|timestep too small|"
                    r"measure .* failed|no such vector|singular matrix)")
 SINGULAR = re.compile(r"(?i)singular matrix")
 STEPPING = re.compile(r"(?i)^note: starting .*stepping")
+PAUSE = re.compile(r"(?i)^doanalyses: pause requested$")
+RESUMED = re.compile(r"(?i)^(tran )?simulation interrupted$")
 RECOVERED = re.compile(r"(?i)stepping completed")
 
 
@@ -66,10 +68,20 @@ def fatal(text):
     A singular matrix met inside gmin or source stepping is where the
     stepping backs off and tries again, and it is forgiven when that stepping
     completes. Anywhere else, or in a stepping that fails or never ends, it
-    is fatal.
+    is fatal. A script's pause of a transient is reported as an interrupted
+    simulation, which is forgiven only right after the pause request.
     """
-    bad, pending, stepping = [], [], False
+    bad, pending, stepping, paused = [], [], False, False
     for line in (line.strip() for line in text.splitlines()):
+        if not line:
+            continue
+        if PAUSE.search(line):
+            paused = True
+            continue
+        if paused and RESUMED.search(line):
+            paused = False
+            continue
+        paused = False
         if STEPPING.search(line):
             stepping = True
         elif stepping and RECOVERED.search(line):

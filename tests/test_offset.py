@@ -107,3 +107,45 @@ def test_read_stale_vector():
 def test_read_empty_output():
     with pytest.raises(offset.OffsetError, match="empty"):
         offset.read("", ["offset"])
+
+
+# ------------------------------------------------------------------------------
+# Firings that end once the latch has resolved
+# ------------------------------------------------------------------------------
+
+def latch_deck(known_mv, q=None):
+    """Bisection deck around a behavioural latch whose lp or ln falls 0.3 ns
+    after sae rises, with q following unless Q gives it."""
+    decided = f"(v(bl0) - v(blb0)) > {known_mv / 1000}"
+    after = "time > 0.5n"
+    control = offset.bisection("offset", VDD, -0.08, 0.08)
+    return ("* synthetic latch\n"
+            f"vbl  bl0  0 dc {VDD}\n"
+            f"vblb blb0 0 dc {VDD}\n"
+            f"vfire sae 0 pwl({offset.pulse(VDD, offset.FIRE_FALL)})\n"
+            f"blp  xsl.lp 0 v = ({after} && {decided}) ? 0 : {VDD}\n"
+            f"bln  xsl.ln 0 v = ({after} && !({decided})) ? 0 : {VDD}\n"
+            f"bq   q      0 v = {q or f'({after} && {decided}) ? {VDD} : 0'}\n"
+            f"bqb  xsl.qb 0 v = {VDD} - v(q)\n"
+            "rlp  xsl.lp 0 1k\nrln  xsl.ln 0 1k\nrq   q 0 1k\nrqb  xsl.qb 0 1k\n"
+            ".control\n" + "\n".join(control) + "\n.endc\n.end\n")
+
+
+@pytest.mark.parametrize("known_mv", [12.3, -27.6])
+def test_resolved_firings_stop_early_and_find_offset(tmp_path, known_mv):
+    spice.run(latch_deck(known_mv), "latch", folder=tmp_path, expect=["offset_mv"])
+    log = (tmp_path / "latch.log").read_text()
+    assert offset.read(log, ["offset"])["offset"] == pytest.approx(known_mv, abs=0.1)
+    firings = log.count("Initial Transient Solution")
+    assert log.count("condition met") == firings > 10
+
+
+def test_firing_stops_are_disarmed_at_the_last_point():
+    stops = [line for line in offset.firing(VDD) if line.startswith("stop")]
+    assert len(stops) == 2 and all(line.endswith("when time < 1.599n") for line in stops)
+    assert not [line for line in offset.firing(VDD, storage=["q"]) if line.startswith("stop")]
+
+
+def test_latch_resolved_with_q_mid_rail_fails(tmp_path):
+    with pytest.raises(spice.SimulationError, match="q between 10% and 90%"):
+        spice.run(latch_deck(12.3, q=f"{VDD / 2}"), "latch", folder=tmp_path, expect=["offset_mv"])

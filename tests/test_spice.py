@@ -35,3 +35,23 @@ def test_other_fatal_lines_are_kept():
     text = "Error: no such vector q\nNote: Starting source stepping\nNote: Source stepping completed\n" \
            "doAnalyses: TRAN:  Timestep too small; time = 1e-9\n"
     assert len(spice.fatal(text)) == 2
+
+
+# ------------------------------------------------------------------------------
+# Pauses of a transient by the control script
+# ------------------------------------------------------------------------------
+
+PAUSED = "5 : condition met: stop  when v(q) > 1.08\ndoAnalyses: pause requested\n\ntran simulation interrupted\n"
+
+
+def test_pause_is_forgiven():
+    assert spice.fatal(PAUSED + "x = 1\n") == []
+
+
+def test_interruption_without_pause_is_fatal():
+    assert spice.fatal("Reference value :  1e-09\ntran simulation interrupted\n") == ["tran simulation interrupted"]
+
+
+def test_pause_forgives_one_interruption_only():
+    text = PAUSED + "Note: Starting dynamic gmin stepping\nsimulation interrupted\n"
+    assert spice.fatal(text) == ["simulation interrupted"]
