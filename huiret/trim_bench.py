@@ -19,8 +19,18 @@ BITS     = 5
 MID      = 16
 SPAN     = 0.08         # untrimmed and trimmed offset
 END_SPAN = 0.20         # offset at the end code, up to 16 steps away
-END_RESOLUTION = 5e-4   # the reach needs no finer figure
 VOTES    = 3            # firings a trial bit, decided by majority
+
+# Each bisection stops once its bracket is this narrow (V) and gives the
+# bracket's centre. A figure within one resolution of its bracket's end is
+# rejected.
+# offset_mv to 0.2 mV, a 25th of its 5 mV limit
+# range_margin_mv to 0.5 mV: the untrimmed offset cancels out of
+# reach - |untrimmed|, so the margin is the end code's offset
+# untrimmed_mv to 1 mV, because it has no limit and only its sign is used
+OFFSET_RESOLUTION    = 2e-4
+END_RESOLUTION       = 5e-4
+UNTRIMMED_RESOLUTION = 1e-3
 
 # Odd samples start the latches from 01111, which a search that skips the
 # mid-code write ends at 15. Even samples start from 10011, a previous code
@@ -137,10 +147,10 @@ def sense_control(vdd):
     lines = ["save q xsl.qb xsl.lp xsl.ln"]
 
     # offset at the mid code, half step off
-    lines += offset.set_code(vdd, MID, 0) + offset.bisection("untrimmed", vdd, -SPAN, SPAN)
+    lines += offset.set_code(vdd, MID, 0) + offset.bisection("untrimmed", vdd, -SPAN, SPAN, UNTRIMMED_RESOLUTION)
 
     # search, then offset at its code with the half step off
-    lines += search(vdd) + offset.bisection("final", vdd, -SPAN, SPAN, ends=False)
+    lines += search(vdd) + offset.bisection("final", vdd, -SPAN, SPAN, OFFSET_RESOLUTION, ends=False)
 
     # offset at the end code on the side that the untrimmed offset needs
     lines += ["setplot const", "if untrimmed_mv gt 0"]
@@ -212,8 +222,11 @@ def waveforms(vdd, writes):
     tw = {bit: [(0.0, 0.0)] for bit in range(BITS)}
     for slot, (rows, value, _) in enumerate(writes):
         start = RESET_END + slot * SLOT
+        # td keeps its level where the write does not change it, because
+        # every corner of a PWL source restarts the time step
         last = td[-1][1]
-        td += [(start + TD_AT, last), (start + TD_AT + 0.1, vdd * value)]
+        if vdd * value != last:
+            td += [(start + TD_AT, last), (start + TD_AT + 0.1, vdd * value)]
         for bit in rows:
             tw[bit] += [(start + TW_RISE, 0.0), (start + TW_RISE + 0.1, vdd),
                         (start + TW_RISE + TW_HIGH, vdd), (start + TW_RISE + TW_HIGH + 0.1, 0.0)]
@@ -235,12 +248,12 @@ def store_netlist(vdd, code, writes):
         + [f"twg{bit}" for bit in range(BITS)] + ["half_t", "ready"] + [f"dr{bit}" for bit in range(8)]
     lines += [
         "",
-        "* timing block and trim store, the store loaded by its slice (precharge on, mux off, sense",
-        "* enable low)",
+        "* timing block and trim store, the store loaded by its slice as in trim mode (precharge on,",
+        "* column 0 selected, sense enable low)",
         "xtim      " + " ".join(inputs) + "\n+ " + " ".join(outputs) + " vdd vss timing",
         "xst       " + " ".join(f"twg{bit}" for bit in range(BITS)) + " td "
         + " ".join(f"t{bit}" for bit in range(BITS)) + " vdd vss trim_store",
-        "xslice    vdd vdd vdd vdd vss vdd vdd vss " + " ".join(f"t{bit}" for bit in range(BITS))
+        "xslice    vdd vdd vdd vdd vss vss vdd vss " + " ".join(f"t{bit}" for bit in range(BITS))
         + " half_t q_load vdd vss sense_slice",
         "",
         "* access gates of the other stores, drain and source at vdd, and the wire",
@@ -254,12 +267,20 @@ def store_netlist(vdd, code, writes):
     levels.update({node: vdd * (index % 2 == 0) for index, node in enumerate(READY)})
     lines += ["", "* trim latches from the start code, ready latch set"]
     lines += [f".ic v({node})={level:.4g}" for node, level in levels.items()]
+
+    # Without this the slice's output latch, held by its weak keeper alone
+    # while sae is low, starts balanced and resolves during the writes.
+    lines += ["", "* the slice's output latch"]
+    lines += [f".ic v(q_load)=0 v(xslice.qb)={vdd:.4g}"]
     lines += ["", "* timing registers as the reset leaves them"]
     lines += [f".ic v(xtim.xreg_{name}.master)=0 v(xtim.xreg_{name}.slave)={vdd}" for name in REGISTERS]
     return "\n".join(lines) + "\n"
 
 
-STORE_SAVED = STORE + READY + [f"twg{bit}" for bit in range(BITS)] + ["td"] + list(TRIM_MODE)
+# Output latch of the loading slice
+OUTPUT = ["q_load", "xslice.qb"]
+
+STORE_SAVED = STORE + READY + [f"twg{bit}" for bit in range(BITS)] + ["td"] + list(TRIM_MODE) + OUTPUT
 
 
 def store_deck(vdd, code, writes):
@@ -305,8 +326,9 @@ def rail(vdd, voltage):
 
 def check_store(signals, vdd, writes):
     """Fail unless the reset cleared ready, the timing block is in trim mode,
-    td moved only while every write line was low, and after each write every
-    latch node sits at a rail and the latches hold the code meant.
+    the loading slice's output latch sits at a rail, td moved only while
+    every write line was low, and after each write every latch node sits at
+    a rail and the latches hold the code meant.
 
     Returns the longest write, from the write line at half supply to the last
     node of the written rows at half supply, in ns.
@@ -318,6 +340,9 @@ def check_store(signals, vdd, writes):
     for node, want in TRIM_MODE.items():
         if rail(vdd, level(signals, node, at)) != want:
             raise TrimError(f"timing block output {node} is not in trim mode after the reset")
+    for node in OUTPUT:
+        if rail(vdd, level(signals, node, at)) is None:
+            raise TrimError(f"slice output latch node {node} is between 10% and 90% of VDD after the reset")
 
     longest = 0.0
     for slot, (rows, value, code) in enumerate(writes):
@@ -376,7 +401,7 @@ def figures(text):
     if code != int(code) or not 0 <= code <= 31:
         raise TrimError(f"code {code} is not a 5-bit code")
 
-    for label, span, resolution in (("final", SPAN, offset.RESOLUTION), ("end", END_SPAN, END_RESOLUTION)):
+    for label, span, resolution in (("final", SPAN, OFFSET_RESOLUTION), ("end", END_SPAN, END_RESOLUTION)):
         if abs(found[label]) > 1e3 * (span - resolution):
             raise TrimError(f"offset {label} = {found[label]} mV lies at the end of its bracket")
     untrimmed = found["untrimmed"]

@@ -201,6 +201,8 @@ def store_signals(writes, start, delays=None, stuck=None, late_line=False, ready
     for node, want in trim_bench.TRIM_MODE.items():
         signals[node] = (times, VDD * (half if node == "half_t" else want) * np.ones_like(times))
     signals["td"] = (times, np.zeros_like(times))
+    signals["q_load"] = (times, np.zeros_like(times))
+    signals["xslice.qb"] = (times, VDD * np.ones_like(times))
     return signals
 
 
@@ -266,3 +268,34 @@ def test_store_data_short_fails(tmp_path):
     path.write_text("0 1.2 0 0\n1e-9 1.2 1e-9 0\n")
     with pytest.raises(trim_bench.TrimError, match="4 columns for 3 signals"):
         trim_bench.load(path, ["t0", "t1", "t2"])
+
+
+# ------------------------------------------------------------------------------
+# Store run netlist
+# ------------------------------------------------------------------------------
+
+def test_td_has_corners_only_where_it_changes():
+    writes = trim_bench.schedule({4: 1, 3: 0, 2: 1, 1: 1, 0: 0}, 1)
+    td, _ = trim_bench.waveforms(VDD, writes)
+    # td levels 0, 1, 1, 1, 0, 1, 1, 1, 1, 1, 0, 1 from 0: five changes of two corners
+    assert len(td) == 1 + 2 * 5
+    starts = [time for time, _ in td[1::2]]
+    slots = [round((time - trim_bench.RESET_END - trim_bench.TD_AT) / trim_bench.SLOT) for time in starts]
+    assert slots == [1, 4, 5, 10, 11]
+    assert [level for _, level in td[2::2]] == [VDD, 0.0, VDD, 0.0, VDD]
+
+
+def test_slice_output_latch_starts_at_a_rail(monkeypatch):
+    monkeypatch.setattr(trim_bench.offset, "root", lambda: pathlib.Path("/project"))
+    text = trim_bench.store_netlist(VDD, 0b01111, trim_bench.schedule({bit: 1 for bit in range(5)}, 1))
+    assert ".ic v(q_load)=0 v(xslice.qb)=1.2" in text
+    # precharge on, column 0 selected, column 1 off, sense enable low
+    assert "xslice    vdd vdd vdd vdd vss vss vdd vss t0" in text
+
+
+def test_store_slice_output_balanced_fails():
+    signals = store_signals(WRITES, 0b01111)
+    times, _ = signals["q_load"]
+    signals["q_load"] = (times, 0.497 * np.ones_like(times))
+    with pytest.raises(trim_bench.TrimError, match="q_load is between 10% and 90%"):
+        trim_bench.check_store(signals, VDD, WRITES)
