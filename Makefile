@@ -92,11 +92,13 @@ signoff: all
 
 ci: all check layout-rules signoff
 
+CORES ?= $(shell nproc)
+
 # Trim over 200 samples at the corners that bound the reach (sf) and the
 # residual (fs); too long for CI, so its result is recorded in a note.
 offset-tail: all
-	signoff sim signoff/huiret.toml trim --corner sf --samples 200
-	signoff sim signoff/huiret.toml trim --corner fs --samples 200
+	signoff sim signoff/huiret.toml trim -j $(CORES) --corner sf --samples 200 --out build/offset_tail/sf
+	signoff sim signoff/huiret.toml trim -j $(CORES) --corner fs --samples 200 --out build/offset_tail/fs
 
 # The synthesised sequencer run through its trim on its power switch at the
 # slow corner, where the switch drops most; recorded in the leak note.
@@ -106,7 +108,6 @@ ctl-power: all
 # Each block's shortest bench once at the corners that cross the ranges
 # (slow and cold, fast and hot at low supply, typical with worst and with best
 # passives); too long for CI, so its results are recorded in a document.
-CORES     ?= $(shell nproc)
 CROSSINGS := ss_cold,ff_hot_low,tt_worst_passives,tt_best_passives
 
 crossings: all
