@@ -17,6 +17,6 @@ exists.
 The store run now loads the trim store with the whole slice, with the
 precharge on, both mux sides off and the sense enable low. Column 0 was
 later selected, as in trim mode, and the slice's output latch given a start
-at a rail (note on the store run's slice).
-The load on the code lines is then the drawn one, and the bench runs on the
-schematic and on the extracted slice alike.
+at a rail (note on the store run's slice). The load on the code lines is
+then the drawn one, and the bench runs on the schematic and on the extracted
+slice alike.
