@@ -35,6 +35,13 @@ CRITICAL_ROW = ROWS - 1
 # draw about 0.6 mA each while the sense enable is high.
 IDD_WORDS = 2
 
+# A read of the critical row's second word opens the second pass, so that
+# every dout enters the supply window at the value that a steady alternation
+# of the two words leaves, and each read in the window toggles all eight
+# outputs. Without it the first read toggled only the outputs that the
+# trim's last firing had left at the other value.
+LEAD_IN = (CRITICAL_ROW, 1)
+
 # Hostile trim codes at power-up: the mid code's neighbour 01111 in slices 0
 # to 3, and codes of an earlier trim far from the mid code in slices 4 to 7.
 START_CODES = [0b01111] * 4 + [0b10111, 0b01000, 0b11011, 0b00100]
@@ -105,11 +112,12 @@ def checkerboard(row, column_select, inverse):
 
 
 def schedule():
-    """Writes the checkerboard, then reads each word and writes its inverse,
-    then reads the inverse back."""
+    """Writes the checkerboard, reads the lead-in word, then reads each word
+    and writes its inverse, then reads the inverse back."""
     accesses = []
     for row, select in words():
         accesses.append(("write", row, select, checkerboard(row, select, False)))
+    accesses.append(("read", *LEAD_IN, checkerboard(*LEAD_IN, False)))
     for row, select in words():
         accesses.append(("read", row, select, checkerboard(row, select, False)))
         accesses.append(("write", row, select, checkerboard(row, select, True)))
@@ -265,8 +273,8 @@ def deck():
 
     meta = {"period_ns": PERIOD_NS, "reset_release_ns": RESET_RELEASE_NS, "first_access_ns": FIRST_ACCESS_NS,
             "window_ns": window, "bits": BITS, "reads": reads,
-            "idd_from_ns": FIRST_ACCESS_NS + PERIOD_NS * len(words()),
-            "idd_to_ns": FIRST_ACCESS_NS + PERIOD_NS * (len(words()) + 2 * IDD_WORDS),
+            "idd_from_ns": FIRST_ACCESS_NS + PERIOD_NS * (len(words()) + 1),
+            "idd_to_ns": FIRST_ACCESS_NS + PERIOD_NS * (len(words()) + 1 + 2 * IDD_WORDS),
             "critical": {"row": CRITICAL_ROW, "select": 1, "bit": BITS - 1},
             "latches": [[trim_latch(prefix, amp, bit) for bit in range(TRIM_BITS)] for amp in range(BITS)]}
     (HERE / "rw_schedule.json").write_text(json.dumps(meta, indent=1) + "\n")
