@@ -7,7 +7,10 @@ through it. The findings below were accepted and the plan was fixed. A second
 reading of the plan later added finding 13. The first whole macro was then
 read as a landing, and the plan that changed after it (trim store, ready
 latch, sequencer, replica word line) went to a reviewer who saw only the
-specification and the changed plan; findings 14 to 29 come from that round.
+specification and the changed plan; findings 14 to 29 come from that round. The drawn macro was read as a
+landing in its turn (findings 30 to 35 and 41), and the plan that changed
+after it went to one more reviewer who saw only the specification and the
+changed plan (findings 36 to 40).
 The last column names the test or run that covers each finding. Since the
 bitcell and the sense slice are drawn, every bench of the macro that names
 them simulates their extracted netlists. The planted faults in both cells
@@ -245,3 +248,113 @@ patch the layout script as well as the schematic.
      - minor
      - Table corrected to 2.40 pJ a cycle (200 uA).
      - rw ``idd_ua`` at tt.
+   * - 30
+     - On a machine of two cores the whole CI took about 193 minutes (386 CPU
+       minutes: rw 8 runs of about 26, trim 100 samples of about 75 s, guard
+       5 runs of 222 s, the DAC fault 20 trim samples) against the 120 that
+       CI allows.
+     - serious
+     - A CPU budget by bench (188 CPU minutes); the trim bench's firings
+       chained in one transient a search; the guard bench on the smallest
+       circuit that shows the guard; rw's devices, cycles and rejected steps
+       cut; the last CI of a change pinned to two cores.
+     - COVER30
+   * - 31
+     - The drawn slice is 35.62 um wide and 159.28 um tall under two columns
+       of 10.68 um and an array of 58.6 um, and its 414 fF of wiring took
+       the access at ss from 1.954 ns to 2.468 ns and the supply current at
+       tt from 235.2 uA to 290.1 uA.
+     - serious
+     - The slice redrawn at its column pitch, at most 80 um tall, with at
+       most 15 fF on lp and on ln; a cell ``core_slice`` of two slices under
+       two tiles for DRC and LVS.
+     - Not built yet: the slice at its column pitch is the next change of
+       the drawn core, and ``signoff/pending`` keeps the row slice_pitch.
+   * - 32
+     - The sense enable rises 10% to 90% in 0.64 ns and falls in 1.49 ns at
+       ss, so the eight tails turn on along the ramp and the access carries
+       it.
+     - serious
+     - A driver sized for the eight tails, their reset devices and the wire,
+       or a local inverter in each slice, with rise and fall within 0.15 ns
+       at the far slice at ss.
+     - Not built yet: comes with the slice at its column pitch (rw figures
+       sae_rise_ns and sae_fall_ns).
+   * - 33
+     - For a read the word line stays on about 0.8 ns after the sense
+       enable, so column 15 swings 810 mV at tt and all 16 columns pay for
+       it in the supply current.
+     - serious
+     - The read word line falls within 0.3 ns of the sense enable; supply
+       current at most 270 uA at tt and its samples.
+     - Not built yet: comes with the slice at its column pitch (rw figure
+       read_swing_mv).
+   * - 34
+     - The rule rows stood as tool rows in the drawn core's configuration,
+       where a command bench must name a cell and read its netlist, although
+       the macro's configuration lets a command bench name none.
+     - serious
+     - The rule bench and its rows lu_b and wide_spacing are in the macro's
+       configuration with no corners, and the tile fault is aimed at the
+       LU.b row.
+     - signoff's spec check (rows lu_b and wide_spacing) and its fault check
+       (``tests/faults/tile_no_ties.patch``) in CI.
+   * - 35
+     - One offset-tail sample at sf stopped in its store run with a time
+       step too small at td, and the standby current at ss, 1.08 V, -40 C
+       with the sequencer asleep was never measured.
+     - minor
+     - COVERFIX35
+     - COVER35
+   * - 36
+     - At tt the sense enable fires at a split of about 177 mV and the
+       bitline falls about 0.9 mV a picosecond, so a word line cut 0.3 ns
+       after the sense enable still leaves about 450 mV, not 300 mV.
+     - serious
+     - With the delay chain the read swing target at tt is 450 mV; 300 mV
+       waits for the replica.
+     - Not built yet: comes with the slice at its column pitch.
+   * - 37
+     - A slice whose well, wide rail or a track across the cell stops short
+       of its side edge passes DRC and LVS alone and fails when eight
+       slices abut.
+     - serious
+     - ``core_slice`` is two slices side by side under two tiles, with a
+       schematic that joins the nets across the seam, checked by DRC, LVS
+       and the rule bench.
+     - Not built yet: comes with the slice at its column pitch.
+   * - 38
+     - A falling sense enable of 1.49 ns leaves tails and reset devices on
+       together, and a local inverter on a slow global line meets the rise
+       target but fires late.
+     - minor
+     - Rise and fall each within 0.15 ns at the far slice at ss, and the
+       access row carries the delay.
+     - Not built yet: comes with the slice at its column pitch.
+   * - 39
+     - rw was budgeted at 12 CPU minutes a run against 15 to 19 measured on
+       the schematic and 25 on the drawn macro, so the eight runs alone fill
+       100 minutes on two cores.
+     - minor
+     - rw is budgeted at 15 CPU minutes a run with its levers named; the
+       two-core CI of each change is the check, and a miss stays listed
+       with its best figure.
+     - COVER39
+   * - 40
+     - Inside a larger cell the slice's ties lie within 20 um of the tile's
+       N+, so the tile without ties passes if only the larger cell is
+       measured.
+     - minor
+     - The rule bench measures ``bitcell_tile`` on its own, and the fault's
+       build remakes the GDS in its copy.
+     - rules bench (its command lists the tile's GDS) and the fault
+       ``tile_no_ties`` with ``make layout`` as its build.
+   * - 41
+     - The read mux stays open while the amplifier evaluates, so the input
+       pair's kickback pulls the reference bitline down 315 mV at ss, and a
+       sharper sense enable then read 7 to 16 bits wrong.
+     - serious
+     - For a read the mux opens as the sense enable rises, so the amplifier
+       resolves from the split held on its inputs.
+     - Not built yet: comes with the slice at its column pitch (rw figure
+       ref_drop_mv under 50 mV at every corner).
