@@ -7,14 +7,14 @@ through it. The findings below were accepted and the plan was fixed. A second
 reading of the plan later added finding 13. The first whole macro was then
 read as a landing, and the plan that changed after it (trim store, ready
 latch, sequencer, replica word line) went to a reviewer who saw only the
-specification and the changed plan; findings 14 to 29 come from that round. The drawn macro was read as a
-landing in its turn (findings 30 to 35 and 41), and the plan that changed
-after it went to one more reviewer who saw only the specification and the
-changed plan (findings 36 to 40).
-The last column names the test or run that covers each finding. Since the
-bitcell and the sense slice are drawn, every bench of the macro that names
-them simulates their extracted netlists. The planted faults in both cells
-patch the layout script as well as the schematic.
+specification and the changed plan. Findings 14 to 29 come from that round.
+The drawn macro was read as a landing in its turn (findings 30 to 35 and 41),
+and the plan that changed after it went to one more reviewer who saw only the
+specification and the changed plan (findings 36 to 40). Finding 42 was met
+while the CI time was cut. The last column names the test or run that covers
+each finding. Since the bitcell and the sense slice are drawn, every bench of
+the macro that names them simulates their extracted netlists. The planted
+faults in both cells patch the layout script as well as the schematic.
 
 .. list-table::
    :header-rows: 1
@@ -258,7 +258,9 @@ patch the layout script as well as the schematic.
        chained in one transient a search; the guard bench on the smallest
        circuit that shows the guard; rw's devices, cycles and rejected steps
        cut; the last CI of a change pinned to two cores.
-     - COVER30
+     - The two-core CI run in the README (section 7) with its wall and CPU
+       time. The budget is not met yet, and ``signoff/pending`` keeps
+       ci_cpu_time with its best figure and attempts.
    * - 31
      - The drawn slice is 35.62 um wide and 159.28 um tall under two columns
        of 10.68 um and an array of 58.6 um, and its 414 fF of wiring took
@@ -304,8 +306,15 @@ patch the layout script as well as the schematic.
        step too small at td, and the standby current at ss, 1.08 V, -40 C
        with the sequencer asleep was never measured.
      - minor
-     - COVERFIX35
-     - COVER35
+     - The store run's loading slice starts with its output latch at a rail
+       and column 0 selected, and the run fails where q or qb is mid-rail
+       after the reset. The sleeping outputs were traced to gates that the
+       ready latch or the reset hold keeps closed, and the standby current
+       was measured.
+     - The trim bench's store-run check and ``make offset-tail`` (note on
+       the offset tail); ``signoff sim benches/crossings.toml leak --corner
+       ss_cold`` (note on the sequencer outputs while it sleeps, 0.0076 nA
+       a bit).
    * - 36
      - At tt the sense enable fires at a split of about 177 mV and the
        bitline falls about 0.9 mV a picosecond, so a word line cut 0.3 ns
@@ -339,7 +348,9 @@ patch the layout script as well as the schematic.
      - rw is budgeted at 15 CPU minutes a run with its levers named; the
        two-core CI of each change is the check, and a miss stays listed
        with its best figure.
-     - COVER39
+     - rw's profile and attempts on the drawn macro (note on where the rw
+       bench's time goes, sections 3 and 4) and the CPU time of the rw
+       runs in the two-core CI.
    * - 40
      - Inside a larger cell the slice's ties lie within 20 um of the tile's
        N+, so the tile without ties passes if only the larger cell is
@@ -358,3 +369,13 @@ patch the layout script as well as the schematic.
        resolves from the split held on its inputs.
      - Not built yet: comes with the slice at its column pitch (rw figure
        ref_drop_mv under 50 mV at every corner).
+   * - 42
+     - The supply window opened with the first read after the trim, whose
+       outputs toggled only where the trim's last firing had left the
+       other value, so the figure at tt moved by 13 uA with the trimmed code
+       (290.1 uA at code 16, 303.4 uA at code 15).
+     - serious
+     - A read of the critical row's second word precedes the window, so
+       both of its reads toggle all eight outputs. The row is then missed
+       at 302.1 uA and listed as open until the read swing is cut.
+     - rw ``idd_ua`` at tt (note on the supply current window, section 4).
