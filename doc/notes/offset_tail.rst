@@ -161,3 +161,43 @@ store was written. The same sample ran on the schematic slice. The case
 is kept as a listed miss in ``signoff/pending``; it lies outside the 20
 samples that CI runs.
 
+
+7 Resolved firings
+==================
+
+The tail was run again after the store run's slice latch was given its
+start at a rail (note on the store run's slice) and the sense run's firings
+were made to end once the latch had resolved (note on the trim bench's
+firings and CPU time). ``make offset-tail CORES=3`` ran from a clean copy of
+commit 34e38c5 (extracted slice). The run at sf was stopped after 108
+samples had given figures, so that fs could run in the time left, and
+``signoff sim signoff/huiret.toml trim -j 3 --corner fs --samples 200 --out
+build/offset_tail/fs``, the target's second command, then ran until it was
+stopped after 111 samples. The samples that were running when a run was
+stopped gave no figure and are not counted. The figures are listed below.
+
+============================  ==================  ==================
+figure                        sf                  fs
+============================  ==================  ==================
+samples with figures          108 (1 to 108)      111 (1 to 111)
+samples that failed           none                none
+untrimmed, rms                5.68                7.79
+untrimmed, largest            15.94               20.94
+after trim, largest           0.86 (sample 29)    1.95 (sample 103)
+after trim, mean              0.39                0.69
+after trim, over 5 mV         none                none
+range margin, least           6.84 (sample 78)    18.95 (sample 78)
+reach, least .. largest       20.28 .. 23.71      35.51 .. 40.66
+reach, mean                   22.10               38.40
+codes                         5 .. 25             8 .. 23
+============================  ==================  ==================
+
+Every sample with figures meets the rows offset and trim_range. Sample 37 at
+sf now runs through (untrimmed 5.94 mV, 0.55 mV after trim, range margin
+16.21 mV, code 12). The least margin at sf is again that of sample 78, 6.84
+mV, as in section 6, and the largest residual at fs is that of sample 103,
+1.95 mV against 1.99 mV there. The sf run took 32.8 minutes of wall time on
+3 cores for its 108 samples, about 55 s of a core a sample, on a machine
+shared with two other runs of 3 cores each, and the fs run 29.1 minutes for
+its 111 samples, about 47 s of a core a sample. Samples 109 to 200 at sf and
+112 to 200 at fs were not run.
