@@ -157,7 +157,9 @@ def deck():
     reads = []
     for index, (kind, row, select, value) in enumerate(accesses):
         edge = FIRST_ACCESS_NS + PERIOD_NS * index
-        change = edge - PERIOD_NS / 2 if index else 0.0
+        # Inputs move on the clock's falling ramp, so that both share their
+        # breakpoints and the solver takes one set of short steps, not two.
+        change = edge - PERIOD_NS / 2 - EDGE_NS / 2 if index else 0.0
         word = row * 2 + select
         signals["we"].append((change, 1 if kind == "write" else 0))
         for bit in range(5):
