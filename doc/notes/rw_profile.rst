@@ -116,3 +116,156 @@ is the deck's 2,913 MOS devices (the timing block has 616 besides its ready
 latch, and the eight sense slices 704) evaluated about 60,000 times, and what remains is
 to simulate fewer of them or fewer time points, which is a change to the
 bench or the design, not to the solver.
+
+3 Profile of the drawn macro
+============================
+
+The drawn macro was profiled in the same way (extracted bitcell and sense
+slice, reltol 1e-3, gear, ``signoff sim signoff/huiret.toml rw --corner tt
+--samples 0 --out /tmp/rw_tt_base`` on a copy of the project at commit
+4031d18 whose deck adds ``rusage all`` and a ``wrdata`` of the raw time
+points after ``tran``). The macro has 3,267 MOS devices: 1,176 in the eight
+sense slices, 864 in the 72 DICE cells (the transistor cells of the critical
+row and column, the 40 trim latches and the ready latch), 616 in the timing
+block and the rest in the decoder, drivers and output buffers. The run
+shared the machine with seven other ngspice runs, and gave every figure of
+the last CI run (access 1.544 ns, 290.1 uA, 177.0 mV, every code 16, ready on
+edge 52).
+
+Its counters are listed below.
+
+====================================  ==========
+counter                               value
+====================================  ==========
+time points, accepted                 11,035
+time points, rejected                 2,742
+transient iterations                  61,216
+iterations a time point tried         4.44
+CPU time of the run                   1,369 s
+transient analysis time               1,326.9 s
+device evaluation (matrix load)       1,219.9 s
+matrix factor and solve               62.0 s
+truncation error                      28.3 s
+====================================  ==========
+
+Device evaluation still takes 92% of the time, now 19.9 ms an iteration
+against 13.5 ms on the schematic, so the cost of a run remains its
+iteration count times its device count. The accepted points fall into the
+phases as follows.
+
+=========  =========  ======  ====================
+phase      span, ns   points  points a clock cycle
+=========  =========  ======  ====================
+reset      0 to 25    130
+trim       25 to 550  3,558   67.8
+accesses   550 to     7,346   106.5
+           1,240
+=========  =========  ======  ====================
+
+An access cycle takes 62 points in the 2.5 ns after its rising edge, at
+steps of 30 ps to 60 ps that follow the access path stage by stage (word
+line, bitlines, the 15-stage delay chain, sense enable, output). At the
+falling edge it took 28 more, because the clock fell from 4.95 ns to
+5.05 ns and the bench's inputs moved from 5.00 ns to 5.10 ns, so two
+overlapping ramps gave four breakpoints, each followed by steps of a few
+picoseconds. Between the edges the 1 ns step limit gives about one point a
+nanosecond, 5 to 6 points a cycle. A trim cycle takes 35 points after its
+rising edge and 20 at its falling edge, where the clock buffers and the 19
+registers on ``ck`` switch although no register may take an access before
+ready.
+
+The extracted slice has 147 devices against 103 in the schematic, because
+its wide devices are drawn as fingers. At 19.9 ms an iteration for 3,267
+devices, the 352 extra devices of the eight slices cost about 2.1 ms an
+iteration, about 130 s (9.6%) of the run.
+
+4 Attempts on the drawn macro
+=============================
+
+Each attempt below was one run at tt on a copy of the project that differs
+from the profiled one in the lines named, with the same counters added
+(``signoff sim signoff/huiret.toml rw --corner tt --samples 0 --out
+/tmp/rwx/out_NAME``, extracted, three runs of this work beside the other
+helpers' runs on the machine, 2026-12-25).
+
+================================  =======  ==========  ========  =========  ======  ========  ======  =====
+attempt                           CPU, s   iterations  accepted  rejected   access  idd, uA   codes   ready
+================================  =======  ==========  ========  =========  ======  ========  ======  =====
+none (profile above)              1,369    61,216      11,035    2,742      1.544   290.1     16      52
+register clock gated until ready  1,327    58,295      10,474    2,302      1.548   303.4     15      52
+the same and a firing every       1,285    56,223      10,049    2,288      1.548   303.8     15      42
+cycle
+inputs on the clock's falling     1,292    59,333      10,503    2,737      1.544   290.1     16      52
+ramp (kept)
+================================  =======  ==========  ========  =========  ======  ========  ======  =====
+
+Every run read every bit right (errors 0). The clock gate replaced the
+first clock inverter of the timing block by a NAND of ``clk`` and
+``ready_s`` (1.6 um NMOS and PMOS) and gave the ready sampler a clock pair of
+its own, so the registers were still during the trim. It took 8.8 points
+off each trim cycle and 5% off the iterations, but the access grew by
+4 ps, and every slice trimmed to code 15 instead of 16, which raised the
+supply current over the access window to 303.4 uA, over the 300 uA limit.
+The firing every cycle held fire high through the three firings of a bit
+and gated the sense enable with the clock's low phase in the timing block
+(a NAND3 of the inverted clock, fire and ``rdy_n``), so a bit took eight
+cycles instead of ten and done came on edge 42. On top of the gate it saved
+another 2,000 iterations, and the codes stayed at 15. Neither change was
+kept, because the supply current at tt rose.
+
+The code at tt is decided by a tie. With no mismatch the eight slices are
+identical, and the first firing of the search, at code 16 with the half
+step on, finds the amplifier almost exactly balanced: code 16 keeps the
+MSB and clears the four lower bits, code 15 does the opposite, and both are
+one step from the balance. Two runs of the trim alone (the profiled deck
+stopped at 545 ns, run with ngspice directly in a copy of its run folder)
+held the data inputs, and then we and the address, at 0 instead of their
+first-write values during the trim, which puts the input registers in the
+state that the clock gate leaves them in. Both ended at code 16 (17,102 and
+17,177 iterations, 412 s and 418 s), so the static state of the registers
+is not what moves the decision. The earlier output clamps and the change of
+the C-element moved the same decision (the note on the sequencer's outputs
+while it sleeps). Any change to the trim's circuit or to its time steps can
+therefore move the supply current at tt by 13 uA, and a change of the step
+limit was not tried for that reason.
+
+The inputs of the access phase now move on the clock's falling ramp (4.95 ns
+to 5.05 ns after the edge), which is the only change kept. The trim is the
+same point for point, because the first input change is at 544.95 ns, after
+done. An access cycle fell from 106.5 to 98.8 points, and the word line, the
+sense enable, the critical bitlines and dout7 lie within 0.1 mV of the
+profiled run over the first 21 accesses.
+
+The kept deck was run at every corner of its rows on the same copy
+(``signoff sim signoff/huiret.toml rw --corner ss,sf --samples 0 -j 2``,
+``--corner ff``, ``--corner fs`` and ``--corner tt --samples 3 -j 2``,
+extracted). Its figures are listed below with the time that ngspice gave for
+each run.
+
+==============  ======  =========  ======  ========  =====  =====  ======
+corner          errors  access_ns  idd_ua  split_mv  codes  ready  CPU, s
+==============  ======  =========  ======  ========  =====  =====  ======
+tt              0       1.544      290.1   177.0     16     52     1,289
+ss              0       2.468      268.2   136.9     15     52     1,263
+ff              0       1.024      329.3   236.5     16     52     1,336
+sf              0       1.923      269.0   109.3     15     52     1,345
+fs              0       1.384      350.1   264.5     15     52     1,338
+
+Every figure is that of the last CI run within 0.2 uA. The samples are
+listed below.
+
+==============  ======  =========  ======  ========  =====================  ======
+sample at tt    errors  access_ns  idd_ua  split_mv  codes                  CPU, s
+==============  ======  =========  ======  ========  =====================  ======
+1               0       1.564      295.5   171.6     16 10 18 20 17 17 16   1,454
+                                                     15
+2               0       1.565      299.3   167.0     13 15 14 17 17 13 19   1,429
+                                                     16
+==============  ======  =========  ======  ========  =====================  ======
+
+The deck stays at about 21.5 CPU minutes a run against the budget of 15.
+The trim's 3,558 points cannot move without moving the tie at tt, and what
+remains in the accesses is the access path's own truncation error. The
+levers left are the slice's fingers (about 10%) and a trim that no longer
+sits on a tie at tt, after which the clock gate (5% of the iterations) and
+the firing every cycle (another 3.5%) can be taken again.
