@@ -170,7 +170,7 @@ falling edge it took 28 more, because the clock fell from 4.95 ns to
 overlapping ramps gave four breakpoints, each followed by steps of a few
 picoseconds. Between the edges the 1 ns step limit gives about one point a
 nanosecond, 5 to 6 points a cycle. A trim cycle takes 35 points after its
-rising edge and 20 at its falling edge, where the clock buffers and the 19
+rising edge and 20 at its falling edge, where the clock buffers and the 16
 registers on ``ck`` switch although no register may take an access before
 ready.
 
@@ -193,10 +193,8 @@ attempt                           CPU, s   iterations  accepted  rejected   acce
 ================================  =======  ==========  ========  =========  ======  ========  ======  =====
 none (profile above)              1,369    61,216      11,035    2,742      1.544   290.1     16      52
 register clock gated until ready  1,327    58,295      10,474    2,302      1.548   303.4     15      52
-the same and a firing every       1,285    56,223      10,049    2,288      1.548   303.8     15      42
-cycle
-inputs on the clock's falling     1,292    59,333      10,503    2,737      1.544   290.1     16      52
-ramp (kept)
+gate and a firing every cycle     1,285    56,223      10,049    2,288      1.548   303.8     15      42
+inputs on the falling ramp, kept  1,292    59,333      10,503    2,737      1.544   290.1     16      52
 ================================  =======  ==========  ========  =========  ======  ========  ======  =====
 
 Every run read every bit right (errors 0). The clock gate replaced the
@@ -250,18 +248,19 @@ ss              0       2.468      268.2   136.9     15     52     1,263
 ff              0       1.024      329.3   236.5     16     52     1,336
 sf              0       1.923      269.0   109.3     15     52     1,345
 fs              0       1.384      350.1   264.5     15     52     1,338
+==============  ======  =========  ======  ========  =====  =====  ======
 
 Every figure is that of the last CI run within 0.2 uA. The samples are
-listed below.
+listed below. Their supply currents are the 295.5 uA to 300.7 uA of the
+last CI run, and the nominal tt run of this set repeated the one above.
 
-==============  ======  =========  ======  ========  =====================  ======
-sample at tt    errors  access_ns  idd_ua  split_mv  codes                  CPU, s
-==============  ======  =========  ======  ========  =====================  ======
-1               0       1.564      295.5   171.6     16 10 18 20 17 17 16   1,454
-                                                     15
-2               0       1.565      299.3   167.0     13 15 14 17 17 13 19   1,429
-                                                     16
-==============  ======  =========  ======  ========  =====================  ======
+============  ======  =========  ======  ========  =======================  ======
+sample at tt  errors  access_ns  idd_ua  split_mv  codes of slices 0 to 7   CPU, s
+============  ======  =========  ======  ========  =======================  ======
+1             0       1.564      295.5   171.6     16 10 18 20 17 17 16 15  1,454
+2             0       1.565      299.3   167.0     13 15 14 17 17 13 19 16  1,429
+3             0       1.572      300.7   189.2     17 15 11 19 17 17 13 18  1,414
+============  ======  =========  ======  ========  =======================  ======
 
 The deck stays at about 21.5 CPU minutes a run against the budget of 15.
 The trim's 3,558 points cannot move without moving the tie at tt, and what
