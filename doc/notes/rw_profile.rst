@@ -268,3 +268,38 @@ remains in the accesses is the access path's own truncation error. The
 levers left are the slice's fingers (about 10%) and a trim that no longer
 sits on a tie at tt, after which the clock gate (5% of the iterations) and
 the firing every cycle (another 3.5%) can be taken again.
+
+5 Attempts with the lead-in read
+================================
+
+Since a read of the critical row's second word precedes the supply window
+(note on the supply current window, section 4), every read in the window
+toggles all eight outputs and the supply figure no longer moves with the
+trimmed code. Three of the attempts above were run again on that deck, one
+run a core with four such runs and the two-core CI beside them (``signoff
+sim signoff/huiret.toml rw --corner tt --samples 0`` on copies of commit
+7ea3c54 that differ in the lines named, and ``--corner tt,ss`` for the
+clock gate, extracted, 2026-12-25). The reference is the unchanged deck,
+which ran earlier with eight runs on the machine. The time points are the
+accepted ones, which compare across loads where the wall time does not.
+
+=========================  ========  ======  =========  ======  =====  =====
+attempt                    points    wall s  access_ns  idd_ua  codes  ready
+=========================  ========  ======  =========  ======  =====  =====
+none, tt                   10,610    1,449   1.544      302.1   16     52
+none, ss                   9,879     1,412   2.467      267.4   15     52
+step limit 2 ns, tt        10,456    1,210   1.544      302.1   16     52
+clock gate, tt             10,034    1,163   1.549      302.7   15     52
+clock gate, ss             9,555     1,194   2.462      267.7   15     52
+gate and firing every      9,610     1,121   1.549      302.8   15     42
+cycle, tt
+=========================  ========  ======  =========  ======  =====  =====
+
+Every run read every bit right. The clock gate takes 5.4% of the points at
+tt and 3.3% at ss, moves the access by +5 ps at tt and -5 ps at ss, and adds
+0.6 uA at tt. The firing every cycle takes another 4.2% of the points and
+ends the trim on edge 42. The step limit of 2 ns takes 1.5% and leaves
+every figure where it was. None of the three is in the deck yet, because
+each changes a row's figure and needs its run at every corner and over the
+samples. The sequencer of the last attempt also fails two cases of its
+Icarus test, which still expect done on edge 52.

@@ -155,8 +155,11 @@ rail, so DRC and LVS check the abutment. The sense slice draws the input
 pair and the NMOS latch pair as cross-quads over two rows, the two halves of
 the DAC as mirror images with one well a code line, and every pair's tracks
 nested and guarded alike (see the note on the drawn slice's wiring offset).
-The project's own rule check (`make layout-rules`) finds no LU.b and no
-wide-metal spacing violation in the three cells.
+The project's own script measures the kit's LU.b rule and the wide-metal
+spacing on the three cells' GDS. It is the rules bench of the macro's
+configuration, with no corners, and signoff holds both of its rows (lu_b,
+wide_spacing) at 0. The tile is measured on its own as well, and a tile
+without substrate ties is a planted fault aimed at the LU.b row.
 
 ![bitcell tile](doc/bitcell_tile.png) ![sense slice](doc/sense_slice.png)
 
@@ -194,8 +197,8 @@ Two commands do all the set-up on a fresh machine:
 Both install the Python packages that the scripts and tests import from
 `requirements.txt`, which `.ci/run` uses too. The test command that CI runs
 is `make ci` (through `.ci/run`): it builds everything from source, draws
-the core, runs pytest and the layout rule check, and runs `signoff run`
-whole on `signoff/huiret.toml` and on `signoff/core.toml`. ngspice with
+the core, runs pytest, and runs `signoff run` whole on
+`signoff/huiret.toml` and on `signoff/core.toml`. ngspice with
 d_cosim, Icarus Verilog, Yosys and KLayout are used as installed.
 
 Three longer records are make targets outside CI, and their results are in
@@ -208,8 +211,9 @@ the notes named below.
 | `make crossings` | each block's shortest bench at the corners that cross the ranges | `doc/crossings.rst` |
 
 The drawn cells are built by `make layout` into `build/gds`, and
-`make layout-rules` runs the project's own LU.b and wide-metal spacing check
-on them. `make pictures` redraws the two layout pictures in `doc/`.
+`make layout-rules` runs the project's own LU.b and wide-metal spacing
+script on them while designing (CI takes the two rule rows from signoff).
+`make pictures` redraws the two layout pictures in `doc/`.
 
 ## 6 Files
 
