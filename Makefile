@@ -43,10 +43,14 @@ build/rtl/trim_ctrl_gates.sp: build/rtl/trim_ctrl_gates.v huiret/netlist.py
 # Drawn cells
 # ------------------------------------------------------------------------------
 
-KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
+# The kit's PCell library writes its preprocessed modules into the temporary
+# folder and deletes them after loading, so two layout builds that share one
+# folder (the planted faults are built side by side) can delete each other's.
+# Each build tree therefore gets a folder of its own.
+KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout TMPDIR=$(CURDIR)/build/tmp klayout -zz
 
 layout:
-	mkdir -p build/gds
+	mkdir -p build/gds build/tmp
 	$(KLAYOUT) -r layout/core.py -rd out=build/gds
 
 # The committed pictures of the drawn tile and slice in doc/
