@@ -49,83 +49,78 @@ The blocks and their main signals are shown below.
 The table below gives the figures of the specification's rows and of the
 project's own rows as they stand. The bitcell and the sense slice are
 simulated from their extracted netlists wherever the macro uses them, and
-every other block from its schematic. The figures come from the last whole
-CI run (`.ci/run` on a clean clone of commit ac8ee00, empty HOME,
-2026-12-24), unless the run column names another. That run ended in SIGNOFF
-FAIL for two reasons: the supply current at tt was 303.5 uA, because the
-sequencer's output clamps of that commit moved every slice's trim code at tt
-from 16 to 15, and the layout hunk of the DAC fault no longer applied to the
-reordered slice. The clamps were taken back and the patch redone afterwards
-(section 7), and no whole CI run has been made since.
+every other block from its schematic. The figures come from the whole CI
+run pinned to two cores (`taskset -c 0,1 bash .ci/run` on a clean clone of
+commit 7ea3c54 beside the project, empty HOME, 2026-12-25), unless the run
+column names another. Its spec check was SIGNOFF OPEN, every failed row
+being listed in `signoff/pending`. Its fault check stopped on a build that
+failed (section 7), and the fault check and the drawn core were then run
+on a clean clone of commit 7f51a5f.
 
 | row | limit | figure | corners | source | run |
 |---|---|---|---|---|---|
 | function_tt (errors) | 0 bits | 0 in every sample | tt, 3 samples | extracted | CI |
 | function (errors) | 0 bits | 0 at every corner | tt ss ff sf fs | extracted | CI |
-| access | 4.0 ns at ss | 2.468 ns (stretch 2.5 ns met) | ss | extracted | CI |
-| supply_current | 300 uA at tt | 290.1 uA (303.5 uA in CI with the clamps) | tt | extracted | clean-spec run of `signoff run signoff/huiret.toml --only faults`, clean clone of dc13412 |
-| offset (after trim) | 5 mV | 1.76 mV worst (fs sample 14) | 5 corners x 20 samples | extracted | CI |
+| access | 4.0 ns at ss | 2.467 ns (stretch 2.5 ns met) | ss | extracted | CI |
+| supply_current | 300 uA at tt | 302.1 uA, missed and listed | tt | extracted | CI |
+| offset (after trim) | 5 mV | 1.80 mV worst (ff sample 9) | 5 corners x 20 samples | extracted | CI |
 | trim_range | 0 mV | 9.57 mV least (sf sample 17) | 5 corners x 20 samples | extracted | CI |
-| offset_untrimmed (reported) | none | 16.99 mV worst (fs sample 7) | 5 corners x 20 samples | extracted | CI |
-| hold_snm | 200 mV | 419.2 mV worst | 5 corners x 20 samples | extracted bitcell | CI |
+| offset_untrimmed (reported) | none | 17.19 mV worst | 5 corners x 20 samples | extracted | CI |
+| hold_snm | 200 mV | 419.2 mV worst (ss sample 19) | 5 corners x 20 samples | extracted bitcell | CI |
 | read_snm_stretch | 100 mV | 128.6 mV worst (fs sample 14) | 5 corners x 20 samples | extracted bitcell | CI |
 | strike (flips) | 0 | 0 at every corner | 5 corners | extracted bitcell | CI |
-| leakage | 2 nA a bit at ff 27 C | 1.343 nA (with the clamps) | ff, 27 C | extracted bitcell | CI |
-| leakage_hot (reported) | none | 1.09 nA at ss, 11.69 nA at fs (with the clamps) | ss, fs | extracted bitcell | CI |
-| offset_typical (own) | 5 mV | 1.52 mV worst | tt, 20 samples | extracted | CI |
-| guard (own) | 0 events | 0 at every corner | tt ss ff sf fs | extracted | CI |
-| slice_offset (core) | 5 mV | 0.12 mV | tt | extracted slice | `signoff run signoff/core.toml`, clean clone of dc13412 |
-| cell_strike (core) | 0 | 0 | tt | extracted bitcell | `signoff run signoff/core.toml`, clean clone of dc13412 |
+| leakage | 2 nA a bit at ff 27 C | 1.348 nA | ff, 27 C | extracted bitcell | CI |
+| leakage_hot (reported) | none | 1.09 nA at ss, 11.69 nA at fs | ss, fs | extracted bitcell | CI |
+| offset_typical (own) | 5 mV | 1.48 mV worst (sample 9) | tt, 20 samples | extracted | CI |
+| guard (own) | 0 events | 0 at every corner | tt ss ff sf fs | extracted slice | CI |
+| lu_b (own) | 0 areas | 0 | no corner | drawn GDS | CI |
+| wide_spacing (own) | 0 gaps | 0 | no corner | drawn GDS | CI |
+| slice_offset (core) | 5 mV | 0.08 mV | tt | extracted slice | `signoff run signoff/core.toml`, clean clone of 7f51a5f: SIGNOFF PASS |
+| cell_strike (core) | 0 | 0 | tt | extracted bitcell | the same run |
 
-Against the CI run on the schematic slice (commit 5066ffc), the extracted
-slice moved the access at ss from 1.954 ns to 2.468 ns (+26%), the supply
-current at tt from 235.2 uA to 290.1 uA (+23%), the least range margin from
-27.54 mV to 9.57 mV and the worst residual after trim from 2.62 mV to
-1.76 mV. The supply current is the row with the least margin, and it moves
-with the trim code: the three mismatch samples at tt drew 295.5 uA to
-300.7 uA in the CI run (only the nominal tt is a row). The leak figures
-were taken with the clamps and were not rerun without them.
+The supply window now opens after a read of the critical row's second
+word, so both of its reads toggle all eight outputs, as a steady
+alternation of the checkerboard does. Before, the first read after the trim
+toggled only the outputs that the trim's last firing had left at the other
+value, and the figure moved with the trimmed code (290.1 uA at code 16,
+303.4 uA at code 15). The row is missed by 2.1 uA and is listed as open
+(note on the supply current window, section 4).
 
-The rw figures at each corner are listed below (CI run, tt and its samples
-from the fault check's clean run on commit dc13412, without the clamps). Every run read every bit right, and every trim latch
-held the code that the sequencer meant, with done on the 52nd edge after the
-reset release.
+The rw figures at each corner are listed below (CI run). Every run read
+every bit right, and every trim latch held the code that the sequencer
+meant, with done on the 52nd edge after the reset release.
 
 | corner | access_ns | idd_ua | split_mv | codes |
 |---|---|---|---|---|
-| tt | 1.544 | 290.1 | 177.0 | all 16 |
-| ss | 2.468 | 268.1 | 136.9 | all 15 |
-| ff | 1.024 | 329.1 | 236.5 | all 16 |
-| sf | 1.923 | 269.0 | 109.3 | all 15 |
-| fs | 1.384 | 350.0 | 264.5 | all 15 |
-| tt, samples 1 to 3 | 1.564 to 1.572 | 295.5 to 300.7 | not listed | not listed |
+| tt | 1.544 | 302.1 | 177.0 | all 16 |
+| ss | 2.467 | 267.4 | 136.9 | all 15 |
+| ff | 1.027 | 340.9 | 236.5 | all 16 |
+| sf | 1.921 | 268.1 | 109.3 | all 15 |
+| fs | 1.396 | 350.0 | 264.5 | all 15 |
+| tt, samples 1 to 3 | 1.565 to 1.572 | 301.1 to 302.1 | 167.0 to 189.2 | 10 to 20 |
 
 The offset rows come from the trim bench. Its search is the sequencer's
 algorithm, a successive approximation with the majority of three firings a
 bit, written in the bench's ngspice control script, and each of its row
 writes goes through the timing block's ready gate into a trim store loaded
-as by eight slices. That is the bench's method, because 100 runs of the
-whole macro with the sequencer would not fit CI. The sequencer's own search
-runs in rw, which counts every trim latch that differs from the code the
-sequencer meant as an error. The offset tail over 200 samples at sf and at
-fs (`make offset-tail` on the extracted slice, section 6 of the offset tail
-note) left 0.98 mV and 1.99 mV at most, with a least range margin of
-6.84 mV at sf. One sample at sf (sample 37) gave no figure, because its
-store run stopped on a time step too small, and `signoff/pending` lists it.
-On the schematic slice the same tail left 3.40 mV and 3.48 mV, with a least
-margin of 25.59 mV.
+as by eight slices. Each firing ends once the latch has resolved, and each
+bisection stops at the resolution that its figure needs (note on the trim
+bench's firings and CPU time). The sequencer's own search runs in rw,
+which counts every trim latch that differs from the code the sequencer
+meant as an error. The offset tail (`make offset-tail`, section 7 of the
+offset tail note) ran 108 samples at sf and 111 at fs, with no failure, a
+largest residual of 0.86 mV and 1.95 mV and a least range margin of
+6.84 mV at sf. The other samples of the 200 a corner were not run.
 
-The supply current is taken over the read and the write of the critical
-row's two words, where every bit is a transistor cell (see the note on the
-supply current window). The sequencer is switched off once ready is set, and
-its rail is clamped, so with its switch it adds 5.0 nA to the standby
-current at ff, 27 C (leak bench, CI run). Its done output reaches the ready
-latch through an isolation gate, so the pulse that its done flip-flop gives
-while the rail comes up never does (see the note on the standby current of
-the controller).
+The sequencer is switched off once ready is set, and its outputs then
+float into gates that the ready latch or the reset hold keeps closed. At
+ss, 1.08 V, -40 C they reach 166.6 mV, over the leak bench's own 10%
+check, and the standby current there is 0.0076 nA a bit (note on the
+sequencer outputs while it sleeps).
 
-The critical read at ss from the CI run, a read that toggles dout7, is
-plotted below (made by `python3 -m huiret.plot_read` from the run's folder).
+The critical read at ss from an earlier CI run, a read that toggles dout7,
+is plotted below (made by `python3 -m huiret.plot_read` from the run's
+folder).
 
 ![critical read](doc/critical_read.png)
 
@@ -231,25 +226,22 @@ script on them while designing (CI takes the two rule rows from signoff).
 
 ## 7 CI time
 
-The last whole CI run (`.ci/run` on a clean clone of commit ac8ee00 with an
-empty HOME, 2026-12-24) ran from 22:23 to 23:17, about 3,200 s of wall time
-on 8 cores, while two single rw runs shared the machine. It stopped after
-`signoff/huiret.toml` with SIGNOFF FAIL (section 2), so `.ci/run` printed
-no times and `signoff/core.toml` was not reached. After the clamps were
-taken back and the fault patch redone, `signoff run signoff/core.toml`
-ended in SIGNOFF OPEN with its fault caught, and the macro's faults were
-checked with `signoff run signoff/huiret.toml --only faults` (clean clones
-of commit dc13412). The previous whole run that printed its times, on the
-schematic slice, took 3,078 s of wall time and 17,846 s (297 minutes) of
-CPU time, over the 30 minutes aimed at on 8 cores and the budget of 180 CPU
-minutes, and a 2-core machine would need about 149 minutes, over the
-120-minute limit of CI.
+The whole CI was run pinned to two cores (`taskset -c 0,1 bash .ci/run` on
+a clean clone of commit 7ea3c54 beside the project, empty HOME, 2026-12-25,
+with other simulations on the other six cores). It ran from 05:27 to 07:48,
+about 8,460 s (141 minutes) of wall time, over the 100 minutes aimed at and
+over the 120 minutes that CI allows. The spec check of the macro took
+7,492 s and its fault check 783 s. The fault check then stopped on a build
+that had failed: two fault copies drew their layout side by side, and the
+kit's PCell library deletes the preprocessed modules that it writes into the
+shared temporary folder, so one build lost a module that the other had
+written. Each layout build now has a temporary folder of its own (commit
+7f51a5f). Because `make ci` stopped there, `.ci/run` printed no times and
+`signoff/core.toml` was not reached in that run. Its CPU time was not
+printed; two cores over that wall time bound it at about 16,900 s.
 
-The longest bench is rw, eight runs of about 20 to 25 CPU minutes each
-against a budget of 8 minutes a run. It was profiled and four rounds of
-solver settings were tried (see the note on where the bench's time goes):
-its tolerance went from 1e-4 to 1e-3, which halved the run, while 3e-3 gave
-read errors and the trapezoidal method moved the access time by 8%, and the
-absolute, voltage and charge tolerances and the iteration limit changed
-nothing or stopped the run. The time is set by the deck's 2,913 MOS devices
-over about 11,000 time points; `signoff/pending` keeps the budget open.
+The longest bench is rw, eight runs of 1,203 s to 1,357 s each on the two
+cores (about 88 minutes of the wall time), then the trim bench, 100 samples
+in about 34 minutes. `signoff/pending` keeps the CPU budget open with its
+attempts (notes on where the rw bench's time goes and on the trim bench's
+firings and CPU time).
