@@ -54,8 +54,12 @@ run pinned to two cores (`taskset -c 0,1 bash .ci/run` on a clean clone of
 commit 7ea3c54 beside the project, empty HOME, 2026-12-25), unless the run
 column names another. Its spec check was SIGNOFF OPEN, every failed row
 being listed in `signoff/pending`. Its fault check stopped on a build that
-failed (section 7), and the fault check and the drawn core were then run
-on a clean clone of commit 7f51a5f.
+failed (section 7). On a clean clone of commit 7f51a5f the three fault
+copies then built side by side and each failed its row (strike 1 upset at
+ss, offset_typical 16.64 mV in 4 of 20 samples, lu_b 10 areas, `signoff run
+signoff/huiret.toml --only faults`, stopped during its clean rerun of the
+spec for lack of session time), and `signoff run signoff/core.toml` gave
+SIGNOFF PASS.
 
 | row | limit | figure | corners | source | run |
 |---|---|---|---|---|---|
