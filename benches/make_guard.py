@@ -65,7 +65,7 @@ def trim_latch(bit):
     return {"a": f"t{bit}", "b": f"xstore.xlatch{bit}.b", "c": f"xstore.c{bit}", "d": f"xstore.xlatch{bit}.d"}
 
 
-READY = {"a": "xtiming.ready_a", "b": "xtiming.xready.b", "c": "xtiming.ready_c", "d": "xtiming.xready.d"}
+READY = {"a": "xtiming.xguard.ready_a", "b": "xtiming.xguard.xready.b", "c": "xtiming.xguard.ready_c", "d": "xtiming.xguard.xready.d"}
 
 
 def deck():

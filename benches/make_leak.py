@@ -172,7 +172,7 @@ def deck():
 
     # checks at the window
     stored = list(start)
-    high = [f"{PREFIX}.xtiming.ready_a", f"{PREFIX}.xtiming.ready_c", "ready"]
+    high = [f"{PREFIX}.xtiming.xguard.ready_a", f"{PREFIX}.xtiming.xguard.ready_c", "ready"]
     closed = [f"{PREFIX}.twg{bit}" for bit in range(TRIM_BITS)] + [f"{PREFIX}.sae"]
     outputs = ["xdut.done_ctl"] + [f"xdut.tw{bit}" for bit in range(TRIM_BITS)] + ["xdut.fire"] \
         + [f"xdut.td{bit}" for bit in range(BITS)]

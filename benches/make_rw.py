@@ -65,8 +65,8 @@ def trim_latch(prefix, amp, bit):
 
 def ready_latch(prefix):
     timing = f"{prefix}.xtiming"
-    return {"a": f"{timing}.ready_a", "b": f"{timing}.xready.b",
-            "c": f"{timing}.ready_c", "d": f"{timing}.xready.d"}
+    return {"a": f"{timing}.xguard.ready_a", "b": f"{timing}.xguard.xready.b",
+            "c": f"{timing}.xguard.ready_c", "d": f"{timing}.xguard.xready.d"}
 
 
 def array_cell(prefix, bit, side, row):

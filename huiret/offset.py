@@ -13,11 +13,14 @@ from . import spice
 
 # The firing source (vfire) reaches sae through the bench driver, and in the
 # trim bench through the timing block as well.
-FIRE_RISE  = 0.20       # start of the 100 ps edge at the driver's input
-FIRE_FALL  = 1.60
-STOP       = 1.60       # q is read here, while sae is still high
-WINDOW     = 0.15       # storage nodes are checked here, before sae rises
-LONG_FALL  = 3.00       # fall of the repeat firing when q was undecided
+# Every source is at DC before the edge, so the firing starts from its
+# operating point with no settling time, and each firing is 1.4 ns from its
+# edge to its read.
+FIRE_RISE  = 0.05       # start of the 100 ps edge at the driver's input
+FIRE_FALL  = 1.45
+STOP       = 1.45       # q is read here, while sae is still high
+WINDOW     = 0.03       # storage nodes are checked here, before sae rises
+LONG_FALL  = 2.85       # fall of the repeat firing when q was undecided
 RESOLUTION = 1e-4       # bisection ends when the bracket is this narrow (V)
 
 # Near the balance point both detect inverters of the SR latch fire while lp
@@ -222,14 +225,16 @@ def set_dv(vdd):
     ]
 
 
-def bisection(label, vdd, low, high, resolution=RESOLUTION, fire=firing, ends=True):
+def bisection(label, vdd, low, high, resolution=RESOLUTION, fire=firing, ends=True, first=None):
     """Lines that bisect dv between low and high (V) and print LABEL_mv.
 
     With ends, the decision must be q = 0 at low and q = 1 at high, else the
     run fails, so a dead or inverted latch never converges to a bracket end;
     without, the caller rejects a result at a bracket end. A firing that
     leaves q undecided is at the balance point itself, so the bisection ends
-    there.
+    there. With FIRST, a (low, high) pair inside the bracket, the bisection
+    starts there and goes on over the whole bracket only if it ends within
+    one resolution of FIRST's ends.
     """
     lines = [f"* bisection {label}", "setplot const"]
     for end, want in ((low, 0), (high, 1)) if ends else ():
@@ -239,14 +244,12 @@ def bisection(label, vdd, low, high, resolution=RESOLUTION, fire=firing, ends=Tr
             "  quit",
             "end",
         ]
-    lines += [
-        f"let lo = {low}",
-        f"let hi = {high}",
-        f"while hi - lo gt {resolution}",
-        "  let dv = (lo + hi) / 2",
-    ]
-    lines += ["  " + line for line in set_dv(vdd) + fire(vdd, strict=False)]
-    lines += [
+
+    # a bracket is done once no wider than the resolution, to a part in 1e6,
+    # so that a power-of-two bracket needs no extra firing for rounding
+    halve = [f"while hi - lo gt {resolution * (1 + 1e-6):.9g}", "  let dv = (lo + hi) / 2"]
+    halve += ["  " + line for line in set_dv(vdd) + fire(vdd, strict=False)]
+    halve += [
         "  if undecided gt 0.5",
         "    let lo = dv",
         "    let hi = dv",
@@ -258,6 +261,18 @@ def bisection(label, vdd, low, high, resolution=RESOLUTION, fire=firing, ends=Tr
         "    end",
         "  end",
         "end",
+    ]
+    if first is None:
+        lines += [f"let lo = {low}", f"let hi = {high}"] + halve
+    else:
+        near_low, near_high = first
+        lines += [f"let lo = {near_low}", f"let hi = {near_high}"] + halve + [
+            "let middle = (lo + hi) / 2",
+            f"if (middle lt {near_low + resolution:.9g}) or (middle gt {near_high - resolution:.9g})",
+            f"  let lo = {low}",
+            f"  let hi = {high}",
+        ] + ["  " + line for line in halve] + ["end"]
+    lines += [
         f"let {label}_mv = 500 * (lo + hi)",
         f"print {label}_mv",
     ]

@@ -21,6 +21,14 @@ SPAN     = 0.08         # untrimmed and trimmed offset
 END_SPAN = 0.20         # offset at the end code, up to 16 steps away
 VOTES    = 3            # firings a trial bit, decided by majority
 
+# Each bisection starts in a narrow bracket that holds the figures of the
+# last CI's 100 samples (untrimmed at most 17.2 mV, trimmed 1.8 mV, the end
+# code 9.6 mV to 38.5 mV), 64 or 128 resolutions wide, and goes on over the
+# whole bracket above when its result lies at the narrow bracket's end.
+UNTRIMMED_FIRST = 0.032
+OFFSET_FIRST    = 0.0064
+END_FIRST       = 0.064
+
 # Each bisection stops once its bracket is this narrow (V) and gives the
 # bracket's centre. A figure within one resolution of its bracket's end is
 # rejected.
@@ -46,7 +54,7 @@ PREVIOUS = 0b10011
 # is high from 1 ns for 4 ns, and td holds until the slot ends. The
 # controller holds tw for a whole 10 ns cycle, so the bench's write is the
 # harder one, and the 1.2 ns from tw falling to td moving is the same.
-RESET_END = 3.0         # rst_n rises at 1 ns
+RESET_END = 3.0         # the reset ends at 1 ns
 SLOT      = 6.0
 TD_AT     = 0.2
 TW_RISE   = 1.0
@@ -58,16 +66,13 @@ STORE_STEP = 1.0        # largest time step
 OTHER_SLICES = 7
 WIRE_FF      = 17.09
 
-# Timing registers, cleared by the reset and static while clk is held low.
-REGISTERS = ["we", "a0", "a1", "a2", "a3", "a4", "d0", "d1", "d2", "d3", "d4",
-             "d5", "d6", "d7", "rdy", "acc"]
-
 # Ready latch nodes, stored 1 is a = c = 1. The run starts it set, as after a
 # trim, so the reset has to clear it.
 READY = ["xtim.ready_a", "xtim.xready.b", "xtim.ready_c", "xtim.xready.d"]
 
-# Timing outputs in trim mode (1 high, 0 low) once the reset has ended.
-TRIM_MODE = {"half_t": 1, "pre_t": 0, "sel0_n": 0, "sel1_n": 1, "ready": 0}
+# Outputs of the ready gates in trim mode (1 high, 0 low) once the reset has
+# ended.
+TRIM_MODE = {"half_t": 1, "rdy": 0}
 
 FIGURE = re.compile(r"^\s*(?:const\.)?(\w+)\s*=\s*(\S+)\s*$", re.M)
 
@@ -113,18 +118,20 @@ def start_code(seed):
 def search(vdd):
     """The controller's search with the trial code on the code sources.
 
-    Precharge, equalize and the half step are on. For bit 4 to 0 the slice
-    fires three times; a majority of q = 1 says the code is too high and the
-    trial bit is cleared, then the next bit is set as the next trial. Each
-    decision is printed as keep<bit>, and the code as code.
+    Precharge, equalize and the half step are on. For bit 4 to 0 a majority
+    of three firings with q = 1 says the code is too high and the trial bit
+    is cleared, then the next bit is set as the next trial. Each decision is
+    printed as keep<bit>, and the code as code.
+
+    A firing from its operating point has no noise and repeats itself to
+    the digit, so the slice fires once a bit and that firing is counted as
+    each of the three votes.
     """
     lines = ["* trim search", "setplot const", "let dv = 0"] + offset.set_dv(vdd) + [
         "alter vpre_n dc = 0",
     ] + offset.set_code(vdd, MID, 1) + ["let code = 0"]
     for bit in range(BITS - 1, -1, -1):
-        lines += [f"* bit {bit}", "let votes = 0"]
-        for _ in range(VOTES):
-            lines += offset.firing(vdd, strict=False) + ["let votes = votes + decision"]
+        lines += [f"* bit {bit}"] + offset.firing(vdd, strict=False) + [f"let votes = {VOTES} * decision"]
         lines += [
             f"let keep{bit} = votes lt {VOTES / 2}",
             f"print keep{bit}",
@@ -147,17 +154,21 @@ def sense_control(vdd):
     lines = ["save q xsl.qb xsl.lp xsl.ln"]
 
     # offset at the mid code, half step off
-    lines += offset.set_code(vdd, MID, 0) + offset.bisection("untrimmed", vdd, -SPAN, SPAN, UNTRIMMED_RESOLUTION)
+    lines += offset.set_code(vdd, MID, 0) + offset.bisection(
+        "untrimmed", vdd, -SPAN, SPAN, UNTRIMMED_RESOLUTION, ends=False,
+        first=(-UNTRIMMED_FIRST, UNTRIMMED_FIRST))
 
     # search, then offset at its code with the half step off
-    lines += search(vdd) + offset.bisection("final", vdd, -SPAN, SPAN, OFFSET_RESOLUTION, ends=False)
+    lines += search(vdd) + offset.bisection(
+        "final", vdd, -SPAN, SPAN, OFFSET_RESOLUTION, ends=False, first=(-OFFSET_FIRST, OFFSET_FIRST))
 
     # offset at the end code on the side that the untrimmed offset needs
     lines += ["setplot const", "if untrimmed_mv gt 0"]
     lines += ["  " + line for line in offset.set_code(vdd, 31, 0)]
     lines += ["else"]
     lines += ["  " + line for line in offset.set_code(vdd, 0, 0)]
-    lines += ["end"] + offset.bisection("end", vdd, -END_SPAN, END_SPAN, END_RESOLUTION, ends=False)
+    lines += ["end"] + offset.bisection(
+        "end", vdd, -END_SPAN, END_SPAN, END_RESOLUTION, ends=False, first=(-END_FIRST, END_FIRST))
     return lines
 
 
@@ -189,7 +200,7 @@ def decisions(text):
 
 
 # ------------------------------------------------------------------------------
-# Store run: the same writes through the timing block and the trim store
+# Store run: the same writes through the ready gates and the trim store
 # ------------------------------------------------------------------------------
 
 def schedule(keep, end):
@@ -236,21 +247,19 @@ def waveforms(vdd, writes):
 def store_netlist(vdd, code, writes):
     td, tw = waveforms(vdd, writes)
     lines = offset.power(vdd) + ["", "* bench inputs through the bench driver"]
-    lines += [f"vrst      rst_src 0 pwl(0 0 1n 0 1.1n {vdd})", "xdrst     rst_src rst_n vdd vss drive",
+    lines += [f"vrst      rst_src 0 pwl(0 0 1n 0 1.1n {vdd})", "xdrst     rst_src rn vdd vss drive",
               f"vtd       td_src 0 pwl({pwl(td)})", "xdtd      td_src td vdd vss drive"]
     for bit in range(BITS):
         lines += [f"vtw{bit}      tw{bit}_src 0 pwl({pwl(tw[bit])})",
                   f"xdtw{bit}     tw{bit}_src tw{bit} vdd vss drive"]
-    lines += ["", "* clk and fire held low, and the access inputs and done, through one driver"]
-    lines += offset.driven("clk", 0) + offset.driven("fire", 0) + offset.driven("low", 0)
-    inputs = ["clk", "rst_n"] + ["low"] * 15 + [f"tw{bit}" for bit in range(BITS)] + ["fire", "low"]
-    outputs = ["ra1", "ra2", "ra3", "ra4", "wle", "pre_t", "sel0_n", "sel1_n", "wen0", "wen1", "sae"] \
-        + [f"twg{bit}" for bit in range(BITS)] + ["half_t", "ready"] + [f"dr{bit}" for bit in range(8)]
+    lines += ["", "* done held low"] + offset.driven("done", 0)
+    ports = ["rn", "done"] + [f"tw{bit}" for bit in range(BITS)] + [f"twg{bit}" for bit in range(BITS)] \
+        + ["rdy", "rdy_n", "half_t"]
     lines += [
         "",
-        "* timing block and trim store, the store loaded by its slice as in trim mode (precharge on,",
-        "* column 0 selected, sense enable low)",
-        "xtim      " + " ".join(inputs) + "\n+ " + " ".join(outputs) + " vdd vss timing",
+        "* ready gates of the timing block and the trim store, the store loaded by its slice as in",
+        "* trim mode (precharge on, column 0 selected, sense enable low)",
+        "xtim      " + " ".join(ports) + " vdd vss timing_guard",
         "xst       " + " ".join(f"twg{bit}" for bit in range(BITS)) + " td "
         + " ".join(f"t{bit}" for bit in range(BITS)) + " vdd vss trim_store",
         "xslice    vdd vdd vdd vdd vss vss vdd vss " + " ".join(f"t{bit}" for bit in range(BITS))
@@ -272,8 +281,6 @@ def store_netlist(vdd, code, writes):
     # while sae is low, starts balanced and resolves during the writes.
     lines += ["", "* the slice's output latch"]
     lines += [f".ic v(q_load)=0 v(xslice.qb)={vdd:.4g}"]
-    lines += ["", "* timing registers as the reset leaves them"]
-    lines += [f".ic v(xtim.xreg_{name}.master)=0 v(xtim.xreg_{name}.slave)={vdd}" for name in REGISTERS]
     return "\n".join(lines) + "\n"
 
 
@@ -289,7 +296,7 @@ def store_deck(vdd, code, writes):
     control = ["save " + " ".join(STORE_SAVED), f"tran {STORE_STEP}n {stop:.1f}n",
                "wrdata store.txt " + " ".join(f"v({node})" for node in STORE_SAVED), "echo store run done"]
     # logic levels only, so a looser tolerance halves the run
-    return ("* trim store writes through the timing block\n" + spice.header() + f".include {drive}\n"
+    return ("* trim store writes through the ready gates\n" + spice.header() + f".include {drive}\n"
             + ".option reltol=1e-3\n" + store_netlist(vdd, code, writes) + "\n.control\n" + "\n".join(control) + "\n.endc\n.end\n")
 
 
@@ -325,7 +332,7 @@ def rail(vdd, voltage):
 
 
 def check_store(signals, vdd, writes):
-    """Fail unless the reset cleared ready, the timing block is in trim mode,
+    """Fail unless the reset cleared ready, the ready gates are in trim mode,
     the loading slice's output latch sits at a rail, td moved only while
     every write line was low, and after each write every latch node sits at
     a rail and the latches hold the code meant.
@@ -339,7 +346,7 @@ def check_store(signals, vdd, writes):
             raise TrimError(f"the reset left the ready latch set at {node}")
     for node, want in TRIM_MODE.items():
         if rail(vdd, level(signals, node, at)) != want:
-            raise TrimError(f"timing block output {node} is not in trim mode after the reset")
+            raise TrimError(f"ready gate output {node} is not in trim mode after the reset")
     for node in OUTPUT:
         if rail(vdd, level(signals, node, at)) is None:
             raise TrimError(f"slice output latch node {node} is between 10% and 90% of VDD after the reset")
@@ -401,7 +408,10 @@ def figures(text):
     if code != int(code) or not 0 <= code <= 31:
         raise TrimError(f"code {code} is not a 5-bit code")
 
-    for label, span, resolution in (("final", SPAN, OFFSET_RESOLUTION), ("end", END_SPAN, END_RESOLUTION)):
+    # A dead or inverted latch ends every bisection at a bracket end.
+    brackets = (("untrimmed", SPAN, UNTRIMMED_RESOLUTION), ("final", SPAN, OFFSET_RESOLUTION),
+                ("end", END_SPAN, END_RESOLUTION))
+    for label, span, resolution in brackets:
         if abs(found[label]) > 1e3 * (span - resolution):
             raise TrimError(f"offset {label} = {found[label]} mV lies at the end of its bracket")
     untrimmed = found["untrimmed"]

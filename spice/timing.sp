@@ -78,6 +78,55 @@ xinv  mid out        vdd vss timing_inv   wn=0.2u wp=1u
 .ends timing_stage
 
 * ------------------------------------------------------------------------------
+* Ready latch and the controller gates that it closes
+* ------------------------------------------------------------------------------
+
+.subckt timing_guard rn done tw0 tw1 tw2 tw3 tw4 twg0 twg1 twg2 twg3 twg4 rdy rdy_n half vdd vss
+
+* One DICE cell, cleared while rst_n is low and set once by done. Its data
+* pair is done gated by rn, so the clear never depends on the controller and
+* the data stays low while the word line falls at the reset release.
+* The data drivers are 1 um NMOS, as strong as a write driver of the array,
+* because the cell is written like a bitcell against its own feedback.
+xrl_blb  done   rn     rl_blb vdd vss timing_nand2 wn=1u wp=1.5u lp=0.13u
+xrl_bl   rl_blb rl_bl         vdd vss timing_inv   wn=1u wp=2u lp=0.13u
+xrl_g    done   rdy_n  done_g_n vdd vss timing_nand2
+xrl_wl   rn     done_g_n rl_wl vdd vss timing_nand2 wn=0.5u wp=0.8u
+xready   rl_bl  rl_blb rl_wl  ready_a ready_c vdd vss bitcell
+
+* C-element of the same-value nodes a and c, so a strike on one of them
+* never reaches the sampler. The keeper is long to lose against either stack.
+* The pull-up PMOS are 1 um because at 0.3 um the stack barely beat the keeper
+* at ss, 1.08 V, -40 C and lifted ce_n 9 ns after the clear. At 1 um both
+* edges take about 0.1 ns there, and one input alone still opens no stack.
+xce_pa   ce_m   ready_a vdd   vdd sg13_lv_pmos w=1u   l=0.18u as=0.34p  ad=0.34p  ps=2.68u pd=2.68u
+xce_pc   ce_n   ready_c ce_m  vdd sg13_lv_pmos w=1u   l=0.18u as=0.34p  ad=0.34p  ps=2.68u pd=2.68u
+xce_nc   ce_n   ready_c ce_s  vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xce_na   ce_s   ready_a vss   vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xce_out  ce_n   rdy           vdd vss timing_inv
+xce_kp   ce_n   rdy    vdd    vdd sg13_lv_pmos w=0.15u l=1u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xce_kn   ce_n   rdy    vss    vss sg13_lv_nmos w=0.15u l=1u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xrdy_n   rdy    rdy_n         vdd vss timing_inv
+
+* Each trim write line drives 8 trim latches (32 access gates) and its wire.
+xtw0_n   tw0    rdy_n  tw0_n  vdd vss timing_nand2
+xtw0     tw0_n  twg0          vdd vss timing_inv   wn=0.6u wp=1.2u
+xtw1_n   tw1    rdy_n  tw1_n  vdd vss timing_nand2
+xtw1     tw1_n  twg1          vdd vss timing_inv   wn=0.6u wp=1.2u
+xtw2_n   tw2    rdy_n  tw2_n  vdd vss timing_nand2
+xtw2     tw2_n  twg2          vdd vss timing_inv   wn=0.6u wp=1.2u
+xtw3_n   tw3    rdy_n  tw3_n  vdd vss timing_nand2
+xtw3     tw3_n  twg3          vdd vss timing_inv   wn=0.6u wp=1.2u
+xtw4_n   tw4    rdy_n  tw4_n  vdd vss timing_nand2
+xtw4     tw4_n  twg4          vdd vss timing_inv   wn=0.6u wp=1.2u
+
+* half step of all eight DACs, on until the ready latch is set
+xhalf_b  rdy_n  half_b        vdd vss timing_inv
+xhalf    half_b half          vdd vss timing_inv   wn=0.3u wp=0.6u
+
+.ends timing_guard
+
+* ------------------------------------------------------------------------------
 * Timing block
 * ------------------------------------------------------------------------------
 
@@ -113,59 +162,17 @@ xreg_d6 d6     dr6    ck ckb rn vdd vss timing_dff
 xreg_d7 d7     dr7    ck ckb rn vdd vss timing_dff
 
 * ------------------------------------------------------------------------------
-* Ready latch
+* Ready and the access register
 * ------------------------------------------------------------------------------
 
-* One DICE cell, cleared while rst_n is low and set once by done. Its data
-* pair is done gated by rn, so the clear never depends on the controller and
-* the data stays low while the word line falls at the reset release.
-* The data drivers are 1 um NMOS, as strong as a write driver of the array,
-* because the cell is written like a bitcell against its own feedback.
-xrl_blb  done   rn     rl_blb vdd vss timing_nand2 wn=1u wp=1.5u lp=0.13u
-xrl_bl   rl_blb rl_bl         vdd vss timing_inv   wn=1u wp=2u lp=0.13u
-xrl_g    done   rdy_n  done_g_n vdd vss timing_nand2
-xrl_wl   rn     done_g_n rl_wl vdd vss timing_nand2 wn=0.5u wp=0.8u
-xready   rl_bl  rl_blb rl_wl  ready_a ready_c vdd vss bitcell
-
-* C-element of the same-value nodes a and c, so a strike on one of them
-* never reaches the sampler. The keeper is long to lose against either stack.
-* The pull-up PMOS are 1 um because at 0.3 um the stack barely beat the keeper
-* at ss, 1.08 V, -40 C and lifted ce_n 9 ns after the clear. At 1 um both
-* edges take about 0.1 ns there, and one input alone still opens no stack.
-xce_pa   ce_m   ready_a vdd   vdd sg13_lv_pmos w=1u   l=0.18u as=0.34p  ad=0.34p  ps=2.68u pd=2.68u
-xce_pc   ce_n   ready_c ce_m  vdd sg13_lv_pmos w=1u   l=0.18u as=0.34p  ad=0.34p  ps=2.68u pd=2.68u
-xce_nc   ce_n   ready_c ce_s  vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xce_na   ce_s   ready_a vss   vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xce_out  ce_n   rdy           vdd vss timing_inv
-xce_kp   ce_n   rdy    vdd    vdd sg13_lv_pmos w=0.15u l=1u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xce_kn   ce_n   rdy    vss    vss sg13_lv_nmos w=0.15u l=1u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xrdy_n   rdy    rdy_n         vdd vss timing_inv
+* ready latch, its C-element and the gates it closes
+xguard   rn done tw0 tw1 tw2 tw3 tw4 twg0 twg1 twg2 twg3 twg4 rdy rdy_n half vdd vss timing_guard
 
 * ready sampled on the falling edge
 xreg_rdy rdy    ready_s ckb ck rn vdd vss timing_dff
 xtrim    ready_s trim         vdd vss timing_inv
 xready_o ready_s ready_b      vdd vss timing_inv
 xready_b ready_b ready        vdd vss timing_inv
-
-* ------------------------------------------------------------------------------
-* Controller gates, closed by the ready latch
-* ------------------------------------------------------------------------------
-
-* Each trim write line drives 8 trim latches (32 access gates) and its wire.
-xtw0_n   tw0    rdy_n  tw0_n  vdd vss timing_nand2
-xtw0     tw0_n  twg0          vdd vss timing_inv   wn=0.6u wp=1.2u
-xtw1_n   tw1    rdy_n  tw1_n  vdd vss timing_nand2
-xtw1     tw1_n  twg1          vdd vss timing_inv   wn=0.6u wp=1.2u
-xtw2_n   tw2    rdy_n  tw2_n  vdd vss timing_nand2
-xtw2     tw2_n  twg2          vdd vss timing_inv   wn=0.6u wp=1.2u
-xtw3_n   tw3    rdy_n  tw3_n  vdd vss timing_nand2
-xtw3     tw3_n  twg3          vdd vss timing_inv   wn=0.6u wp=1.2u
-xtw4_n   tw4    rdy_n  tw4_n  vdd vss timing_nand2
-xtw4     tw4_n  twg4          vdd vss timing_inv   wn=0.6u wp=1.2u
-
-* half step of all eight DACs, on until the ready latch is set
-xhalf_b  rdy_n  half_b        vdd vss timing_inv
-xhalf    half_b half          vdd vss timing_inv   wn=0.3u wp=0.6u
 
 * Access register, the en register of the block. It takes en and ready_s on
 * the rising edge and is cleared by its own delay chain (finish), which ends

@@ -122,7 +122,7 @@ def test_figures_only_after_every_check():
     deck = read("benches/leak.sp")
     control = deck[deck.index(".control"):]
     assert control.index("if faults = 0") < control.index('echo "per_bit_na')
-    for node in ("ready", "xdut.xdatapath.xtiming.ready_a", "xdut.xdatapath.xtiming.ready_c"):
+    for node in ("ready", "xdut.xdatapath.xtiming.xguard.ready_a", "xdut.xdatapath.xtiming.xguard.ready_c"):
         assert f"{node} is not high after the trim" in control
     for node in ("xdut.vdd_ctl", "xdut.done_ctl", "xdut.done", "xdut.fire", "xdut.tw4", "xdut.td7"):
         assert f"{node} is not low after the trim" in control

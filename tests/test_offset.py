@@ -12,10 +12,10 @@ CASES = pathlib.Path(__file__).parent / "cases"
 VDD = 1.2
 
 
-def comparator_deck(output, ends=True):
+def comparator_deck(output, ends=True, first=None):
     """Bisection deck around a behavioural comparator whose q is OUTPUT."""
     fire = lambda vdd, strict=True: offset.firing(vdd, storage=["q"], strict=strict)
-    control = offset.bisection("offset", VDD, -0.08, 0.08, fire=fire, ends=ends)
+    control = offset.bisection("offset", VDD, -0.08, 0.08, fire=fire, ends=ends, first=first)
     return ("* synthetic comparator\n"
             f"vbl  bl0  0 dc {VDD}\n"
             f"vblb blb0 0 dc {VDD}\n"
@@ -25,9 +25,13 @@ def comparator_deck(output, ends=True):
             ".control\n" + "\n".join(control) + "\n.endc\n.end\n")
 
 
-def measure(tmp_path, output, ends=True):
-    spice.run(comparator_deck(output, ends), "comparator", folder=tmp_path, expect=["offset_mv"])
+def measure(tmp_path, output, ends=True, first=None):
+    spice.run(comparator_deck(output, ends, first), "comparator", folder=tmp_path, expect=["offset_mv"])
     return offset.read((tmp_path / "comparator.log").read_text(), ["offset"])["offset"]
+
+
+def firings(tmp_path):
+    return (tmp_path / "comparator.log").read_text().count("Initial Transient Solution")
 
 
 # ------------------------------------------------------------------------------
@@ -70,6 +74,32 @@ def test_bisection_without_end_firings(tmp_path, known_mv):
 def test_dead_comparator_without_end_firings_ends_at_bracket(tmp_path):
     # the caller rejects this result; the trim bench tests do that
     assert measure(tmp_path, "0", ends=False) == pytest.approx(80.0, abs=0.1)
+
+
+# ------------------------------------------------------------------------------
+# Narrow bracket first
+# ------------------------------------------------------------------------------
+
+NARROW = (-0.0064, 0.0064)
+
+
+@pytest.mark.parametrize("known_mv", [3.1, -5.9])
+def test_narrow_bracket_finds_offset_inside(tmp_path, known_mv):
+    output = f"(v(bl0) - v(blb0)) > {known_mv / 1000} ? {VDD} : 0"
+    assert measure(tmp_path, output, ends=False, first=NARROW) == pytest.approx(known_mv, abs=0.1)
+    # 12.8 mV down to 0.1 mV
+    assert firings(tmp_path) == 7
+
+
+@pytest.mark.parametrize("known_mv", [12.3, -6.35, 6.35, -27.6])
+def test_narrow_bracket_goes_on_over_the_whole_bracket(tmp_path, known_mv):
+    output = f"(v(bl0) - v(blb0)) > {known_mv / 1000} ? {VDD} : 0"
+    assert measure(tmp_path, output, ends=False, first=NARROW) == pytest.approx(known_mv, abs=0.1)
+    assert firings(tmp_path) > 7
+
+
+def test_dead_comparator_with_narrow_bracket_ends_at_the_whole_bracket(tmp_path):
+    assert measure(tmp_path, "0", ends=False, first=NARROW) == pytest.approx(80.0, abs=0.1)
 
 
 def test_mid_rail_output_fails(tmp_path):
@@ -142,7 +172,8 @@ def test_resolved_firings_stop_early_and_find_offset(tmp_path, known_mv):
 
 def test_firing_stops_are_disarmed_at_the_last_point():
     stops = [line for line in offset.firing(VDD) if line.startswith("stop")]
-    assert len(stops) == 2 and all(line.endswith("when time < 1.599n") for line in stops)
+    last = f"when time < {offset.STOP - 0.001:.3f}n"
+    assert len(stops) == 2 and all(line.endswith(last) for line in stops)
     assert not [line for line in offset.firing(VDD, storage=["q"]) if line.startswith("stop")]
 
 

@@ -64,12 +64,13 @@ def test_garbled_offset():
         figures("trim_garbled.log")
 
 
-@pytest.mark.parametrize("final, end, label", [
-    (79.95, 40.0, "final"), (-79.95, 40.0, "final"),
-    (1.0, 199.75, "end"), (1.0, -199.75, "end"),
+@pytest.mark.parametrize("untrimmed, final, end, label", [
+    (79.5, 1.0, 40.0, "untrimmed"), (-79.5, 1.0, 40.0, "untrimmed"),
+    (1.0, 79.95, 40.0, "final"), (1.0, -79.95, 40.0, "final"),
+    (1.0, 1.0, 199.75, "end"), (1.0, 1.0, -199.75, "end"),
 ])
-def test_offset_at_bracket_end_fails(final, end, label):
-    text = f"untrimmed_mv = 1.0\ncode = 16\nfinal_mv = {final}\nend_mv = {end}\n"
+def test_offset_at_bracket_end_fails(untrimmed, final, end, label):
+    text = f"untrimmed_mv = {untrimmed}\ncode = 16\nfinal_mv = {final}\nend_mv = {end}\n"
     with pytest.raises(trim_bench.TrimError, match=f"{label} .* end of its bracket"):
         trim_bench.figures(text)
 
