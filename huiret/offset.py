@@ -11,21 +11,18 @@ from . import spice
 # Firing timing (ns)
 # ------------------------------------------------------------------------------
 
-# The firing source (vfire) reaches sae through the bench driver, and in the
-# trim bench through the timing block as well.
-# Every source is at DC before the edge, so the firing starts from its
-# operating point with no settling time, and each firing is 1.4 ns from its
-# edge to its read.
+# The firing source (vfire) reaches sae through the bench driver. Every source
+# is at DC before its edge, so a firing starts from its operating point with
+# no settling time. The fire source falls at LONG_FALL, and a strict firing
+# is read at STOP, 1.4 ns after its edge.
 FIRE_RISE  = 0.05       # start of the 100 ps edge at the driver's input
-FIRE_FALL  = 1.45
-STOP       = 1.45       # q is read here, while sae is still high
+STOP       = 1.45       # q of a strict firing is read here
 WINDOW     = 0.03       # storage nodes are checked here, before sae rises
-LONG_FALL  = 2.85       # fall of the repeat firing when q was undecided
+LONG_FALL  = 2.85       # end of a firing that need not be decided at STOP
 RESOLUTION = 1e-4       # bisection ends when the bracket is this narrow (V)
 
 # Near the balance point both detect inverters of the SR latch fire while lp
 # and ln sag together, and q leaves mid-rail only after up to 1.5 ns at tt.
-# Read at 1.0 ns, half the firings of a trim run were repeated.
 
 # A 20 ps step moved the decision point by several mV from run to run, so the
 # step is held to 10 ps, where 5 ps and 2 ps give the same offset to 0.1 mV.
@@ -114,7 +111,7 @@ def netlist(vdd, code=16, half=0):
     lines += [
         "",
         "* sense enable",
-        f"vfire    fire_src 0 pwl({pulse(vdd, FIRE_FALL)})",
+        f"vfire    fire_src 0 pwl({pulse(vdd, LONG_FALL)})",
         "xdfire   fire_src sae vdd vss drive",
         "",
         "* slice",
@@ -130,30 +127,25 @@ def netlist(vdd, code=16, half=0):
 def firing(vdd, storage=STORAGE, strict=True):
     """Lines that run one firing and leave const.decision at 1 for q = 1.
 
-    A q between 10% and 90% of VDD when read fails the run if strict. Else
-    the firing is repeated with fire held for LONG_FALL, as the controller
-    holds it for a whole cycle, and a q still undecided leaves
-    const.undecided at 1 and the decision taken at VDD / 2, as the
+    A strict firing reads q at STOP and fails the run if q is between 10%
+    and 90% of VDD. Else the firing goes on to LONG_FALL, because the
+    controller holds the sense enable longer, and a q still undecided then
+    leaves const.undecided at 1 and the decision taken at VDD / 2, as the
     controller's input bridge takes it. Where STORAGE holds the latch pair,
     the transient stops as soon as the pair has resolved to the rails and q
     has followed, because q can no longer change before the read.
     """
-    lines = resolved(vdd, storage, STOP) + [f"tran {STEP}p {STOP}n", "delete all"] \
+    end = STOP if strict else LONG_FALL
+    lines = resolved(vdd, storage, end) + [f"tran {STEP}p {end}n", "delete all"] \
         + check(vdd, storage) + read_q(vdd)
-    if strict:
-        return lines + [
-            "if undecided gt 0.5",
-            "  echo error: q between 10% and 90% of VDD when read",
-            "  quit",
-            "end",
-        ]
-    short = pulse(vdd, FIRE_FALL)
-    long = pulse(vdd, LONG_FALL)
-    length = LONG_FALL + STOP - FIRE_FALL
-    repeat = [f"alter @vfire[pwl] = [ {long} ]"] + resolved(vdd, storage, length) \
-        + [f"tran {STEP}p {length:.2f}n", "delete all"] \
-        + check(vdd, storage) + read_q(vdd) + [f"alter @vfire[pwl] = [ {short} ]"]
-    return lines + ["if undecided gt 0.5"] + ["  " + line for line in repeat] + ["end"]
+    if not strict:
+        return lines
+    return lines + [
+        "if undecided gt 0.5",
+        "  echo error: q between 10% and 90% of VDD when read",
+        "  quit",
+        "end",
+    ]
 
 
 def resolved(vdd, storage, end):

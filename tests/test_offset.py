@@ -19,7 +19,7 @@ def comparator_deck(output, ends=True, first=None):
     return ("* synthetic comparator\n"
             f"vbl  bl0  0 dc {VDD}\n"
             f"vblb blb0 0 dc {VDD}\n"
-            f"vfire sae 0 pwl({offset.pulse(VDD, offset.FIRE_FALL)})\n"
+            f"vfire sae 0 pwl({offset.pulse(VDD, offset.LONG_FALL)})\n"
             f"bq   q    0 v = {output}\n"
             "rq   q    0 1k\n"
             ".control\n" + "\n".join(control) + "\n.endc\n.end\n")
@@ -152,7 +152,7 @@ def latch_deck(known_mv, q=None):
     return ("* synthetic latch\n"
             f"vbl  bl0  0 dc {VDD}\n"
             f"vblb blb0 0 dc {VDD}\n"
-            f"vfire sae 0 pwl({offset.pulse(VDD, offset.FIRE_FALL)})\n"
+            f"vfire sae 0 pwl({offset.pulse(VDD, offset.LONG_FALL)})\n"
             f"blp  xsl.lp 0 v = ({after} && {decided}) ? 0 : {VDD}\n"
             f"bln  xsl.ln 0 v = ({after} && !({decided})) ? 0 : {VDD}\n"
             f"bq   q      0 v = {q or f'({after} && {decided}) ? {VDD} : 0'}\n"
