@@ -6,43 +6,68 @@ Trim bench: firings and CPU time
 ========
 
 Each sample of the trim bench makes a sense run on the slice and a store run
-through the timing block and the trim store. The sense run measures the
-offset at the mid code with the half step off, runs the controller's search
-(the majority of three firings a bit, MSB first, half step on), and measures
-the offset at the final code and at the end code on the offset's side. Each
-firing is a transient of its own from its own operating point, and each
-offset is found by bisection of the bitline split.
+through the ready gates of the timing block and the trim store. The sense
+run measures the offset at the mid code with the half step off, runs the
+controller's search (MSB first, half step on), and measures the offset at
+the final code and at the end code on the offset's side. Each firing is a
+transient of its own from its own operating point, and each offset is found
+by bisection of the bitline split.
 
-A firing now ends as soon as the latch has resolved, that is when one of lp
-and ln is below 10% of VDD, the other above 90%, and q has reached the
-matching rail. The latch cannot change its decision after that, so q is the
-one that a read at 1.6 ns would give. A firing that has not resolved by then
-is read at 1.6 ns and repeated with fire held for 3 ns, as before. The window
-check of every storage node and the check that q is decided are unchanged.
+Every source of the sense run is at DC before the firing edge, which now
+starts at 0.05 ns. A firing ends as soon as the latch has resolved, that is
+when one of lp and ln is below 10% of VDD, the other above 90%, and q has
+reached the matching rail. The latch cannot change its decision after that.
+A firing of a bisection or of the search that has not resolved by 1.4 ns
+after its edge goes on in the same transient up to 2.8 ns, the length of
+the repeat firing that it replaces, and a q still undecided then is taken
+as the balance point. The window check of every storage node and the
+check that q is decided are unchanged.
 
-Each bisection stops at the resolution that its figure needs, as listed
-below. A figure is the centre of the last bracket, and a figure within one
-resolution of its bracket's end fails the run.
+The controller takes a majority of three firings for each trial bit,
+because a real amplifier has noise. A firing from its own operating point
+has none and repeats itself exactly: in the search of tt sample 1, run with
+three firings a bit, the three values of q at each read were the same to
+the six digits printed (0.0851701 V for bit 4, 1.19857 V, 1.19804 V,
+1.19693 V and 1.19223 V for bits 3 to 0, deck of ``signoff sim
+signoff/huiret.toml trim --corner tt --samples 2`` on commit 213db70, run by
+hand with the values echoed). The search therefore fires once a bit and
+counts that firing as each of the three votes. The majority itself runs in
+the controller, in rw and in the sequencer's Icarus test.
 
-=================  ==========  ===========  ==============================================
-figure             bracket     resolution   reason
-=================  ==========  ===========  ==============================================
-offset_mv          +-80 mV     0.2 mV       a 25th of the 5 mV limit
-range_margin_mv    +-200 mV    0.5 mV       the margin equals the end code's offset, since
-                                            the untrimmed offset cancels out of
-                                            reach - abs(untrimmed)
-untrimmed_mv       +-80 mV     1 mV         reported without a limit, and only its sign is
-                                            used (it picks the end code)
-=================  ==========  ===========  ==============================================
+Each bisection starts in a narrow bracket that holds the figures of the
+last CI's 100 samples, and goes on over its whole bracket when the result
+lies within one resolution of the narrow bracket's end. A figure within one
+resolution of the whole bracket's end fails the run, so a dead or inverted
+latch, which ends every bisection at a bracket end, fails it as well. The
+brackets and resolutions are listed below.
 
-The sense run of tt sample 1 now makes 50 firings (43 of them ended early, 5
-repeated) against 58 before.
+=================  ==========  ==========  ===========  =============================================
+figure             narrow      whole       resolution   reason
+=================  ==========  ==========  ===========  =============================================
+offset_mv          +-6.4 mV    +-80 mV     0.2 mV       a 25th of the 5 mV limit, largest of the last
+                                                        CI 1.80 mV
+range_margin_mv    +-64 mV     +-200 mV    0.5 mV       the margin equals the end code's offset, since
+                                                        the untrimmed offset cancels out of
+                                                        reach - abs(untrimmed); 9.6 to 38.5 mV in the
+                                                        last CI
+untrimmed_mv       +-32 mV     +-80 mV     1 mV         reported without a limit, and only its sign is
+                                                        used (it picks the end code); at most 17.2 mV
+                                                        in the last CI
+=================  ==========  ==========  ===========  =============================================
 
-The store run is unchanged in its schedule and checks. Its td source has
-corners only where a write changes td, and its loading slice starts with its
-output latch at a rail (note on the store run's slice). The store run took
-about the same time after the change, 18 s of the 61 s of wall time of ss
-sample 1.
+Each narrow bracket is a power of two resolutions wide, so a sample takes 25
+firings: 6 for the untrimmed offset, 5 for the search, 6 for the final
+offset and 8 at the end code.
+
+The store run writes the same schedule through the ready latch, its
+C-element and the write-line gates (the subcircuit ``timing_guard`` of the
+timing block), driving rn from the bench driver, into the trim store loaded
+by its slice. The input registers, the delay chain and the access logic of
+the timing block are not in the run, because they are static while the
+sequencer trims. The run checks that the reset clears the ready latch, that
+rdy is low and the half step on, and every write as before. The trim-mode
+levels of pre_n and of the column selects come from the access logic, which
+rw simulates through the whole trim.
 
 2 Chained firings
 =================
@@ -106,3 +131,50 @@ code 15.
 The plan's budget of 15 s a sample is not met. About 18 s of each sample is
 the store run, whose 12 writes go through the timing block's 628 devices,
 and the sense run's 50 firings take 25 to 45 s.
+
+5 Second round
+==============
+
+The single firing a search bit, the narrow brackets, the firing edge at
+0.05 ns, the firing that goes on instead of being repeated and the store run
+through ``timing_guard`` were run at every corner as ``signoff sim
+signoff/huiret.toml trim --corner C --samples 3 -j 3`` (extracted slice,
+schematic timing block and trim store), before on commit 213db70 and after
+on commit 477c4c8, on a machine shared with five rw runs of another change.
+The CPU time is that of the whole command (``/usr/bin/time``) divided by 3.
+Each pair of figures below is before / after.
+
+======  ===========  ===========  ===========  ===============  ===============  ============  =========
+corner  CPU before   CPU after    codes        offset, mV       range margin,    untrimmed,    firings
+        s a sample   s a sample   samples                       mV               mV            a sample
+                                  1 to 3
+======  ===========  ===========  ===========  ===============  ===============  ============  =========
+tt      55.5         27.8         16 17 14     0.23-0.39 /      27.54-31.05 /    0.31-4.06 /   50-51 /
+                                               0.30-0.50        27.25-30.75      0.50-4.50     25
+ss      66.2         32.4         16 17 13     0.23-0.55 /      23.24-27.15 /    0.31-4.69 /   68-69 /
+                                               0.30-0.50        23.25-27.25      0.50-4.50     25
+ff      40.3         21.8         16 17 14     0.39-0.70 /      29.10-32.62 /    0.31-4.69 /   45 /
+                                               0.50-0.70        28.75-32.75      0.50-4.50     25
+sf      51.4         24.7         16 17 14     0.23 /           19.34-22.07 /    0.31-2.81 /   50-56 /
+                                               0.30             19.25-22.25      0.50-3.50     25
+fs      56.3         23.0         16 16 13     0.39-1.02 /      32.62-38.09 /    0.31-7.19 /   47-53 /
+                                               0.30-1.10        32.25-38.25      0.50-7.50     25
+======  ===========  ===========  ===========  ===============  ===============  ============  =========
+
+Every sample kept its code. Each figure moved by less than its resolution
+plus the half resolution of the old bracket's grid: the offset after trim by
+at most 0.11 mV, the range margin by at most 0.40 mV and the untrimmed offset
+by at most 0.69 mV, because the brackets now end on other points. No sample
+needed the whole bracket or a firing beyond 1.4 ns that stayed undecided.
+The slice alone (``signoff sim signoff/core.toml trim --corner tt``,
+extracted, commit 477c4c8) gives an offset of 0.10 mV, a range margin of
+29.75 mV and code 15, against 0.08 mV, 29.49 mV and code 15 before.
+
+A sample now costs 22 to 32 CPU s against 40 to 66 s, and the plan's 15 s is
+still not met. The store run takes about 8 s of it (3,346 Newton iterations
+over 770 time points of its 75 ns, with the slice that loads the code lines),
+and the sense run's 25 firings take 15 to 24 s. The firings of a bisection
+all lie close to the balance point, where the latch resolves slowly: at ss
+sample 1 they ended 1.4 ns to 2.6 ns after their edge, about 217 time points
+each at the 10 ps step limit (the deck of that sample with the end time of
+each firing printed, run by hand).
