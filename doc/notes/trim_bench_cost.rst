@@ -165,7 +165,8 @@ Every sample kept its code. Each figure moved by less than its resolution
 plus the half resolution of the old bracket's grid: the offset after trim by
 at most 0.11 mV, the range margin by at most 0.40 mV and the untrimmed offset
 by at most 0.69 mV, because the brackets now end on other points. No sample
-needed the whole bracket or a firing beyond 1.4 ns that stayed undecided.
+needed a whole bracket, and no firing was still undecided at 2.8 ns, since
+each sample made exactly its 25 firings.
 The slice alone (``signoff sim signoff/core.toml trim --corner tt``,
 extracted, commit 477c4c8) gives an offset of 0.10 mV, a range margin of
 29.75 mV and code 15, against 0.08 mV, 29.49 mV and code 15 before.
