@@ -87,12 +87,19 @@ xinv  mid out        vdd vss timing_inv   wn=0.2u wp=1u
 + twg0 twg1 twg2 twg3 twg4 half ready
 + dr0 dr1 dr2 dr3 dr4 dr5 dr6 dr7 vdd vss
 
-* clock and reset buffers
-xck1    clk    ck_in          vdd vss timing_inv   wn=0.8u wp=1.6u lp=0.13u
+* Clock and reset buffers. The register clock is held low until ready_s, so
+* the registers stay still during the trim. The NAND replaces an inverter of
+* 0.8 um by 1.6 um that drove xck2: its NMOS are doubled for their stack and
+* each PMOS keeps the inverter's width, so xck2 sees the same edges.
+* The ready sampler takes a clock pair of its own from clk, because ck stays
+* low until the sampler has taken ready.
+xck1    clk    ready_s ck_in  vdd vss timing_nand2 wn=1.6u wp=1.6u lp=0.13u
 xck2    ck_in  ck             vdd vss timing_inv   wn=1.2u wp=4u   lp=0.15u
 xck3    ck     ckb            vdd vss timing_inv   wn=1.2u wp=2.4u lp=0.13u
 xrst1   rst_n  rst            vdd vss timing_inv   wn=0.5u wp=1u
 xrst2   rst    rn             vdd vss timing_inv   wn=1u   wp=2u
+xrck1   clk    rck_b          vdd vss timing_inv
+xrck2   rck_b  rck            vdd vss timing_inv
 
 * Input registers. Those on the access path have a wider slave path and a
 * faster output stage (ws, wq, lq); the data and ready registers keep the
@@ -142,7 +149,7 @@ xce_kn   ce_n   rdy    vss    vss sg13_lv_nmos w=0.15u l=1u as=0.051p ad=0.051p 
 xrdy_n   rdy    rdy_n         vdd vss timing_inv
 
 * ready sampled on the falling edge
-xreg_rdy rdy    ready_s ckb ck rn vdd vss timing_dff
+xreg_rdy rdy    ready_s rck_b rck rn vdd vss timing_dff
 xtrim    ready_s trim         vdd vss timing_inv
 xready_o ready_s ready_b      vdd vss timing_inv
 xready_b ready_b ready        vdd vss timing_inv
