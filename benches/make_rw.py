@@ -19,10 +19,10 @@ EDGE_NS = 0.1
 STEP_PS = 20
 RELTOL = "1e-3"
 
-# The sequencer raises done on the 52nd edge after the reset release (540 ns),
-# the ready latch is sampled on the falling edge at 545 ns, and the first
-# access the macro may take is on the edge at 550 ns.
-FIRST_ACCESS_NS = 550.0
+# The sequencer raises done on the 42nd edge after the reset release (440 ns),
+# the ready latch is sampled on the falling edge at 445 ns, and the first
+# access the macro may take is on the edge at 450 ns.
+FIRST_ACCESS_NS = 450.0
 
 ROWS = 16
 BITS = 8

@@ -30,11 +30,13 @@ module trim_ctrl (
   // Steps
   // ----------------------------------------------------------------------------
 
-  // A trim bit takes seven steps and ten cycles. Steps 2 to 4 each hold for
-  // two cycles, one firing, and fire tells the halves apart. Step 5 writes
-  // the decision into row k, step 0 sets the trial data and step 1 writes
-  // the trial row k-1, which ends as the next firing starts. Bit count 0 is
-  // the start, which writes the mid code, and counts 1 to 5 are bits 4 to 0.
+  // A trim bit takes seven steps and eight cycles. Step 2 waits one cycle
+  // with fire low, then fire stays high through steps 2 to 4, one firing a
+  // cycle, and the timing block lets the amplifier evaluate in each cycle's
+  // low half. Step 5 writes the decision into row k, step 0 sets the trial
+  // data and step 1 writes the trial row k-1, which ends as fire rises. Bit
+  // count 0 is the start, which writes the mid code, and counts 1 to 5 are
+  // bits 4 to 0.
   localparam logic [2:0] TRIAL_DATA  = 3'd0;
   localparam logic [2:0] TRIAL_WRITE = 3'd1;
   localparam logic [2:0] FIRST       = 3'd2;
@@ -48,14 +50,13 @@ module trim_ctrl (
   logic [2:0] bit_count;
   logic [7:0] vote;
 
-  logic       start, waiting, last, firing;
+  logic       start, waiting, last;
   logic       clear, collect, judge, refill, opening;
   logic [4:0] row, trial_row;
 
   assign start     = (bit_count == 3'd0);
   assign last      = (bit_count == 3'd5);
   assign waiting   = start && tw[4];
-  assign firing    = (step == FIRST) || (step == SECOND) || (step == THIRD);
   assign row       = 5'(6'b100000 >> bit_count);
   assign trial_row = start ? 5'b01111 : (row >> 1);
 
@@ -85,10 +86,10 @@ module trim_ctrl (
       armed <= 1'b1;
 
       // step and bit
-      if (firing && !fire)
+      if (step == FIRST && !fire)
         fire <= 1'b1;
       else begin
-        fire <= 1'b0;
+        fire <= (step == FIRST) || (step == SECOND);
         if (!waiting)
           step <= (step == WRITE_END) ? TRIAL_DATA : step + 3'd1;
         if (step == TRIAL_WRITE)

@@ -91,8 +91,8 @@ xinv  mid out        vdd vss timing_inv   wn=0.2u wp=1u
 * the registers stay still during the trim. The NAND replaces an inverter of
 * 0.8 um by 1.6 um that drove xck2: its NMOS are doubled for their stack and
 * each PMOS keeps the inverter's width, so xck2 sees the same edges.
-* The ready sampler takes a clock pair of its own from clk, because ck stays
-* low until the sampler has taken ready.
+* The ready sampler and the trim sense enable take a clock pair of their own
+* from clk, because ck stays low until the sampler has taken ready.
 xck1    clk    ready_s ck_in  vdd vss timing_nand2 wn=1.6u wp=1.6u lp=0.13u
 xck2    ck_in  ck             vdd vss timing_inv   wn=1.2u wp=4u   lp=0.15u
 xck3    ck     ckb            vdd vss timing_inv   wn=1.2u wp=2.4u lp=0.13u
@@ -259,11 +259,13 @@ xwen1_n  go_w   a0_q   we_end_b wen1_n vdd vss timing_nand3
 xwen1    wen1_n wen1          vdd vss timing_inv   wn=0.8u wp=3u
 
 * Sense enable, from the delay chain in an access and from fire while the
-* ready latch is clear.
+* ready latch is clear. In trim mode the amplifier evaluates in the clock's
+* low half and resets in its high half, so fire can stay high through the
+* three firings of a bit.
 * The chain stage on the xsae_r line sets the sense time (about 0.12 ns a
 * stage at ss).
 xsae_r   we_b   c03    sae_r_n vdd vss timing_nand2 wn=1u   wp=0.6u
-xsae_t   rdy_n  fire   sae_t_n vdd vss timing_nand2
+xsae_t   rck_b  fire   rdy_n  sae_t_n vdd vss timing_nand3
 xsae_or  sae_r_n sae_t_n sae_a vdd vss timing_nand2 wn=0.8u wp=1.2u lp=0.13u
 xsae1    sae_a  sae_b         vdd vss timing_inv   wn=1.2u wp=1.6u lp=0.15u
 xsae2    sae_b  sae           vdd vss timing_inv   wn=1u   wp=8u

@@ -156,11 +156,11 @@ def test_trim_errors_unclean_and_unknown():
 
 def test_meant_codes_file(tmp_path):
     path = tmp_path / "trim_codes.txt"
-    path.write_text("".join(f"slice {amp} code {code}\n" for amp, code in enumerate(MEANT)) + "done_cycle 52\n")
+    path.write_text("".join(f"slice {amp} code {code}\n" for amp, code in enumerate(MEANT)) + "done_cycle 42\n")
     assert rw_post.meant_codes(path) == MEANT
     path.write_text(path.read_text().replace("code 12", "code x"))
     assert rw_post.meant_codes(path)[4] is None
-    path.write_text("slice 0 code 16\ndone_cycle 52\n")
+    path.write_text("slice 0 code 16\ndone_cycle 42\n")
     with pytest.raises(rw_post.BenchError):
         rw_post.meant_codes(path)
     path.write_text(path.read_text() + "slice 1 code sixteen\n")

@@ -18,7 +18,7 @@ WRAPPER = ROOT / "rtl/trim_ctrl_cosim.sv"
 SLICES = 8
 BITS = 5
 MID = 1 << (BITS - 1)
-DONE_LIMIT = 52
+DONE_LIMIT = 42
 HOLD_CYCLES = 100
 
 
@@ -82,12 +82,13 @@ module bench;
   trim_ctrl dut (.*);
 
 {store}
-  // comparators, answering shortly after fire rises
+  // Comparators, answering shortly after the clock falls with fire high,
+  // as the amplifier evaluates in the low half of each firing cycle.
   int run = 0;
   int firing = 0;
   bit settled = 0;
 
-  always @(posedge fire) begin
+  always @(negedge clk) if (fire === 1'b1) begin
     firing++;
     #0.3;
     for (int s = 0; s < 8; s++)
@@ -339,7 +340,7 @@ module wrapped;
   wire       done = out[14];
 
 {store}
-  always @(posedge fire) begin
+  always @(negedge clk) if (fire === 1'b1) begin
     #0.3;
     for (int s = 0; s < 8; s++)
       q[s] = blind[s] ? 1'bx : ((offset[s] + code[s] - 16.0) > 0.0);
