@@ -19,10 +19,10 @@ EDGE_NS = 0.1
 STEP_PS = 20
 RELTOL = "1e-3"
 
-# The sequencer raises done on the 52nd edge after the reset release (540 ns),
-# the ready latch is sampled on the falling edge at 545 ns, and the first
-# access the macro may take is on the edge at 550 ns.
-FIRST_ACCESS_NS = 550.0
+# The sequencer raises done on the 42nd edge after the reset release (440 ns),
+# the ready latch is sampled on the falling edge at 445 ns, and the first
+# access the macro may take is on the edge at 450 ns.
+FIRST_ACCESS_NS = 450.0
 
 ROWS = 16
 BITS = 8
@@ -246,8 +246,10 @@ def deck():
         f".option reltol={RELTOL}",
         "",
         ".control",
-        "* The step limit would otherwise default to the print step.",
-        f"tran {STEP_PS}p {stop + PERIOD_NS:.1f}n 0 1n",
+        "* The step limit would otherwise default to the print step. At 2 ns it",
+        "* binds only between the edges, where 1 ns gave the same figures with 1.5%",
+        "* more time points.",
+        f"tran {STEP_PS}p {stop + PERIOD_NS:.1f}n 0 2n",
         "",
         "* storage nodes when the first read opens its window, and the trim codes",
         "* at the end, read off a uniform time grid",

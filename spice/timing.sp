@@ -136,12 +136,19 @@ xhalf    half_b half          vdd vss timing_inv   wn=0.3u wp=0.6u
 + twg0 twg1 twg2 twg3 twg4 half ready
 + dr0 dr1 dr2 dr3 dr4 dr5 dr6 dr7 vdd vss
 
-* clock and reset buffers
-xck1    clk    ck_in          vdd vss timing_inv   wn=0.8u wp=1.6u lp=0.13u
+* Clock and reset buffers. The register clock is held low until ready_s, so
+* the registers stay still during the trim. The NAND replaces an inverter of
+* 0.8 um by 1.6 um that drove xck2: its NMOS are doubled for their stack and
+* each PMOS keeps the inverter's width, so xck2 sees the same edges.
+* The ready sampler and the trim sense enable take a clock pair of their own
+* from clk, because ck stays low until the sampler has taken ready.
+xck1    clk    ready_s ck_in  vdd vss timing_nand2 wn=1.6u wp=1.6u lp=0.13u
 xck2    ck_in  ck             vdd vss timing_inv   wn=1.2u wp=4u   lp=0.15u
 xck3    ck     ckb            vdd vss timing_inv   wn=1.2u wp=2.4u lp=0.13u
 xrst1   rst_n  rst            vdd vss timing_inv   wn=0.5u wp=1u
 xrst2   rst    rn             vdd vss timing_inv   wn=1u   wp=2u
+xrck1   clk    rck_b          vdd vss timing_inv
+xrck2   rck_b  rck            vdd vss timing_inv
 
 * Input registers. Those on the access path have a wider slave path and a
 * faster output stage (ws, wq, lq); the data and ready registers keep the
@@ -169,7 +176,7 @@ xreg_d7 d7     dr7    ck ckb rn vdd vss timing_dff
 xguard   rn done tw0 tw1 tw2 tw3 tw4 twg0 twg1 twg2 twg3 twg4 rdy rdy_n half vdd vss timing_guard
 
 * ready sampled on the falling edge
-xreg_rdy rdy    ready_s ckb ck rn vdd vss timing_dff
+xreg_rdy rdy    ready_s rck_b rck rn vdd vss timing_dff
 xtrim    ready_s trim         vdd vss timing_inv
 xready_o ready_s ready_b      vdd vss timing_inv
 xready_b ready_b ready        vdd vss timing_inv
@@ -259,11 +266,13 @@ xwen1_n  go_w   a0_q   we_end_b wen1_n vdd vss timing_nand3
 xwen1    wen1_n wen1          vdd vss timing_inv   wn=0.8u wp=3u
 
 * Sense enable, from the delay chain in an access and from fire while the
-* ready latch is clear.
+* ready latch is clear. In trim mode the amplifier evaluates in the clock's
+* low half and resets in its high half, so fire can stay high through the
+* three firings of a bit.
 * The chain stage on the xsae_r line sets the sense time (about 0.12 ns a
 * stage at ss).
 xsae_r   we_b   c03    sae_r_n vdd vss timing_nand2 wn=1u   wp=0.6u
-xsae_t   rdy_n  fire   sae_t_n vdd vss timing_nand2
+xsae_t   rck_b  fire   rdy_n  sae_t_n vdd vss timing_nand3
 xsae_or  sae_r_n sae_t_n sae_a vdd vss timing_nand2 wn=0.8u wp=1.2u lp=0.13u
 xsae1    sae_a  sae_b         vdd vss timing_inv   wn=1.2u wp=1.6u lp=0.15u
 xsae2    sae_b  sae           vdd vss timing_inv   wn=1u   wp=8u
