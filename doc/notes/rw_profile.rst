@@ -303,3 +303,216 @@ every figure where it was. None of the three is in the deck yet, because
 each changes a row's figure and needs its run at every corner and over the
 samples. The sequencer of the last attempt also fails two cases of its
 Icarus test, which still expect done on edge 52.
+
+6 Levers taken into the product
+===============================
+
+The three levers of section 5 are now in the macro and its bench. Each is
+listed below with its commit.
+
+==================  =====================================================  =======
+lever               change                                                 commit
+==================  =====================================================  =======
+clock gate          ``xck1`` is a NAND2 of ``clk`` and ``ready_s``         2659f9d
+                    (1.6 um NMOS and PMOS), and the ready sampler
+                    takes its own clock pair from ``clk`` (``xrck1``,
+                    ``xrck2``)
+firing every cycle  the sequencer holds fire high through the three        063cf4e
+                    firings of a bit, ``xsae_t`` is a NAND3 of
+                    ``rck_b``, fire and ``rdy_n``, and the first
+                    access of rw is at 450 ns
+step limit 2 ns     the tran line of ``benches/make_rw.py``                b9bcb30
+==================  =====================================================  =======
+
+The NAND2 replaces an inverter of 0.8 um NMOS and 1.6 um PMOS that drove
+``xck2``. Its two NMOS are in series, so each is twice as wide, and each
+PMOS keeps the inverter's width, so ``ck`` keeps its edges. Because ``ck``
+stays low until ``ready_s`` is set, the sampler cannot take ready from it
+and has a clock pair of its own. ``ready_s`` changes on the falling edge of
+``clk`` while ``clk`` is low, so the gate passes no runt pulse, and the
+first rising edge after ready is the first that the registers see.
+
+The sequencer now takes eight cycles a bit. After the trial write it waits
+one cycle with fire low, then holds fire high for three cycles, and
+collects q on the rising edge after each. With the sense enable gated by
+the low half of the clock, the amplifier evaluates in the low half and
+resets in the high half of each of these cycles. The vote and every other
+step are unchanged. Done comes on the 42nd rising edge after the reset
+release (440 ns in rw), ready is sampled at 445 ns and the first access is
+taken on the edge at 450 ns, one idle edge after ready as before. The
+Icarus test of the sequencer expects done on edge 42, and its comparator
+stand-ins answer after each falling edge with fire high.
+
+6.1 Corners
+-----------
+
+The five corners were run side by side from the worktree at commit b9bcb30
+(``signoff sim signoff/huiret.toml rw --corner C --samples 0 --out
+build/runs/rw_C`` for C in tt, ss, ff, sf and fs, bitcell and sense slice
+extracted, the rest schematic, 2026-12-25). The machine ran 8 to 11 ngspice
+processes on its 8 cores throughout, other work included. The CPU time is
+the user time of the command measured by ``/usr/bin/time``, which includes
+the extraction of the two drawn cells. The figures of main are those of
+the last CI run (README, section 2).
+
+========  ======  =========  ======  ========  =====  ====  ======  =======================
+corner    errors  access_ns  idd_ua  split_mv  codes  done  CPU, s  main: access, idd, split
+========  ======  =========  ======  ========  =====  ====  ======  =======================
+tt        0       1.549      302.8   179.4     15     42    1,285   1.544, 302.1, 177.0
+ss        0       2.461      267.7   133.3     15     42    1,322   2.467, 267.4, 136.9
+ff        0       1.028      342.6   238.4     16     42    1,315   1.027, 340.9, 236.5
+sf        0       1.926      268.9   108.0     15     42    1,380   1.921, 268.1, 109.3
+fs        0       1.397      350.8   262.9     15     42    1,275   1.396, 350.0, 264.5
+========  ======  =========  ======  ========  =====  ====  ======  =======================
+
+Every run read every bit right, and every trim latch held the code that the
+sequencer meant. The access time moved by at most 6 ps (ss 2.461 ns against
+the 2.5 ns stretch). The codes are those of main except at tt, where the
+tie of section 4 now falls to 15 as in the attempts of sections 4 and 5.
+The supply current at tt is 302.8 uA against 302.1 uA, the figure that the
+gate and the firing gave together in section 5, so the supply row stays
+missed by 2.8 uA.
+
+The operating point of the tt, sf and fs runs printed a singular-matrix
+warning on a noise node of a write-enable gate (``xwen1``, ``xwen1_n``)
+before the dynamic gmin stepping that every run of main also takes, and
+the transient started from the stepped solution.
+
+In each corner no word line rose above 2 mV before the edge at 450 ns,
+ready rose between 445.5 ns and 446.1 ns, and the first word line crossed
+half the supply between 450.5 ns and 451.1 ns (read from each run's
+``rw_waves.txt``). The reset still clears the ready latch, which the bench
+starts set, and ``rw`` checks every read of the words written by the first
+accesses.
+
+6.2 Samples
+-----------
+
+The samples were run with ``signoff sim signoff/huiret.toml rw --corner tt
+--samples 3 -j 3 --out build/runs/rw_tt_samples`` on the same commit, which
+also ran the nominal tt after them. Their figures are listed below.
+
+============  ======  =========  ======  ========  =======================  ======
+sample at tt  errors  access_ns  idd_ua  split_mv  codes of slices 0 to 7   wall s
+============  ======  =========  ======  ========  =======================  ======
+1             0       1.542      302.2   185.5     17 6 11 19 12 16 15 13   1,596
+2             0       1.557      302.5   180.2     14 17 20 15 14 13 16 13  1,555
+3             0       1.553      301.7   190.6     17 14 20 18 12 17 12 13  1,587
+============  ======  =========  ======  ========  =======================  ======
+
+The wall time of each sample is given because the command measures the CPU
+time of its four runs together (5,660 s, about 1,415 s a run, with 9 to 11
+ngspice processes on the machine). Its nominal run repeated the figures of
+section 6.1 in 1,481 s.
+
+Every sample read every bit right, with done on edge 42. The codes are not
+those of main's samples (16 10 18 20 17 17 16 15 for sample 1, section 4).
+The kit's mismatch is drawn device by device with the fixed seed, and the
+timing block, the first block of the datapath, now holds eight more
+devices, so the slices most likely received other draws. The samples are therefore
+three new draws and are compared with main's as a range only (main: access
+1.565 ns to 1.572 ns, supply 301.1 uA to 302.1 uA).
+
+6.3 Time points
+---------------
+
+The time points were counted on throwaway copies whose deck adds ``rusage
+all`` after ``tran`` (``signoff sim signoff/huiret.toml rw --corner tt
+--samples 0`` on a copy of commit b9bcb30 and on one of main, commit
+213db70, extracted, on the same loaded machine). The copy of b9bcb30 also
+wrote the raw points of the trim's signals, and gave every figure of the tt
+run above. The counters are listed below.
+
+====================================  ============  ============
+counter                               main          b9bcb30
+====================================  ============  ============
+simulated span, ns                    1,250         1,150
+time points, accepted                 10,610        9,447
+time points, rejected                 2,778         2,300
+transient iterations                  60,017        54,915
+device evaluation (matrix load), s    1,462.7       1,305.8
+CPU time of the command, s            1,548.8       1,328.6
+====================================  ============  ============
+
+The copy of main gave main's figures at tt (1.544 ns, 302.1 uA, 177.0 mV,
+every code 16, done on edge 52). Together the three levers take 11.0% of
+the accepted points, 17% of the rejected ones and 8.5% of the iterations,
+and the run's CPU time fell by 14% (1,548.8 s to 1,328.6 s), at about
+24 ms an iteration in both runs. The trim is 100 ns shorter and its
+registers are still. Scaled from the CI's 1,203 s to 1,357 s a run, rw would
+take about 1,030 s to 1,170 s a run on the CI's two cores, still over the
+900 s budget. This scaling is an estimate, and the CI was not run again.
+
+The trim's signals were plotted from that copy and read. Fire is high from
+70 ns to 100 ns for the three firings of bit 4, and the sense enable
+(``sae`` of the datapath, which slice 0 and every other slice take) is
+high from 75.5 ns to 80.9 ns, 85.5 ns to 90.9 ns and 95.5 ns to 100.9 ns,
+so it rises 0.5 ns after each falling edge and falls 0.9 ns after the next
+rising edge, where the sequencer has collected q. All 15 firings of the
+trim follow this pattern. The trial write line ``twg3`` is high from 60 ns
+to 70 ns and falls as fire rises. The register clock ``ck`` stays below
+3.1 mV until 449.9 ns and runs from the edge at 450 ns.
+
+6.4 Guard, leakage and the sequencer's power switch
+---------------------------------------------------
+
+The guard bench was run at its five corners with ``signoff sim
+signoff/huiret.toml guard -j 1 --out build/runs/guard`` (commit b9bcb30,
+sense slice extracted, the rest schematic). Every corner counted 0 events,
+as on main, and the five corners took 199.3 CPU s. A throwaway copy whose
+``xsae_t`` takes vdd in place of ``rdy_n`` was run with the same command
+and ``--corner tt``, and missed the row with 7 events, every one a rise of the sense
+enable after ready (trim latches and ready latch unchanged). The old gate
+gave 10 in the same test (note on the guard bench's size, section 4),
+because every fire pulse of the bench raised the sense enable, where now
+only the pulses that overlap the clock's low half do.
+
+The leakage bench and the bench of the sequencer's power switch were run
+with ``signoff sim signoff/huiret.toml leak ctl_power -j 1 --out
+build/runs/leak_ctl`` (commit b9bcb30, bitcell and sense slice extracted,
+the rest schematic). The leakage figures are listed below against those of
+main's CI run, at 27 C for ff and 125 C for ss and fs.
+
+==========  ============  ==========  ==========  ============  ==========
+corner      per_bit_na    main        macro_na    main          ctl_output
+==========  ============  ==========  ==========  ============  ==========
+ff 1.32 V   1.352         1.348       279.3       278.5         23.6 mV
+ss 1.08 V   1.093         1.092       251.6       251.2         2.8 mV
+fs 1.32 V   11.71         11.69       2,538.3     2,532.9       2.2 mV
+==========  ============  ==========  ==========  ============  ==========
+
+The controller's share is unchanged (5.05 nA at ff), and the macro draws
+0.4 nA to 5.4 nA more, the timing block being the only block changed. The leakage row keeps its margin (1.352 nA against 2 nA).
+
+The bench of the power switch runs the synthesised sequencer alone, all on
+schematics, at its five corners. Its figures are listed below, each as
+this branch's against main's, the latter from the same command on a copy
+of main (commit 213db70, ``--out`` a folder of its own, ss, tt and ff in
+one run, sf and fs in a second with ``--corner sf,fs``).
+
+=====================================  ===========  ===========  ===========  ===========  ===========
+figure                                 tt           ss           ff           sf           fs
+=====================================  ===========  ===========  ===========  ===========  ===========
+done, edge after the reset release     42 / 52      42 / 52      42 / 52      42 / 52      42 / 52
+largest drop of the rail, mV           136 / 141    110 / 115    164 / 171    97 / 100     183 / 189
+reset release after the rail, ns       0.56 / 0.56  0.89 / 0.89  0.61 / 0.60  0.57 / 0.58  0.58 / 0.59
+done at the sequencer, powering, mV    420 / 417    361 / 359    476 / 472    387 / 389    456 / 454
+done after the isolation, mV           7.7 / 7.7    6.8 / 6.8    9.7 / 9.7    7.6 / 7.6    8.9 / 8.9
+rail once ready is set, mV             0.09 / 0.23  0.18 / 0.49  0.05 / 0.14  0.07 / 0.18  0.09 / 0.28
+current after that, nA                 0.9 / 1.6    13.5 / 14.6  0.5 / 1.1    0.2 / 0.7    35.4 / 36.1
+=====================================  ===========  ===========  ===========  ===========  ===========
+
+Done comes ten edges earlier at every corner, and the rail drops 3 mV to
+7 mV less while the sequencer runs. The bench reads the rail and the
+current after the switch opens over a fixed window (560 ns to 600 ns),
+which now begins about 140 ns after done instead of 40 ns, so both are
+lower, most likely because the rail has had longer to discharge.
+
+6.5 Not run
+-----------
+
+The trim bench was not run. It holds ``clk`` and fire low, so the changed
+gates are static there, and its only change is the timing block's eight
+extra devices. The whole CI, the crossings and the fault copies were not
+run either, so the CI time of the README is not yet measured again with
+these levers.
