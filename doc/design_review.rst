@@ -220,9 +220,10 @@ faults in both cells patch the layout script as well as the schematic.
      - The search alone is 40 cycles, about 49 with the clear and write
        spacing, and 40 flip-flops at 4.9 nA exceed 190 nA.
      - minor
-     - Done within 52 cycles of the reset release; a 200 nA budget.
+     - Done within 52 cycles of the reset release; a 200 nA budget. With
+       one firing a cycle done now comes on the 42nd edge.
      - ``tests/test_trim_ctrl.py`` cycle count; rw ``ready_cycle``; leak
-       bench; ``make ctl-power`` counts done on the 52nd edge on the gate
+       bench; ``make ctl-power`` counts done on the 42nd edge on the gate
        netlist.
    * - 26
      - A replica driven straight from the word-line enable leads the real
