@@ -11,7 +11,16 @@ specification and the changed plan. Findings 14 to 29 come from that round.
 The drawn macro was read as a landing in its turn (findings 30 to 35 and 41),
 and the plan that changed after it went to one more reviewer who saw only the
 specification and the changed plan (findings 36 to 40). Finding 42 was met
-while the CI time was cut. The last column names the test or run that covers
+while the CI time was cut. The sequencer then came to fire once a cycle with
+the register clock gated until ready, and that change went to a reviewer who
+saw only the specification and a description of the change (findings 43 and
+44). That reviewer found no failing case in the gated clock, the ready
+sampler's clock pair or the new sense-enable gate: no runt above 10% of VDD
+on sae, ck, ready_s, busy, the word-line enable or the column selects at tt,
+ss and sf, the first access on the first edge after ready, a reset with the
+clock running that starts no access before the next ready, a 10 fC strike on
+either node of the ready sampler at tt that flips nothing, and every code
+right under 109 single upsets of fire in the sequencer's Icarus bench. The last column names the test or run that covers
 each finding. Since the bitcell and the sense slice are drawn, every bench of
 the macro that names them simulates their extracted netlists. The planted
 faults in both cells patch the layout script as well as the schematic.
@@ -380,3 +389,38 @@ faults in both cells patch the layout script as well as the schematic.
        both of its reads toggle all eight outputs. The row is then missed
        at 302.1 uA and listed as open until the read swing is cut.
      - rw ``idd_ua`` at tt (note on the supply current window, section 4).
+   * - 43
+     - The tail node of the StrongARM has no reset device, and with one
+       firing a cycle the amplifier resets for only 4.3 to 4.6 ns, so the
+       second and third firings of a trial bit start from a lower tail
+       (0.92 V against 1.08 V at rest, tt sample 1) and agree with each
+       other at an offset 0.47 to 0.94 mV below the first (four samples at
+       tt, ss and sf). The majority then always follows them. The trim
+       bench fires from rest, so at tt sample 1 the sequencer's search ends
+       at code 15 with 2.11 mV of residual where the bench ends at 16 with
+       0.30 mV, and the reach shrinks by 0.6 to 0.8 mV. No residual over
+       5 mV was found.
+     - medium
+     - A reset device on the tail (a PMOS to VDD on sae, as on sp and sn), so
+       that every firing starts from the same state, or a search in the
+       bench that fires at the sequencer's rate.
+     - Not built yet: the tail reset comes with the slice at its column
+       pitch. The case was shown by a review deck that fires the extracted
+       slice three times a bit in one transient at 10 ns (not in the
+       project). rw trims at the sequencer's rate and reads every bit right
+       at every corner and sample.
+   * - 44
+     - The slice's offset depends on how sae is driven. At tt sample 17 and
+       code 16 it was -14.61 mV with the bench driver (one slice on a
+       1.68 um / 0.84 um buffer) and -2.42 mV from a stiff source, while in
+       the macro xsae2 drives eight slices and 113 fF of wire. The trim
+       bench's untrimmed offset and reach therefore rest on a driver that
+       is not the macro's.
+     - medium (not shown to fail)
+     - Drive the bench's sae as the macro does (the timing block's buffer
+       with the load of eight slices, or a local sense-enable inverter in
+       each slice), and compare each slice's balance code in rw with the
+       bench's for the same draw.
+     - Not built yet: comes with the sharp sense enable of the slice at its
+       column pitch. rw trims with the macro's own driver and reads every
+       bit right, with codes 6 to 20 over the tt samples.

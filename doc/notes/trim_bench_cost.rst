@@ -32,7 +32,9 @@ the six digits printed (0.0851701 V for bit 4, 1.19857 V, 1.19804 V,
 signoff/huiret.toml trim --corner tt --samples 2`` on commit 213db70, run by
 hand with the values echoed). The search therefore fires once a bit and
 counts that firing as each of the three votes. The majority itself runs in
-the controller, in rw and in the sequencer's Icarus test.
+the controller, in rw and in the sequencer's Icarus test. The sequencer's
+own three firings are not alike, because they follow each other at the
+clock rate and the tail keeps part of the previous firing (section 2).
 
 Each bisection starts in a narrow bracket that holds the figures of the
 last CI's 100 samples, and goes on over its whole bracket when the result
@@ -89,8 +91,14 @@ reach its rest would cost more than the operating point, which takes about
 their own operating points.
 
 Note that the reach measured from rest is larger than the reach of firings
-that follow each other closely. The sequencer fires every two cycles (20 ns)
-during its search, and the reach at that interval was not measured.
+that follow each other closely. The sequencer now fires once a cycle, with
+4.3 ns to 4.6 ns of reset between firings, and a review deck that fired the
+slice at that rate found the end-code offset 0.6 mV to 0.8 mV smaller than
+from rest (30.37 against 30.96 mV at tt sample 1, 19.63 against 20.41 mV at
+sf sample 17). The second and third firings of a bit start from a lower
+tail than the first and agree with each other 0.47 mV to 0.94 mV below it,
+so the sequencer's majority can end one code away from the bench's search
+(design review, finding 43). A reset device on the tail removes the memory.
 
 3 Step limit
 ============
