@@ -179,8 +179,10 @@ The slice alone (``signoff sim signoff/core.toml trim --corner tt``,
 extracted, commit 477c4c8) gives an offset of 0.10 mV, a range margin of
 29.75 mV and code 15, against 0.08 mV, 29.49 mV and code 15 before.
 
-A sample now costs 22 to 32 CPU s against 40 to 66 s, and the plan's 15 s is
-still not met. The store run takes about 8 s of it (3,346 Newton iterations
+A sample now costs 22 to 32 CPU s against 40 to 66 s on the loaded machine,
+and in the whole CI pinned to two cores on a quiet machine (clean clone of
+commit b2c6ea6) the 100 samples took 17 minutes, about 20 s a sample. The
+plan's 15 s is still not met. The store run takes about 8 s of it (3,346 Newton iterations
 over 770 time points of its 75 ns, with the slice that loads the code lines),
 and the sense run's 25 firings take 15 to 24 s. The firings of a bisection
 all lie close to the balance point, where the latch resolves slowly: at ss

@@ -51,70 +51,77 @@ project's own rows as they stand. The bitcell and the sense slice are
 simulated from their extracted netlists wherever the macro uses them, and
 every other block from its schematic. The figures come from the whole CI
 run pinned to two cores (`taskset -c 0,1 bash .ci/run` on a clean clone of
-commit 7ea3c54 beside the project, empty HOME, 2026-12-25), unless the run
-column names another. Its spec check was SIGNOFF OPEN, every failed row
-being listed in `signoff/pending`. Its fault check stopped on a build that
-failed (section 7). On a clean clone of commit 7f51a5f the three fault
-copies then built side by side and each failed its row (strike 1 upset at
-ss, offset_typical 16.64 mV in 4 of 20 samples, lu_b 10 areas, `signoff run
-signoff/huiret.toml --only faults`, stopped during its clean rerun of the
-spec for lack of session time), and `signoff run signoff/core.toml` gave
-SIGNOFF PASS.
+commit b2c6ea6 beside the project, empty HOME, 2026-12-25), which ended with
+exit 0. Its macro check was SIGNOFF OPEN, every failed row being listed in
+`signoff/pending`, its fault check caught all three planted faults, and the
+drawn core's check was SIGNOFF PASS.
 
 | row | limit | figure | corners | source | run |
 |---|---|---|---|---|---|
 | function_tt (errors) | 0 bits | 0 in every sample | tt, 3 samples | extracted | CI |
 | function (errors) | 0 bits | 0 at every corner | tt ss ff sf fs | extracted | CI |
-| access | 4.0 ns at ss | 2.467 ns (stretch 2.5 ns met) | ss | extracted | CI |
-| supply_current | 300 uA at tt | 302.1 uA, missed and listed | tt | extracted | CI |
-| offset (after trim) | 5 mV | 1.80 mV worst (ff sample 9) | 5 corners x 20 samples | extracted | CI |
-| trim_range | 0 mV | 9.57 mV least (sf sample 17) | 5 corners x 20 samples | extracted | CI |
-| offset_untrimmed (reported) | none | 17.19 mV worst | 5 corners x 20 samples | extracted | CI |
+| access | 4.0 ns at ss | 2.461 ns (stretch 2.5 ns met) | ss | extracted | CI |
+| supply_current | 300 uA at tt | 302.8 uA, missed and listed | tt | extracted | CI |
+| offset (after trim) | 5 mV | 1.70 mV worst (ff sample 9) | 5 corners x 20 samples | extracted | CI |
+| trim_range | 0 mV | 9.75 mV least (sf sample 17) | 5 corners x 20 samples | extracted | CI |
+| offset_untrimmed (reported) | none | 17.5 mV worst | 5 corners x 20 samples | extracted | CI |
 | hold_snm | 200 mV | 419.2 mV worst (ss sample 19) | 5 corners x 20 samples | extracted bitcell | CI |
 | read_snm_stretch | 100 mV | 128.6 mV worst (fs sample 14) | 5 corners x 20 samples | extracted bitcell | CI |
 | strike (flips) | 0 | 0 at every corner | 5 corners | extracted bitcell | CI |
-| leakage | 2 nA a bit at ff 27 C | 1.348 nA | ff, 27 C | extracted bitcell | CI |
-| leakage_hot (reported) | none | 1.09 nA at ss, 11.69 nA at fs | ss, fs | extracted bitcell | CI |
-| offset_typical (own) | 5 mV | 1.48 mV worst (sample 9) | tt, 20 samples | extracted | CI |
+| leakage | 2 nA a bit at ff 27 C | 1.352 nA | ff, 27 C | extracted bitcell | CI |
+| leakage_hot (reported) | none | 1.09 nA at ss, 11.71 nA at fs | ss, fs | extracted bitcell | CI |
+| offset_typical (own) | 5 mV | 1.5 mV worst (sample 9) | tt, 20 samples | extracted | CI |
 | guard (own) | 0 events | 0 at every corner | tt ss ff sf fs | extracted slice | CI |
 | lu_b (own) | 0 areas | 0 | no corner | drawn GDS | CI |
 | wide_spacing (own) | 0 gaps | 0 | no corner | drawn GDS | CI |
-| slice_offset (core) | 5 mV | 0.08 mV | tt | extracted slice | `signoff run signoff/core.toml`, clean clone of 7f51a5f: SIGNOFF PASS |
-| cell_strike (core) | 0 | 0 | tt | extracted bitcell | the same run |
+| slice_offset (core) | 5 mV | 0.1 mV | tt | extracted slice | CI |
+| cell_strike (core) | 0 | 0 | tt | extracted bitcell | CI |
 
-The supply window now opens after a read of the critical row's second
-word, so both of its reads toggle all eight outputs, as a steady
-alternation of the checkerboard does. Before, the first read after the trim
-toggled only the outputs that the trim's last firing had left at the other
-value, and the figure moved with the trimmed code (290.1 uA at code 16,
-303.4 uA at code 15). The row is missed by 2.1 uA and is listed as open
-(note on the supply current window, section 4).
+The planted faults were each built in a copy of their own and caught by
+their rows in the same run: the DICE cell that loses its feedback by 1 upset
+at ss (strike), the DAC weight swap by 16.64 mV in 4 of 20 samples
+(offset_typical), and the tile without ties by 10 areas (lu_b).
+
+The supply window opens after a read of the critical row's second word, so
+both of its reads toggle all eight outputs, as a steady alternation of the
+checkerboard does. The row is missed by 2.8 uA and is listed as open (note on
+the supply current window, section 4). It was 302.1 uA before the register
+clock gate and the firing every cycle (note on where the rw bench's time
+goes, section 6).
 
 The rw figures at each corner are listed below (CI run). Every run read
 every bit right, and every trim latch held the code that the sequencer
-meant, with done on the 52nd edge after the reset release.
+meant, with done on the 42nd edge after the reset release. The samples are
+other mismatch draws than those of earlier runs, because the timing block
+ahead of the array gained eight devices.
 
 | corner | access_ns | idd_ua | split_mv | codes |
 |---|---|---|---|---|
-| tt | 1.544 | 302.1 | 177.0 | all 16 |
-| ss | 2.467 | 267.4 | 136.9 | all 15 |
-| ff | 1.027 | 340.9 | 236.5 | all 16 |
-| sf | 1.921 | 268.1 | 109.3 | all 15 |
-| fs | 1.396 | 350.0 | 264.5 | all 15 |
-| tt, samples 1 to 3 | 1.565 to 1.572 | 301.1 to 302.1 | 167.0 to 189.2 | 10 to 20 |
+| tt | 1.549 | 302.8 | 179.4 | all 15 |
+| ss | 2.461 | 267.7 | 133.3 | all 15 |
+| ff | 1.028 | 342.6 | 238.4 | all 16 |
+| sf | 1.926 | 268.9 | 108.0 | all 15 |
+| fs | 1.397 | 350.8 | 262.9 | all 15 |
+| tt, samples 1 to 3 | 1.542 to 1.557 | 301.7 to 302.5 | 180.2 to 190.6 | 6 to 20 |
 
 The offset rows come from the trim bench. Its search is the sequencer's
-algorithm, a successive approximation with the majority of three firings a
-bit, written in the bench's ngspice control script, and each of its row
-writes goes through the timing block's ready gate into a trim store loaded
-as by eight slices. Each firing ends once the latch has resolved, and each
-bisection stops at the resolution that its figure needs (note on the trim
-bench's firings and CPU time). The sequencer's own search runs in rw,
-which counts every trim latch that differs from the code the sequencer
-meant as an error. The offset tail (`make offset-tail`, section 7 of the
-offset tail note) ran 108 samples at sf and 111 at fs, with no failure, a
-largest residual of 0.86 mV and 1.95 mV and a least range margin of
-6.84 mV at sf. The other samples of the 200 a corner were not run.
+algorithm, a successive approximation MSB first, written in the bench's
+ngspice control script. Each firing starts from its own operating point and
+repeats itself exactly, so the bench fires once a trial bit and counts that
+firing for each of the sequencer's three votes. Each of its row writes goes
+through the ready latch's gates (`timing_guard` of the timing block) into a
+trim store loaded as by eight slices. Each firing ends once the latch has
+resolved, and each bisection starts in a narrow bracket and stops at the
+resolution that its figure needs (note on the trim bench's firings and CPU
+time). The sequencer's own search runs in rw, which counts every trim latch
+that differs from the code the sequencer meant as an error. Its three
+firings a bit follow each other at the clock rate, and the amplifier's tail
+keeps part of the previous firing, so its result can lie one code away from
+the bench's (design review, finding 43). The offset tail (`make offset-tail`,
+section 7 of the offset tail note) ran 108 samples at sf and 111 at fs with
+the bench before these changes, with no failure, a largest residual of
+0.86 mV and 1.95 mV and a least range margin of 6.84 mV at sf. The other
+samples of the 200 a corner were not run.
 
 The sequencer is switched off once ready is set, and its outputs then
 float into gates that the ready latch or the reset hold keeps closed. At
@@ -231,21 +238,30 @@ script on them while designing (CI takes the two rule rows from signoff).
 ## 7 CI time
 
 The whole CI was run pinned to two cores (`taskset -c 0,1 bash .ci/run` on
-a clean clone of commit 7ea3c54 beside the project, empty HOME, 2026-12-25,
-with other simulations on the other six cores). It ran from 05:27 to 07:48,
-about 8,460 s (141 minutes) of wall time, over the 100 minutes aimed at and
-over the 120 minutes that CI allows. The spec check of the macro took
-7,492 s and its fault check 783 s. The fault check then stopped on a build
-that had failed: two fault copies drew their layout side by side, and the
-kit's PCell library deletes the preprocessed modules that it writes into the
-shared temporary folder, so one build lost a module that the other had
-written. Each layout build now has a temporary folder of its own (commit
-7f51a5f). Because `make ci` stopped there, `.ci/run` printed no times and
-`signoff/core.toml` was not reached in that run. Its CPU time was not
-printed; two cores over that wall time bound it at about 16,900 s.
+a clean clone of commit b2c6ea6 beside the project, empty HOME, 2026-12-25,
+with no other simulation on the machine). It ended with exit 0 and printed
+6,829 s (114 minutes) of wall time and 13,280 s of CPU time. That is within
+the 120 minutes that CI allows but over the 100 minutes aimed at, and
+`signoff/pending` keeps the CPU budget open with its attempts. The steps
+took the times below, read from the run's folders.
 
-The longest bench is rw, eight runs of 1,203 s to 1,357 s each on the two
-cores (about 88 minutes of the wall time), then the trim bench, 100 samples
-in about 34 minutes. `signoff/pending` keeps the CPU budget open with its
-attempts (notes on where the rw bench's time goes and on the trim bench's
-firings and CPU time).
+| step | wall time | content |
+|---|---|---|
+| build, pytest | about 0.2 min | sequencer, synthesis, generated decks, layout, 263 tests |
+| rw | 86 min | 8 runs of 1,156 s to 1,416 s, two at a time |
+| trim | 17 min | 100 samples, about 20 s each |
+| snm, strike, leak, guard, rules | 5 min | |
+| faults | 6.3 min | the DAC weight fault's 20 trim samples, one at a time |
+| drawn core | 1 min | DRC, LVS, extraction, slice_offset, cell_strike |
+
+The trim bench now takes about 20 s a sample, against 40 to 60 s before,
+because the search fires once a bit, each bisection starts in a narrow
+bracket, an undecided firing goes on instead of being run again, and its
+store run holds only the ready gates of the timing block (note on the trim
+bench's firings and CPU time, section 5). rw gained the register clock
+gated until ready, one firing a cycle and a 2 ns step limit, about 11% fewer
+time points, but its mismatch samples still take 1,279 s to 1,416 s and the
+nominal corners 1,156 s to 1,269 s against the budget of 900 s (note on where
+the rw bench's time goes, section 6). The largest lever left is the
+extracted slice's 147 devices, 92 of them in the DAC and its code lines,
+which the slice redrawn at its column pitch takes up.
