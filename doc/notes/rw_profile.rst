@@ -508,11 +508,14 @@ current after the switch opens over a fixed window (560 ns to 600 ns),
 which now begins about 140 ns after done instead of 40 ns, so both are
 lower, most likely because the rail has had longer to discharge.
 
-6.5 Not run
------------
+6.5 Whole CI
+------------
 
-The trim bench was not run. It holds ``clk`` and fire low, so the changed
-gates are static there, and its only change is the timing block's eight
-extra devices. The whole CI, the crossings and the fault copies were not
-run either, so the CI time of the README is not yet measured again with
-these levers.
+The whole CI was then run pinned to two cores on a quiet machine
+(``taskset -c 0,1 bash .ci/run`` on a clean clone of commit b2c6ea6, which
+holds these levers and the trim bench's second round). Every rw figure
+above was repeated to the digit. The eight rw runs took 1,156 s to 1,416 s
+of wall time each, two at a time (the three samples 1,279 s to 1,416 s, the
+nominal corners 1,156 s to 1,269 s), so the estimate above was low for the
+samples and rw remains over its 900 s budget. The crossings were not run
+with these levers.
