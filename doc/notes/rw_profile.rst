@@ -514,7 +514,8 @@ lower, most likely because the rail has had longer to discharge.
 The whole CI was then run pinned to two cores on a quiet machine
 (``taskset -c 0,1 bash .ci/run`` on a clean clone of commit b2c6ea6, which
 holds these levers and the trim bench's second round). Every rw figure
-above was repeated to the digit. The eight rw runs took 1,156 s to 1,416 s
+above was repeated to the digit, except the supply current of sample 1,
+302.0 uA against 302.2 uA. The eight rw runs took 1,156 s to 1,416 s
 of wall time each, two at a time (the three samples 1,279 s to 1,416 s, the
 nominal corners 1,156 s to 1,269 s), so the estimate above was low for the
 samples and rw remains over its 900 s budget. The crossings were not run
