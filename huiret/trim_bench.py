@@ -125,7 +125,9 @@ def search(vdd):
 
     A firing from its operating point has no noise and repeats itself to
     the digit, so the slice fires once a bit and that firing is counted as
-    each of the three votes.
+    each of the three votes. The sequencer's firings follow each other at
+    the clock rate instead, and the tail's memory makes its second and third
+    firings differ from the first.
     """
     lines = ["* trim search", "setplot const", "let dv = 0"] + offset.set_dv(vdd) + [
         "alter vpre_n dc = 0",
