@@ -22,9 +22,10 @@ END_SPAN = 0.20         # offset at the end code, up to 16 steps away
 VOTES    = 3            # firings a trial bit, decided by majority
 
 # Each bisection starts in a narrow bracket that holds the figures of the
-# last CI's 100 samples (untrimmed at most 17.2 mV, trimmed 1.8 mV, the end
-# code 9.6 mV to 38.5 mV), 64 or 128 resolutions wide, and goes on over the
-# whole bracket above when its result lies at the narrow bracket's end.
+# 100 samples of the two-core CI of commit 7ea3c54 (untrimmed at most
+# 17.2 mV, trimmed 1.8 mV, the end code 9.6 mV to 38.5 mV), 64 or 128
+# resolutions wide, and goes on over the whole bracket above when its result
+# lies at the narrow bracket's end.
 UNTRIMMED_FIRST = 0.032
 OFFSET_FIRST    = 0.0064
 END_FIRST       = 0.064

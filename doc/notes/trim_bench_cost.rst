@@ -37,24 +37,27 @@ own three firings are not alike, because they follow each other at the
 clock rate and the tail keeps part of the previous firing (section 2).
 
 Each bisection starts in a narrow bracket that holds the figures of the
-last CI's 100 samples, and goes on over its whole bracket when the result
-lies within one resolution of the narrow bracket's end. A figure within one
+100 samples of the two-core CI of commit 7ea3c54, and goes on over its
+whole bracket when the result lies within one resolution of the narrow
+bracket's end. A figure within one
 resolution of the whole bracket's end fails the run, so a dead or inverted
-latch, which ends every bisection at a bracket end, fails it as well. The
-brackets and resolutions are listed below.
+latch, which ends every bisection at a bracket end, fails it as well. In the
+CI of commit b2c6ea6, with the narrow brackets, the figures stayed inside
+them (untrimmed at most 17.5 mV, trimmed 1.70 mV, end code 9.75 mV to
+38.25 mV). The brackets and resolutions are listed below.
 
 =================  ==========  ==========  ===========  =============================================
 figure             narrow      whole       resolution   reason
 =================  ==========  ==========  ===========  =============================================
-offset_mv          +-6.4 mV    +-80 mV     0.2 mV       a 25th of the 5 mV limit, largest of the last
-                                                        CI 1.80 mV
+offset_mv          +-6.4 mV    +-80 mV     0.2 mV       a 25th of the 5 mV limit, largest in CI of
+                                                        7ea3c54 1.80 mV
 range_margin_mv    +-64 mV     +-200 mV    0.5 mV       the margin equals the end code's offset, since
                                                         the untrimmed offset cancels out of
-                                                        reach - abs(untrimmed); 9.6 to 38.5 mV in the
-                                                        last CI
+                                                        reach - abs(untrimmed); 9.6 to 38.5 mV in CI
+                                                        of 7ea3c54
 untrimmed_mv       +-32 mV     +-80 mV     1 mV         reported without a limit, and only its sign is
                                                         used (it picks the end code); at most 17.2 mV
-                                                        in the last CI
+                                                        in CI of 7ea3c54
 =================  ==========  ==========  ===========  =============================================
 
 Each narrow bracket is a power of two resolutions wide, so a sample takes 25
