@@ -405,7 +405,8 @@ faults in both cells patch the layout script as well as the schematic.
        that every firing starts from the same state, or a search in the
        bench that fires at the sequencer's rate.
      - Not built yet: the tail reset comes with the slice at its column
-       pitch. The case was shown by a review deck that fires the extracted
+       pitch (note on the tail memory in the trim). The case was shown by a
+       review deck that fires the extracted
        slice three times a bit in one transient at 10 ns (not in the
        project). rw trims at the sequencer's rate and reads every bit right
        at every corner and sample.
