@@ -22,7 +22,8 @@ The figures come from the design review of the change to one firing a cycle
 (finding 43), from a review deck that fired the extracted slice three times
 a bit in one transient at 10 ns, on the trim bench's sample folders of
 ``signoff sim signoff/huiret.toml trim --corner tt --samples 20`` (and sf,
-ss) at commit d3d1b32. The deck is not in the project.
+ss) on a merge with the same files as commit ea6f250. The deck is not in
+the project.
 
 2 Cause
 =======
