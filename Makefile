@@ -8,7 +8,8 @@ KIT     := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
 RTL     := rtl/trim_ctrl.sv
 export TMPDIR := /tmp
 
-.PHONY: all deps rtl synth generated layout layout-rules pictures check sim signoff ci offset-tail ctl-power crossings clean
+.PHONY: all deps rtl synth generated layout layout-rules pictures check sim signoff ci offset-tail ctl-power crossings \
+        datasheet-runs datasheet-plots clean
 
 all: rtl synth generated layout
 
@@ -97,6 +98,7 @@ signoff: all
 ci: all check signoff
 
 CORES ?= $(shell nproc)
+comma := ,
 
 # Trim over 200 samples at the corners that bound the reach (sf) and the
 # residual (fs); too long for CI, so its result is recorded in a note.
@@ -119,6 +121,28 @@ crossings: all
 	    -j $(CORES) --corner $(CROSSINGS) --samples 2 --out build/crossings/blocks
 	signoff sim benches/crossings.toml rw -j $(CORES) --corner $(CROSSINGS) --samples 0 \
 	    --out build/crossings/rw
+
+# ------------------------------------------------------------------------------
+# Datasheet
+# ------------------------------------------------------------------------------
+
+# Leakage over temperature and the noise estimate, from corners of the
+# datasheet's own; the other curves come from a whole sign-off run (RUN).
+LEAK_TEMPS := ff_m40,ff_0,ff_27,ff_85,ff_125
+RUN        ?= build/signoff/huiret/spec
+SHEET      := build/datasheet
+
+datasheet-runs: all
+	signoff sim benches/datasheet.toml leak -j $(CORES) --corner $(LEAK_TEMPS) --out $(SHEET)/leak
+	signoff sim benches/datasheet.toml noise -j $(CORES) --corner tt,ss,ff,sf,fs --out $(SHEET)/noise
+
+datasheet-plots:
+	$(PYTHON) -m huiret.plot_read $(RUN)/rw/ss doc/read_ss.png
+	$(PYTHON) -m huiret.plot_datasheet offset $(RUN)/values.csv doc/offset_trim.png
+	$(PYTHON) -m huiret.plot_datasheet butterfly $(wildcard $(RUN)/snm/*_sample_*) doc/hold_butterfly.png
+	$(PYTHON) -m huiret.plot_datasheet strike $(RUN)/strike/ss doc/strike.png
+	$(PYTHON) -m huiret.plot_datasheet leakage $(foreach corner,$(subst $(comma), ,$(LEAK_TEMPS)),$(SHEET)/leak/spec/leak/$(corner)) \
+	    doc/leakage_temperature.png
 
 clean:
 	rm -rf build

@@ -1,0 +1,206 @@
+# ==============================================================================
+# plot_datasheet.py : datasheet curves from sign-off run folders
+# ==============================================================================
+"""python3 -m huiret.plot_datasheet KIND SOURCE... OUT.png
+
+KIND is offset (SOURCE: the run's values.csv), butterfly (an snm run folder),
+strike (a strike run folder) or leakage (leak run folders, one a temperature).
+"""
+
+import csv
+import pathlib
+import re
+import sys
+
+from huiret import snm
+
+CORNERS = ("tt", "ss", "ff", "sf", "fs")
+
+
+class PlotError(Exception):
+    pass
+
+
+def figure(width=6.4, height=3.4):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    return plt.subplots(figsize=(width, height), dpi=100)
+
+
+# ------------------------------------------------------------------------------
+# Offset before and after trim
+# ------------------------------------------------------------------------------
+
+def offsets(values):
+    """{corner: (before, after)} of the trim rows, each a list by sample."""
+    found = {corner: ({}, {}) for corner in CORNERS}
+    with open(values, newline="") as table:
+        for row in csv.DictReader(table):
+            side = {"offset_untrimmed": 0, "offset": 1}.get(row["row"])
+            match = re.fullmatch(r"(\w+) sample (\d+)", row["where"])
+            if side is None or match is None or match.group(1) not in found:
+                continue
+            found[match.group(1)][side][int(match.group(2))] = float(row["value"])
+    result = {}
+    for corner, (before, after) in found.items():
+        if not before or sorted(before) != sorted(after):
+            raise PlotError(f"{values}: no matching trim samples at {corner}")
+        samples = sorted(before)
+        result[corner] = ([before[n] for n in samples], [after[n] for n in samples])
+    return result
+
+
+def plot_offset(sources, out):
+    found = offsets(sources[0])
+    fig, axis = figure()
+    for index, corner in enumerate(CORNERS):
+        before, after = found[corner]
+        spread = [index + 0.6 * (n / max(len(before) - 1, 1) - 0.5) for n in range(len(before))]
+        axis.scatter(spread, before, s=12, marker="o", facecolors="none", edgecolors="tab:red",
+                     label="before trim" if index == 0 else None)
+        axis.scatter(spread, after, s=12, marker="s", color="tab:blue",
+                     label="after trim" if index == 0 else None)
+    axis.axhline(5.0, color="black", linestyle="--", linewidth=0.8)
+    axis.annotate("limit after trim, 5 mV", (4.4, 5.0), xytext=(0, 3), textcoords="offset points",
+                  fontsize=7, ha="right")
+    axis.set_xticks(range(len(CORNERS)), CORNERS)
+    axis.set_xlabel("corner, 20 mismatch samples each")
+    axis.set_ylabel("|offset| (mV)")
+    axis.set_title("Sense amplifier offset before and after power-up trim")
+    axis.grid(alpha=0.3)
+    axis.legend(fontsize=7)
+    fig.tight_layout()
+    fig.savefig(out)
+
+
+# ------------------------------------------------------------------------------
+# Hold butterfly of one node pair
+# ------------------------------------------------------------------------------
+
+def hold_lobes(folder):
+    """{pair: (upper, lower)} in mV from a run's hold_lobes.txt."""
+    lobes = {}
+    for line in (folder / "hold_lobes.txt").read_text().split("\n"):
+        fields = line.split()
+        if fields:
+            if len(fields) != 3:
+                raise PlotError(f"{folder}/hold_lobes.txt: unreadable line '{line}'")
+            lobes[fields[0]] = (float(fields[1]), float(fields[2]))
+    if "ab" not in lobes:
+        raise PlotError(f"{folder}/hold_lobes.txt: no lobes of pair ab")
+    return lobes
+
+
+def plot_butterfly(sources, out):
+    """The butterfly of pair a-b in the run folder with the worst hold margin."""
+    runs = [(min(min(sides) for sides in hold_lobes(pathlib.Path(source)).values()), pathlib.Path(source))
+            for source in sources]
+    worst, folder = min(runs)
+    lobes = hold_lobes(folder)
+    forward = snm.load_table(folder / "hold_x.txt", ["v-sweep", "v(x1.b)"])
+    backward = snm.load_table(folder / "hold_y.txt", ["v-sweep", "v(x1_a)"])
+    fig, axis = figure(4.2, 4.0)
+    axis.plot(forward["v-sweep"], forward["v(x1.b)"], label="b from a and c")
+    axis.plot(backward["v(x1_a)"], backward["v-sweep"], label="a from b and d")
+    axis.set_aspect("equal")
+    axis.set_xlabel("a (V)")
+    axis.set_ylabel("b (V)")
+    upper, lower = lobes["ab"]
+    axis.set_title(f"Hold butterfly, pair a-b, {folder.name}\n"
+                   f"lobes {upper:.0f} and {lower:.0f} mV, worst pair {worst:.0f} mV", fontsize=9)
+    axis.grid(alpha=0.3)
+    axis.legend(fontsize=7)
+    fig.tight_layout()
+    fig.savefig(out)
+
+
+# ------------------------------------------------------------------------------
+# Strike on b, then on a
+# ------------------------------------------------------------------------------
+
+def strike_times(deck):
+    """Start times of the strike sources on b and a of cell x1, in ns."""
+    times = {}
+    for line in pathlib.Path(deck).read_text().split("\n"):
+        match = re.match(r"i([ab])1 .* exp\(\S+ \S+ (\S+) ", line)
+        if match:
+            times[match.group(1)] = float(match.group(2)) * 1e9
+    if sorted(times) != ["a", "b"]:
+        raise PlotError(f"{deck}: no strike sources on b and a")
+    return times
+
+
+def plot_strike(sources, out):
+    folder = pathlib.Path(sources[0]) / "single"
+    nodes = ["v(x1_a)", "v(x1.b)", "v(x1_c)", "v(x1.d)"]
+    waves = snm.load_table(folder / "strike.txt", ["time"] + nodes)
+    times = strike_times(folder / "strike.sp")
+    fig, axis = figure()
+    for name in nodes:
+        axis.plot(waves["time"] * 1e9, waves[name], label=name[2:-1].replace("x1_", "").replace("x1.", ""))
+    for node, start in times.items():
+        axis.axvline(start, color="black", linestyle=":", linewidth=0.8)
+        axis.annotate(f"10 fC on {node}", (start, 0.5), xytext=(4, 0), textcoords="offset points", fontsize=7)
+    axis.set_xlabel("time (ns)")
+    axis.set_ylabel("V")
+    axis.set_title(f"10 fC strikes on b then a of a cell holding a=1, {pathlib.Path(sources[0]).name}")
+    axis.grid(alpha=0.3)
+    axis.legend(fontsize=7, loc="center right")
+    fig.tight_layout()
+    fig.savefig(out)
+
+
+# ------------------------------------------------------------------------------
+# Hold leakage over temperature
+# ------------------------------------------------------------------------------
+
+def leakage_point(folder):
+    """(temperature in C, supply in V, leakage a bit in nA) of one leak run."""
+    deck = (pathlib.Path(folder) / "run.sp").read_text()
+    log = (pathlib.Path(folder) / "run.log").read_text()
+    temperature = re.search(r"^\.temp\s+(\S+)", deck, re.M)
+    supply = re.search(r"^\.param\s+vdd\s*=\s*(\S+)", deck, re.M)
+    leakage = re.search(r"^per_bit_na = (\S+)", log, re.M)
+    if not (temperature and supply and leakage):
+        raise PlotError(f"{folder}: no temperature, supply or per_bit_na")
+    return float(temperature.group(1)), float(supply.group(1)), float(leakage.group(1))
+
+
+def plot_leakage(sources, out):
+    points = sorted(leakage_point(folder) for folder in sources)
+    fig, axis = figure()
+    for supply in sorted({point[1] for point in points}):
+        line = [point for point in points if point[1] == supply]
+        axis.plot([p[0] for p in line], [p[2] for p in line], marker="o", label=f"ff, {supply:.2f} V")
+    axis.axhline(2.0, color="black", linestyle="--", linewidth=0.8)
+    axis.annotate("limit at 27 C, 2 nA", (-40, 2.0), xytext=(0, 3), textcoords="offset points", fontsize=7)
+    axis.set_yscale("log")
+    axis.set_xlabel("temperature (C)")
+    axis.set_ylabel("hold leakage a bit (nA)")
+    axis.set_title("Hold leakage of the macro a bit, sequencer asleep")
+    axis.grid(alpha=0.3, which="both")
+    axis.legend(fontsize=7)
+    fig.tight_layout()
+    fig.savefig(out)
+
+
+# ------------------------------------------------------------------------------
+# Main
+# ------------------------------------------------------------------------------
+
+PLOTS = {"offset": plot_offset, "butterfly": plot_butterfly, "strike": plot_strike, "leakage": plot_leakage}
+
+
+def main(argv):
+    if len(argv) < 4 or argv[1] not in PLOTS:
+        raise PlotError(__doc__.strip())
+    PLOTS[argv[1]](argv[2:-1], argv[-1])
+
+
+if __name__ == "__main__":
+    try:
+        main(sys.argv)
+    except (PlotError, snm.CurveError, OSError, ValueError) as error:
+        print(f"plot_datasheet: {error}", file=sys.stderr)
+        sys.exit(1)
