@@ -8,7 +8,7 @@ KIT     := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
 RTL     := rtl/trim_ctrl.sv
 export TMPDIR := /tmp
 
-.PHONY: all deps rtl synth generated layout layout-rules pictures check sim signoff ci offset-tail ctl-power crossings clean
+.PHONY: all deps rtl synth model generated layout layout-rules pictures check sim signoff ci offset-tail ctl-power crossings clean
 
 all: rtl synth generated layout
 
@@ -38,6 +38,21 @@ build/rtl/trim_ctrl_gates.v: $(RTL) flow/synth.ys
 
 build/rtl/trim_ctrl_gates.sp: build/rtl/trim_ctrl_gates.v huiret/netlist.py
 	$(PYTHON) -m huiret.netlist $< $(KIT)/spice/sg13g2_stdcell.spice $@
+
+# ------------------------------------------------------------------------------
+# Real-number model, built in both simulators with its default parameters
+# ------------------------------------------------------------------------------
+
+MODEL := $(RTL) model/huiret.sv
+
+model: build/model/icarus/huiret.vvp build/model/verilator/Vhuiret
+
+build/model/icarus/huiret.vvp: $(MODEL)
+	mkdir -p build/model/icarus
+	iverilog -g2012 -Wall -s huiret -o $@ $^
+
+build/model/verilator/Vhuiret: $(MODEL)
+	verilator --binary --timing -j 1 --top-module huiret --Mdir build/model/verilator -o Vhuiret $^
 
 # ------------------------------------------------------------------------------
 # Drawn cells
