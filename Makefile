@@ -8,7 +8,7 @@ KIT     := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
 RTL     := rtl/trim_ctrl.sv
 export TMPDIR := /tmp
 
-.PHONY: all deps rtl synth model generated layout layout-rules pictures check sim signoff ci offset-tail ctl-power crossings clean
+.PHONY: all deps rtl synth model generated layout layout-rules pictures check sim signoff ci offset-tail ctl-power crossings trim-coverage clean
 
 all: rtl synth generated layout
 
@@ -134,6 +134,12 @@ crossings: all
 	    -j $(CORES) --corner $(CROSSINGS) --samples 2 --out build/crossings/blocks
 	signoff sim benches/crossings.toml rw -j $(CORES) --corner $(CROSSINGS) --samples 0 \
 	    --out build/crossings/rw
+
+# Trim of 10,000 amplifiers a corner on the model, their offsets drawn from
+# the spread of each corner (model/trim_coverage_corners.csv); too long for
+# CI, so its result is recorded in a note.
+trim-coverage:
+	$(PYTHON) -m huiret.trim_coverage build/trim_coverage
 
 clean:
 	rm -rf build
