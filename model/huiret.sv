@@ -184,13 +184,11 @@ module huiret #(
   // half of the clock, so it decides on its offset and shift alone. In a read
   // the stored bit adds or removes the split at the sense enable.
   for (genvar slice = 0; slice < 8; slice++) begin : sense
-    real        input_mv;
-    real        delay_ns;
-    logic       decision;
-    logic       stored;
-
     always @(negedge clk)
-      if (fire_gated === 1'b1) begin
+      if (fire_gated === 1'b1) begin : firing
+        real  input_mv, delay_ns;
+        logic decision;
+
         input_mv = offset_mv[slice] + shift_mv(code[slice], trim_mode);
         decision = $isunknown(code[slice]) ? 1'bx : (input_mv > 0.0);
         delay_ns = resolve_ns(input_mv);
@@ -199,7 +197,10 @@ module huiret #(
       end
 
     always @(posedge clk)
-      if (access && we === 1'b0) begin
+      if (access && we === 1'b0) begin : reading
+        real  input_mv, delay_ns;
+        logic decision, stored;
+
         stored   = word[addr][slice];
         input_mv = offset_mv[slice] + shift_mv(code[slice], trim_mode) + (stored ? SPLIT_MV : -SPLIT_MV);
         decision = ($isunknown(code[slice]) || $isunknown(stored)) ? 1'bx : (input_mv > 0.0);
