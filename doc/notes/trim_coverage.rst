@@ -10,7 +10,7 @@ offsets are drawn from a normal distribution with a fixed seed a corner
 After each trim the residual is the offset plus the DAC shift of the final
 code with the half step off. The record is run by ``make trim-coverage``
 (Icarus, about 2 s a corner), and the figures below are those of that
-command at commit 43dc32b.
+command at commit f9db93c.
 
 1 Spread and DAC
 ----------------
