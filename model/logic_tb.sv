@@ -205,9 +205,9 @@ module logic_tb;
         dut.controller.done = !dut.controller.done;
   end
 
-  // armed, step, bit_count, vote, tw, td, fire, the clock gate's enable
-  // latch and done; done comes last because the sequencer runs on once it
-  // is cleared
+  // The bits are those of armed, step, bit_count, vote, tw, td, fire, the
+  // clock gate's enable latch and done. done comes last, because the
+  // sequencer runs on once it is cleared.
   localparam int REGISTER_BITS = 1 + 3 + 3 + 8 + 5 + 8 + 1 + 1 + 1;
 
   // ----------------------------------------------------------------------------
