@@ -133,8 +133,8 @@ unknown_outputs  0       0
 
 The planted fault ``tests/faults/inverted_decision.patch`` inverts the
 sequencer's decision. ``signoff run signoff/huiret.toml --only faults``
-on a copy of the project whose configuration held that fault alone caught it
-with errors = 48 (every one of the 24 amplifiers in both trims).
+on a copy of commit 5fef464 whose configuration held that fault alone caught
+it with errors = 48 (every one of the 24 amplifiers in both trims).
 
 The reset test was run on copies of the sequencer, each with the reset of
 one register removed. It counted unknown outputs for armed (1298), step
