@@ -8,8 +8,8 @@ KIT     := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
 RTL     := rtl/trim_ctrl.sv
 export TMPDIR := /tmp
 
-.PHONY: all deps rtl synth generated layout layout-rules pictures check sim signoff ci offset-tail ctl-power crossings \
-        datasheet-runs datasheet-plots clean
+.PHONY: all deps rtl synth model generated layout layout-rules pictures check sim signoff ci offset-tail ctl-power \
+        crossings trim-coverage datasheet-runs datasheet-plots clean
 
 all: rtl synth generated layout
 
@@ -39,6 +39,21 @@ build/rtl/trim_ctrl_gates.v: $(RTL) flow/synth.ys
 
 build/rtl/trim_ctrl_gates.sp: build/rtl/trim_ctrl_gates.v huiret/netlist.py
 	$(PYTHON) -m huiret.netlist $< $(KIT)/spice/sg13g2_stdcell.spice $@
+
+# ------------------------------------------------------------------------------
+# Real-number model, built in both simulators with its default parameters
+# ------------------------------------------------------------------------------
+
+MODEL := $(RTL) model/huiret.sv
+
+model: build/model/icarus/huiret.vvp build/model/verilator/Vhuiret
+
+build/model/icarus/huiret.vvp: $(MODEL)
+	mkdir -p build/model/icarus
+	iverilog -g2012 -Wall -s huiret -o $@ $^
+
+build/model/verilator/Vhuiret: $(MODEL)
+	verilator --binary --timing -j 1 --top-module huiret --Mdir build/model/verilator -o Vhuiret $^
 
 # ------------------------------------------------------------------------------
 # Drawn cells
@@ -121,6 +136,12 @@ crossings: all
 	    -j $(CORES) --corner $(CROSSINGS) --samples 2 --out build/crossings/blocks
 	signoff sim benches/crossings.toml rw -j $(CORES) --corner $(CROSSINGS) --samples 0 \
 	    --out build/crossings/rw
+
+# Trim of 10,000 amplifiers a corner on the model, their offsets drawn from
+# the spread of each corner (model/trim_coverage_corners.csv); too long for
+# CI, so its result is recorded in a note.
+trim-coverage:
+	$(PYTHON) -m huiret.trim_coverage build/trim_coverage
 
 # ------------------------------------------------------------------------------
 # Datasheet
