@@ -18,13 +18,13 @@ module trim_ctrl (
   // Clock gate
   // ----------------------------------------------------------------------------
 
-  logic enable;
   logic gated_clk;
 
-  always_latch
-    if (!clk) enable = !done;
-
-  assign gated_clk = clk & enable;
+  trim_clock_gate clock_gate (
+    .clk       (clk),
+    .enable    (!done),
+    .gated_clk (gated_clk)
+  );
 
   // ----------------------------------------------------------------------------
   // Steps
@@ -113,5 +113,34 @@ module trim_ctrl (
       if (step == WRITE_END && last)
         done <= 1'b1;
     end
+
+endmodule
+
+// ==============================================================================
+// Clock gate cell
+// ==============================================================================
+
+// Synthesis takes the kit's latch-based gate, so that timing sees its
+// clock-gating check. Simulation keeps the same latch and AND.
+module trim_clock_gate (
+  input  logic clk,
+  input  logic enable,
+  output logic gated_clk
+);
+
+`ifdef SYNTHESIS
+  sg13g2_lgcp_1 kit_cell (
+    .CLK  (clk),
+    .GATE (enable),
+    .GCLK (gated_clk)
+  );
+`else
+  logic latched;
+
+  always_latch
+    if (!clk) latched = enable;
+
+  assign gated_clk = clk & latched;
+`endif
 
 endmodule
