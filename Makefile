@@ -8,7 +8,7 @@ KIT     := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
 RTL     := rtl/trim_ctrl.sv
 export TMPDIR := /tmp
 
-.PHONY: all deps rtl synth generated layout layout-rules pictures check sim signoff ci offset-tail ctl-power crossings clean
+.PHONY: all deps rtl synth flow flow-picture generated layout layout-rules pictures check sim signoff ci offset-tail ctl-power crossings clean
 
 all: rtl synth generated layout
 
@@ -38,6 +38,14 @@ build/rtl/trim_ctrl_gates.v: $(RTL) flow/synth.ys
 
 build/rtl/trim_ctrl_gates.sp: build/rtl/trim_ctrl_gates.v huiret/netlist.py
 	$(PYTHON) -m huiret.netlist $< $(KIT)/spice/sg13g2_stdcell.spice $@
+
+# The sequencer placed and routed by ORFS in build/flow, and its picture
+flow:
+	bash flow/run_flow.sh
+
+flow-picture: flow
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r flow/picture.py \
+	    -rd gds=build/flow/results/ihp-sg13g2/trim_ctrl/base/6_final.gds -rd out=doc/controller_layout.png
 
 # ------------------------------------------------------------------------------
 # Drawn cells
