@@ -19,6 +19,9 @@ report_checks -path_delay max -format full_clock_expanded -digits 3 \
 report_checks -path_delay min -format full_clock_expanded -digits 3 \
     > $::env(FLOW_REPORTS)/hold_$corner.rpt
 
+report_checks -to [get_pins clock_gate.kit_cell/GATE] -path_delay min_max -format end \
+    > $::env(FLOW_REPORTS)/gate_$corner.rpt
+
 puts [format "setup_slack_ns = %.3f" [sta::worst_slack -max]]
 puts [format "hold_slack_ns = %.3f" [sta::worst_slack -min]]
 
@@ -39,7 +42,7 @@ puts "antenna_violations = [check_antennas]"
 # ------------------------------------------------------------------------------
 
 # During the trim the clock runs every cycle and q carries a fresh decision
-# on about half of them, so q is given 0.5 transitions a cycle.
+# on the firing cycles, so q is given 0.5 transitions a cycle.
 set_power_activity -input -activity 0.5
 set_power_activity -input_port rst_n -activity 0.0
 report_power -digits 4 > $::env(FLOW_REPORTS)/power_$corner.rpt
