@@ -184,9 +184,12 @@ switch and sequencer current after that, ss, nA            13.52     13.63
 
 Every figure moves by 1% or less, apart from the rail once the ready latch
 is set, which moves from 0.180 mV to 0.172 mV. ``make all`` and ``python3
--m pytest -q tests`` (263 tests) passed at commit a639f67. The rw bench, which cosimulates the RTL in Icarus, was not run
-again, and the test of the sequencer in Icarus still sees done on the 42nd
-edge.
+-m pytest -q tests`` (263 tests) passed at commit a639f67. The rw bench, which cosimulates the RTL in Icarus, gave the same
+figures as before at tt (``signoff sim signoff/huiret.toml rw --corner tt
+--samples 0 --out build/runs/rw_tt`` at commit 0ccbf52, reported by signoff
+as schematic): no error, ready on the 42nd edge, every code 15, 1.549 ns
+access, 179.4 mV split and 302.8 uA, which still misses the supply_current
+row as listed in ``signoff/pending``. It was not run at the other corners.
 
 7 Tool fault
 ------------
