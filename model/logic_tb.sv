@@ -200,7 +200,7 @@ module logic_tb;
       else if (flip_index == 28)
         dut.controller.fire = !dut.controller.fire;
       else if (flip_index == 29)
-        dut.controller.enable = !dut.controller.enable;
+        dut.controller.clock_gate.latched = !dut.controller.clock_gate.latched;
       else
         dut.controller.done = !dut.controller.done;
   end
