@@ -557,12 +557,14 @@ def resolve_deck(vdd, code, sense_wiring_ff):
     before the sense enable, so the split is held from there on as the model
     holds it, and the amplifier's kickback acts on the real bitline load.
     """
+    # each split set after the previous firing
     splits = [sign * size / 1e3 for size in SPLITS_MV for sign in (1, -1)]
     bitline = {"bl": [], "blb": []}
     for index, split in enumerate(splits):
         at = 0.0 if index == 0 else (index - 1) * FIRING_NS + SPLIT_AT_NS
         bitline["bl"].append((at, vdd + min(split, 0.0)))
         bitline["blb"].append((at, vdd - max(split, 0.0)))
+    # sense enable, and the bitline switches open from just before it
     fire, closed = [], [(0.0, 1)]
     for index in range(len(splits)):
         rise = index * FIRING_NS + FIRE_AT_NS
@@ -624,7 +626,7 @@ def slower_decision(splits, resolve, output, balance, vdd):
     and the decision whose path to dout is slower at the middle split.
 
     q rises through one inverter more than it falls, so the two decisions
-    differ by about 0.1 ns, and the access is the worst over the outputs.
+    differ by about 0.08 ns, and the access is the worst over the outputs.
     """
     paths = {}
     for rising in (True, False):
@@ -703,8 +705,7 @@ def critical_deck(codes):
     for name in inputs + CONTROLLER:
         lines.append(f"xdrive_{name} {name}_s {name} vdrv 0 drive")
     outputs = [f"dout{bit}" for bit in range(BITS)]
-    ports = (inputs + outputs + [f"q{bit}" for bit in range(BITS)] + CONTROLLER[:TRIM_BITS]
-             + CONTROLLER[TRIM_BITS:TRIM_BITS + BITS] + ["fire", "done", "ready", "half", "vdd", "0"])
+    ports = inputs + outputs + [f"q{bit}" for bit in range(BITS)] + CONTROLLER + ["ready", "half", "vdd", "0"]
     lines += ["", "xdp " + " ".join(ports) + " datapath", "", "* 20 fF and the next stage on every output"]
     for name in outputs + ["ready"]:
         lines += [f"cload_{name} {name} 0 {DOUT_LOAD}", f"xnext_{name} {name} {name}_next vdrv 0 drive"]
