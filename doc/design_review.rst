@@ -172,7 +172,7 @@ faults in both cells patch the layout script as well as the schematic.
      - minor
      - The datasheet's read curve toggles dout at ss with the clock-to-data
        time marked.
-     - ``doc/critical_read.png``, made by ``huiret/plot_read.py`` from the
+     - ``doc/read_ss.png``, made by ``huiret/plot_read.py`` from the
        CI run's rw folder at ss: a read that toggles dout7, with the clock
        to data time marked.
    * - 19

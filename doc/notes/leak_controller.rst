@@ -105,6 +105,12 @@ rail once the ready latch is set, mV               0.23   0.49   0.14   0.18   0
 switch and sequencer current after that, nA        1.6    14.6   1.1    0.7    36.1
 =================================================  =====  =====  =====  =====  =====
 
+These runs predate the sequencer's firing every cycle, which brought done
+to the 42nd edge. With that sequencer and the kit's clock-gate cell,
+``signoff sim signoff/huiret.toml ctl_power --corner ss`` gave done on the
+42nd edge, a rail drop of 110 mV and 13.6 nA after switch-off (note on the
+trim sequencer through the OpenROAD flow, which lists the figures).
+
 The first version of the switch had no isolation gate, and the same bench
 showed done rising to between 347 mV (ss) and 477 mV (ff) for about 0.5 ns
 while the rail came up, before the sequencer's reset took hold. With the

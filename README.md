@@ -13,6 +13,9 @@ own clock. The ready latch then closes every path from the sequencer to the
 analog blocks and switches the sequencer's supply off. The macro runs from a single 1.08 V to 1.32 V supply between
 -40 C and 125 C, one access per clock at up to 100 MHz.
 
+The datasheet is [doc/datasheet.md](doc/datasheet.md): pins, timing, the
+results over corners, the main curves, radiation, noise and area.
+
 ## 1 Block diagram
 
 The blocks and their main signals are shown below.
@@ -76,6 +79,19 @@ drawn core's check was SIGNOFF PASS.
 | wide_spacing (own) | 0 gaps | 0 | no corner | drawn GDS | CI |
 | slice_offset (core) | 5 mV | 0.1 mV | tt | extracted slice | CI |
 | cell_strike (core) | 0 | 0 | tt | extracted bitcell | CI |
+| trim_cycles | 64 cycles | 42 | logic bench | model | new |
+| logic_bench (errors) | 0 | 0 | logic bench | model | new |
+| reset_test (unknown outputs) | 0 | 0 | Icarus | model | new |
+| model_icarus | 15% at tt | 7.10% | tt | model, extracted | new |
+| model_verilator | 15% at tt | 7.10% | tt | model, extracted | new |
+| flow_violations | 0 | 0 | slow, fast | routed sequencer | new |
+| flow_setup_slow / flow_hold_slow | 0 ns | 2.732 / 0.450 ns | 1.08 V, 125 C | routed sequencer | new |
+| flow_setup_fast / flow_hold_fast | 0 ns | 2.906 / 0.189 ns | 1.32 V, -40 C | routed sequencer | new |
+
+The rows marked "new" come from `signoff sim signoff/huiret.toml model flow
+logic reset --corner tt` at commit a2beba1, after the CI run; their benches
+are the model bench, the logic and reset benches around the real-number
+model, and the OpenROAD flow of the sequencer (datasheet, section 8).
 
 The planted faults were each built in a copy of their own and caught by
 their rows in the same run: the DICE cell that loses its feedback by 1 upset
@@ -129,14 +145,14 @@ ss, 1.08 V, -40 C they reach 166.6 mV, over the leak bench's own 10%
 check, and the standby current there is 0.0076 nA a bit (note on the
 sequencer outputs while it sleeps).
 
-The critical read at ss from an earlier CI run, a read that toggles dout7,
-is plotted below (made by `python3 -m huiret.plot_read` from the run's
-folder).
+The critical read at ss of that CI run, a read that toggles dout7, is
+plotted below (`make datasheet-plots`, which runs `python3 -m
+huiret.plot_read` on the run's folder).
 
-![critical read](doc/critical_read.png)
+![critical read](doc/read_ss.png)
 
-The model, logic, reset and flow rows have no bench yet. Every open item,
-with its reason, is listed in `signoff/pending`, which CI prints.
+Every open item, with its reason, is listed in `signoff/pending`, which CI
+prints.
 
 The macro has no feedback amplifier and no self-biased block, so no stability
 or start-up row applies.
@@ -205,7 +221,8 @@ Both install the Python packages that the scripts and tests import from
 is `make ci` (through `.ci/run`): it builds everything from source, draws
 the core, runs pytest, and runs `signoff run` whole on
 `signoff/huiret.toml` and on `signoff/core.toml`. ngspice with
-d_cosim, Icarus Verilog, Yosys and KLayout are used as installed.
+d_cosim, Icarus Verilog, Verilator, Yosys, OpenROAD with its flow scripts
+and KLayout are used as installed.
 
 Three longer records are make targets outside CI, and their results are in
 the notes named below.
@@ -215,11 +232,18 @@ the notes named below.
 | `make offset-tail` | trim bench with 200 samples at sf and at fs | offset tail |
 | `make ctl-power` | the synthesised sequencer through its trim on its power switch at ss | standby current of the controller |
 | `make crossings` | each block's shortest bench at the corners that cross the ranges | `doc/crossings.rst` |
+| `make trim-coverage` | trim of 10,000 amplifiers a corner on the model | trim coverage of the model |
+| `make datasheet-runs` | leak bench over temperature at ff and the noise estimate at five corners | datasheet |
 
 The drawn cells are built by `make layout` into `build/gds`, and
 `make layout-rules` runs the project's own LU.b and wide-metal spacing
 script on them while designing (CI takes the two rule rows from signoff).
-`make pictures` redraws the two layout pictures in `doc/`.
+`make pictures` redraws the two layout pictures in `doc/`, `make
+flow-picture` the routed sequencer's, and `make datasheet-plots RUN=FOLDER`
+the datasheet's curves from a whole sign-off run's folder and the runs of
+`make datasheet-runs`. `make model` builds the real-number model in Icarus
+and Verilator, and `make flow` runs the OpenROAD flow of the sequencer by
+hand.
 
 ## 6 Files
 
@@ -227,12 +251,13 @@ script on them while designing (CI takes the two rule rows from signoff).
 |---|---|
 | `spice/` | one block a file; `generate.py` types out the upper levels and the controller's interface |
 | `layout/` | KLayout script that draws the bitcell, its 2 x 2 tile and the sense slice from the kit's PCells; picture script |
-| `rtl/` | trim sequencer and its d_cosim wrapper |
-| `flow/` | Yosys synthesis of the controller onto sg13g2_stdcell |
+| `rtl/` | trim sequencer with its clock gate, and its d_cosim wrapper |
+| `model/` | real-number model of the macro, its access, logic, reset and coverage testbenches |
+| `flow/` | Yosys synthesis of the sequencer onto sg13g2_stdcell, and its OpenROAD flow script, configuration and constraints |
 | `benches/` | ngspice decks; `make_rw.py`, `make_leak.py` and `make_guard.py` type out the long ones |
-| `huiret/` | measurement scripts (SNM, strike threshold, offset, rw figures, layout rules) |
+| `huiret/` | measurement scripts (SNM, strike threshold, offset, rw figures, layout rules), the model and logic benches, datasheet curves |
 | `tests/` | pytest; `cases/` written here, `faults/` planted test bugs |
-| `doc/` | design review table and design notes |
+| `doc/` | datasheet, design review table and design notes |
 | `signoff/` | configurations of the macro and of the drawn core, locked limits and the pending list |
 
 ## 7 CI time
