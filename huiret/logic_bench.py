@@ -5,13 +5,13 @@
 import os
 import pathlib
 import re
-import subprocess
 import sys
 import tempfile
 
+from huiret import model_run
+
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 RTL = [ROOT / "rtl/trim_ctrl.sv", ROOT / "model/huiret.sv"]
-TIMEOUT_S = 120
 
 # bench name: testbench and the figures it must print
 BENCHES = {
@@ -47,17 +47,13 @@ def simulate(bench, folder, root=ROOT):
     module, names = BENCHES[bench]
     sources = [root / path.relative_to(ROOT) for path in RTL] + [root / f"model/{module}.sv"]
     image = folder / f"{module}.vvp"
-    for step, command in (("compile", ["iverilog", "-g2012", "-Wall", "-s", module, "-o", str(image)]
-                           + [str(path) for path in sources]),
-                          ("run", ["vvp", "-n", str(image)])):
-        try:
-            result = subprocess.run(command, cwd=folder, capture_output=True, text=True, timeout=TIMEOUT_S)
-        except (OSError, subprocess.TimeoutExpired) as error:
-            raise BenchError(f"{module} {step} failed: {error}") from None
-        (folder / f"{module}_{step}.log").write_text(result.stdout + result.stderr)
-        if result.returncode != 0:
-            raise BenchError(f"{module} {step} failed with exit {result.returncode}:\n{result.stderr}")
-    return parse(result.stdout, names), result.stdout
+    try:
+        model_run.execute(["iverilog", "-g2012", "-Wall", "-s", module, "-o", str(image)]
+                          + [str(path) for path in sources], folder, f"{module}_compile")
+        output = model_run.execute(["vvp", "-n", str(image)], folder, f"{module}_run")
+    except model_run.ModelError as error:
+        raise BenchError(f"{module}: {error}") from None
+    return parse(output, names), output
 
 
 def main(argv):

@@ -84,9 +84,10 @@ def parse(text):
 # Simulators
 # ------------------------------------------------------------------------------
 
-def execute(command, folder, step):
+def execute(command, folder, step, timeout=TIMEOUT_S):
+    """Runs one step in folder with its log there; a failed step raises."""
     try:
-        result = subprocess.run(command, cwd=folder, capture_output=True, text=True, timeout=TIMEOUT_S)
+        result = subprocess.run(command, cwd=folder, capture_output=True, text=True, timeout=timeout)
     except (OSError, subprocess.TimeoutExpired) as error:
         raise ModelError(f"{step} failed: {error}") from None
     (folder / f"{step}.log").write_text(result.stdout + result.stderr)

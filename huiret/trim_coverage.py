@@ -5,10 +5,11 @@
 import csv
 import pathlib
 import re
-import subprocess
 import sys
 
 import numpy as np
+
+from huiret import model_run
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 SOURCES = [ROOT / "rtl/trim_ctrl.sv", ROOT / "model/huiret.sv", ROOT / "model/coverage_tb.sv"]
@@ -39,14 +40,12 @@ def trim(folder, corner, offsets):
         f"localparam real DAC_REACH_MV = {float(corner['dac_reach_mv'])!r};\n")
     np.savetxt(folder / "offsets.txt", offsets.reshape(-1, SLICES), fmt="%.6f")
     image = folder / "coverage_tb.vvp"
-    for step, command in (("compile", ["iverilog", "-g2012", "-Wall", "-I", str(folder), "-s", "coverage_tb",
-                                       "-o", str(image)] + [str(path) for path in SOURCES]),
-                          ("run", ["vvp", "-n", str(image)])):
-        result = subprocess.run(command, cwd=folder, capture_output=True, text=True, timeout=TIMEOUT_S)
-        (folder / f"{step}.log").write_text(result.stdout + result.stderr)
-        if result.returncode != 0:
-            raise CoverageError(f"{folder.name}: {step} failed:\n{result.stderr}")
-    text = result.stdout
+    try:
+        model_run.execute(["iverilog", "-g2012", "-Wall", "-I", str(folder), "-s", "coverage_tb", "-o", str(image)]
+                          + [str(path) for path in SOURCES], folder, "compile")
+        text = model_run.execute(["vvp", "-n", str(image)], folder, "run", TIMEOUT_S)
+    except model_run.ModelError as error:
+        raise CoverageError(f"{folder.name}: {error}") from None
     if "error:" in text or not re.search(r"^done$", text, re.M):
         raise CoverageError(f"{folder.name}: the testbench did not finish cleanly, see run.log")
 
@@ -86,6 +85,6 @@ def main(argv):
 if __name__ == "__main__":
     try:
         main(sys.argv[1:])
-    except (CoverageError, OSError, subprocess.TimeoutExpired) as error:
+    except (CoverageError, OSError) as error:
         print(f"trim_coverage: {error}", file=sys.stderr)
         sys.exit(1)
