@@ -54,10 +54,12 @@ project's own rows as they stand. The bitcell and the sense slice are
 simulated from their extracted netlists wherever the macro uses them, and
 every other block from its schematic. The figures come from the whole CI
 run pinned to two cores (`taskset -c 0,1 bash .ci/run` on a clean clone of
-commit b2c6ea6 beside the project, empty HOME, 2026-12-25), which ended with
-exit 0. Its macro check was SIGNOFF OPEN, every failed row being listed in
-`signoff/pending`, its fault check caught all three planted faults, and the
-drawn core's check was SIGNOFF PASS.
+commit b112061 beside the project, empty HOME, 2026-12-25), which ended with
+exit 0. Its macro check was SIGNOFF OPEN with 22 of 23 rows met, the one
+failed row being listed in `signoff/pending`, its fault check caught all
+four planted faults, and the drawn core's check was SIGNOFF PASS. The
+transistor figures are the same as in the CI run of b2c6ea6 before the
+model, logic, reset and flow benches were added.
 
 | row | limit | figure | corners | source | run |
 |---|---|---|---|---|---|
@@ -79,24 +81,24 @@ drawn core's check was SIGNOFF PASS.
 | wide_spacing (own) | 0 gaps | 0 | no corner | drawn GDS | CI |
 | slice_offset (core) | 5 mV | 0.1 mV | tt | extracted slice | CI |
 | cell_strike (core) | 0 | 0 | tt | extracted bitcell | CI |
-| trim_cycles | 64 cycles | 42 | logic bench | model | new |
-| logic_bench (errors) | 0 | 0 | logic bench | model | new |
-| reset_test (unknown outputs) | 0 | 0 | Icarus | model | new |
-| model_icarus | 15% at tt | 7.10% | tt | model, extracted | new |
-| model_verilator | 15% at tt | 7.10% | tt | model, extracted | new |
-| flow_violations | 0 | 0 | slow, fast | routed sequencer | new |
-| flow_setup_slow / flow_hold_slow | 0 ns | 2.732 / 0.450 ns | 1.08 V, 125 C | routed sequencer | new |
-| flow_setup_fast / flow_hold_fast | 0 ns | 2.906 / 0.189 ns | 1.32 V, -40 C | routed sequencer | new |
+| trim_cycles | 64 cycles | 42 | logic bench | model | CI |
+| logic_bench (errors) | 0 | 0 | logic bench | model | CI |
+| reset_test (unknown outputs) | 0 | 0 | Icarus | model | CI |
+| model_icarus | 15% at tt | 7.10% | tt | model, extracted | CI |
+| model_verilator | 15% at tt | 7.10% | tt | model, extracted | CI |
+| flow_violations | 0 | 0 | slow, fast | routed sequencer | CI |
+| flow_setup_slow / flow_hold_slow | 0 ns | 2.732 / 0.450 ns | 1.08 V, 125 C | routed sequencer | CI |
+| flow_setup_fast / flow_hold_fast | 0 ns | 2.906 / 0.189 ns | 1.32 V, -40 C | routed sequencer | CI |
 
-The rows marked "new" come from `signoff sim signoff/huiret.toml model flow
-logic reset --corner tt` at commit a2beba1, after the CI run; their benches
-are the model bench, the logic and reset benches around the real-number
-model, and the OpenROAD flow of the sequencer (datasheet, section 8).
+The last eight rows come from the model bench, the logic and reset benches
+around the real-number model, and the OpenROAD flow of the sequencer
+(datasheet, section 8).
 
 The planted faults were each built in a copy of their own and caught by
 their rows in the same run: the DICE cell that loses its feedback by 1 upset
 at ss (strike), the DAC weight swap by 16.64 mV in 4 of 20 samples
-(offset_typical), and the tile without ties by 10 areas (lu_b).
+(offset_typical), the tile without ties by 10 areas (lu_b), and the
+sequencer's inverted comparator decision by 48 errors (logic_bench).
 
 The supply window opens after a read of the critical row's second word, so
 both of its reads toggle all eight outputs, as a steady alternation of the
@@ -263,30 +265,33 @@ hand.
 ## 7 CI time
 
 The whole CI was run pinned to two cores (`taskset -c 0,1 bash .ci/run` on
-a clean clone of commit b2c6ea6 beside the project, empty HOME, 2026-12-25,
+a clean clone of commit b112061 beside the project, empty HOME, 2026-12-25,
 with no other simulation on the machine). It ended with exit 0 and printed
-6,829 s (114 minutes) of wall time and 13,280 s of CPU time. That is within
+6,702 s (112 minutes) of wall time and 13,056 s of CPU time. That is within
 the 120 minutes that CI allows but over the 100 minutes aimed at, and
-`signoff/pending` keeps the CPU budget open with its attempts. The steps
-took the times below, read from the run's folders.
+`signoff/pending` keeps the CPU budget open with its attempts. signoff gave
+the macro's row check 6,303 s and its fault check 361 s of wall time, and
+the drawn core's checks under a minute. The benches took the CPU times
+below, read from the run's folders.
 
-| step | wall time | content |
-|---|---|---|
-| build, pytest | about 0.2 min | sequencer, synthesis, generated decks, layout, 263 tests |
-| rw | 86 min | 8 runs of 1,156 s to 1,416 s, two at a time |
-| trim | 17 min | 100 samples, about 20 s each |
-| snm, strike, leak, guard, rules | 5 min | |
-| faults | 6.3 min | the DAC weight fault's 20 trim samples, one at a time |
-| drawn core | 1 min | DRC, LVS, extraction, slice_offset, cell_strike |
+| bench | runs | CPU time | content |
+|---|---|---|---|
+| rw | 8 | 9,699 s (1,125 s to 1,261 s a run) | whole macro, two runs at a time |
+| trim | 100 | 1,936 s (14.5 s to 30.4 s a sample) | 16.6 minutes of wall time |
+| model | 1 | 272 s | block runs, critical read, Icarus and Verilator |
+| leak | 3 | 295 s | |
+| guard | 5 | 187 s | |
+| flow | 1 | 78 s | OpenROAD flow of the sequencer on two threads |
+| snm, strike | 105 | 106 s | |
+| logic, reset | 2 | under 1 s | |
 
-The trim bench now takes about 20 s a sample, against 40 to 60 s before,
-because the search fires once a bit, each bisection starts in a narrow
-bracket, an undecided firing goes on instead of being run again, and its
-store run holds only the ready gates of the timing block (note on the trim
-bench's firings and CPU time, section 5). rw gained the register clock
-gated until ready, one firing a cycle and a 2 ns step limit, about 11% fewer
-time points, but its mismatch samples still take 1,279 s to 1,416 s and the
-nominal corners 1,156 s to 1,269 s against the budget of 900 s (note on where
-the rw bench's time goes, section 6). The largest lever left is the
-extracted slice's 147 devices, 92 of them in the DAC and its code lines,
-which the slice redrawn at its column pitch takes up.
+The faults' 361 s are mostly the DAC weight fault's 20 trim samples, run one
+at a time. The model, logic, reset and flow benches added about 350 CPU s
+to the CI of b2c6ea6 (6,829 s of wall time), and the rw runs were 5% shorter
+in this run on unchanged circuits, so the wall time fell by 127 s.
+rw takes 1,125 s to 1,261 s a run against the budget of 900 s (note on where
+the rw bench's time goes, section 6) and the trim bench about 19 s a sample
+against 15 s (note on the trim bench's firings and CPU time, section 5).
+The largest lever left is the extracted slice's 147 devices, 92 of them in
+the DAC and its code lines, which the slice redrawn at its column pitch
+takes up.

@@ -131,6 +131,10 @@ figure.
 
 ## 5 Curves
 
+The curves below were drawn by `make datasheet-plots` from the run folders
+of the whole CI run of commit b2c6ea6, whose transistor figures are those of
+section 4, and the leakage curve from the runs of `make datasheet-runs`.
+
 The read at ss that toggles dout7, with the clock-to-data time marked, is
 plotted below (rw bench, row 15 column 15).
 
@@ -197,7 +201,8 @@ drop or misdirect the access of that cycle, and a misdirected write
 overwrites another word. A register is reloaded at every enabled edge, so
 an upset matters only if it lands between the clock edge and the end of the
 access. The word line of the critical row falls at most 2.64 ns after the
-edge at ss, 1.68 ns at tt and 1.13 ns at ff (rw bench), so about a quarter
+edge at ss, 1.68 ns at tt and 1.13 ns at ff (rw bench of the CI run of
+b2c6ea6), so about a quarter
 of the upsets of these registers at ss, and a sixth at tt, reach an
 access, and only in cycles that take one. The ready sampler is reloaded on
 every falling edge; an upset that clears it in the half period before a
@@ -217,8 +222,9 @@ integration phase, gives the input-referred white density. It is spread
 over the noise bandwidth of the integration, 1 / (2 t_int), where t_int runs
 from the sense enable at half supply until lp or ln has fallen by a tenth of
 the supply in a firing of the drawn slice from equal inputs (`benches/noise.sp`,
-`signoff sim benches/datasheet.toml noise --corner tt,ss,ff,sf,fs`, extracted
-slice for t_int, schematic devices for the density).
+`signoff sim benches/datasheet.toml noise --corner tt,ss,ff,sf,fs` through
+`make datasheet-runs` at commit a2beba1, extracted slice for t_int,
+schematic devices for the density).
 
 | corner | density, nV/rtHz | gm, mS | t_int, ps | input noise, uV rms |
 |--------|------------------|--------|-----------|---------------------|
@@ -244,9 +250,9 @@ amplifier has its own offset and a binary DAC of the measured step and reach,
 the trim store's write lines are gated by the ready latch, and the real
 sequencer runs inside it. The model bench measures every parameter on its
 own block and simulates the transistors' critical read in the same run
-(`signoff sim signoff/huiret.toml model flow logic reset --corner tt`,
-commit a2beba1, extracted bitcell and sense slice). Its figures at tt are
-listed below.
+(the model bench of the CI run of section 10, extracted bitcell and sense
+slice; `signoff sim signoff/huiret.toml model --corner tt` at commit
+a2beba1 gave the same figures). Its figures at tt are listed below.
 
 | parameter      | value     | block                                                   |
 |----------------|-----------|---------------------------------------------------------|
@@ -277,8 +283,8 @@ sequencer's inverted comparator decision, planted as a fault, gave 48
 errors.
 
 The sequencer goes through the stock OpenROAD flow on sg13g2_stdcell with
-a 10 ns clock and a 5% derate (`flow/run_flow.sh`, the flow bench of the same
-run). Its clock gate is the kit's sg13g2_lgcp_1, whose gating check the
+a 10 ns clock and a 5% derate (`flow/run_flow.sh`, the flow bench of the
+same CI run). Its clock gate is the kit's sg13g2_lgcp_1, whose gating check the
 timing sees. The results are listed below. The violations count routing DRC errors,
 antenna violations and slew, capacitance and fanout violations.
 
@@ -316,8 +322,13 @@ and both sign-off runs. Rows that are not met are listed with their reasons
 in `signoff/pending`, which CI prints. The supply current at tt is one of
 them, and the slice at its column pitch is another.
 
-The whole CI run that made the figures of sections 4 to 6 was pinned to two
-cores (`taskset -c 0,1 bash .ci/run` on a clean clone of commit b2c6ea6,
-2026-12-25). It took 6,829 s of wall time and 13,280 s of CPU time. The
-benches of section 8 were added after it and cost about 340 CPU s more at tt
-(model 280 s, flow 73 s, logic and reset under 1 s).
+The whole CI run that made the figures of sections 4, 6 and 8 was pinned to
+two cores (`taskset -c 0,1 bash .ci/run` on a clean clone of commit b112061,
+2026-12-25) and ended with exit 0. It took 6,702 s of wall time and
+13,056 s of CPU time, within the 120 minutes that CI allows and over the
+100 minutes aimed at. The model bench took 272 CPU s of it, the flow 78 s
+and the logic and reset benches under 1 s. All four planted faults were
+caught: a DICE cell that loses its feedback (1 upset at ss), a swapped DAC
+weight (16.64 mV in 4 of 20 samples at tt), a bitcell tile without substrate
+ties (10 areas against LU.b) and an inverted comparator decision in the
+sequencer (48 logic bench errors).
