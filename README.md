@@ -147,8 +147,8 @@ ss, 1.08 V, -40 C they reach 166.6 mV, over the leak bench's own 10%
 check, and the standby current there is 0.0076 nA a bit (note on the
 sequencer outputs while it sleeps).
 
-The critical read at ss of that CI run, a read that toggles dout7, is
-plotted below (`make datasheet-plots`, which runs `python3 -m
+The critical read at ss of the CI run of b2c6ea6, whose circuits are the
+same, a read that toggles dout7, is plotted below (`make datasheet-plots`, which runs `python3 -m
 huiret.plot_read` on the run's folder).
 
 ![critical read](doc/read_ss.png)
@@ -226,8 +226,8 @@ the core, runs pytest, and runs `signoff run` whole on
 d_cosim, Icarus Verilog, Verilator, Yosys, OpenROAD with its flow scripts
 and KLayout are used as installed.
 
-Three longer records are make targets outside CI, and their results are in
-the notes named below.
+Five longer records are make targets outside CI, and their results are in
+the documents named below.
 
 | command | does | note |
 |---|---|---|
