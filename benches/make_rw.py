@@ -63,8 +63,9 @@ def trim_latch(prefix, amp, bit):
             "c": f"{store}.xstore.c{bit}", "d": f"{store}.xstore.xlatch{bit}.d"}
 
 
-def ready_latch(prefix):
-    timing = f"{prefix}.xtiming"
+def ready_latch(prefix=""):
+    """Nodes a to d of the ready latch; with no prefix the timing block is top level."""
+    timing = f"{prefix}.xtiming" if prefix else "xtiming"
     return {"a": f"{timing}.xguard.ready_a", "b": f"{timing}.xguard.xready.b",
             "c": f"{timing}.xguard.ready_c", "d": f"{timing}.xguard.xready.d"}
 
@@ -80,9 +81,9 @@ def latch_levels(nodes, value):
     return {nodes[node]: ("{vdd}" if (node in "ac") == bool(value) else "0") for node in "abcd"}
 
 
-def ic_lines(levels, per_line=6):
+def ic_lines(levels, per_line=6, card=".ic"):
     items = [f"v({node})={level}" for node, level in levels.items()]
-    return [".ic " + " ".join(items[start:start + per_line]) for start in range(0, len(items), per_line)]
+    return [f"{card} " + " ".join(items[start:start + per_line]) for start in range(0, len(items), per_line)]
 
 
 # ------------------------------------------------------------------------------

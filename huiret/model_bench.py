@@ -96,8 +96,7 @@ TIMING_OUTPUTS = (["ra1", "ra2", "ra3", "ra4", "wle", "pre_n", "sel0_n", "sel1_n
                   + [f"twg{bit}" for bit in range(TRIM_BITS)] + ["half", "ready"] + [f"dr{bit}" for bit in range(BITS)])
 CONTROLLER = [f"tw{bit}" for bit in range(TRIM_BITS)] + [f"td{bit}" for bit in range(BITS)] + ["fire", "done"]
 
-READY_LATCH = {"a": "xtim.xguard.ready_a", "b": "xtim.xguard.xready.b",
-               "c": "xtim.xguard.ready_c", "d": "xtim.xguard.xready.d"}
+DATAPATH = "xdp"
 
 
 class BenchError(RuntimeError):
@@ -298,11 +297,6 @@ def code_levels(vdd, code):
     return {f"t{bit}": vdd * ((code >> bit) & 1) for bit in range(TRIM_BITS)}
 
 
-def ic_text(levels, vdd, card=".ic"):
-    items = [f"v({node})={vdd * level:.4g}" for node, level in levels.items()]
-    return "\n".join(f"{card} " + " ".join(items[start:start + 6]) for start in range(0, len(items), 6))
-
-
 def sense_loads(node, wiring_ff):
     """The sense-enable inputs of the slices that a run does not hold."""
     return [
@@ -326,8 +320,7 @@ def column_cells(bitline, bitline_bar, gates, values):
     lines, levels = [], {}
     for row in range(ROWS):
         lines.append(f"xcell{row} {bitline} {bitline_bar} {gates[row]} s{row}_a s{row}_c vdd vss bitcell")
-        levels.update({f"s{row}_a": values[row], f"xcell{row}.b": 1 - values[row], f"s{row}_c": values[row],
-                       f"xcell{row}.d": 1 - values[row]})
+        levels.update(make_rw.latch_levels(cell_nodes(f"s{row}", f"xcell{row}"), values[row]))
     lines += [f"cwire_bl  {bitline} vss {wire}", f"cwire_blb {bitline_bar} vss {wire}"]
     return lines, levels
 
@@ -367,7 +360,7 @@ def column_deck(vdd):
         "xsense idle idle bl blb vdd vdd vss vss vss vss vss vss vss vss q vdd vss sense_slice",
         "xwrite vss vss vss idle idle bl blb vdd vss write_driver",
         f"cq q vss {DOUT_LOAD}",
-        ic_text(levels, vdd, ".nodeset"),
+        *make_rw.ic_lines(levels, card=".nodeset"),
         "",
         ".control",
         "set wr_singlescale",
@@ -459,7 +452,7 @@ def timing_deck(vdd, sense_wiring_ff):
         lines.append(f"xdrive_{name} {name}_s {name} vdrv 0 drive")
     lines += [
         "",
-        "xtim " + " ".join(TIMING_INPUTS) + "\n+ " + " ".join(TIMING_OUTPUTS) + " vdd 0 timing",
+        "xtiming " + " ".join(TIMING_INPUTS) + "\n+ " + " ".join(TIMING_OUTPUTS) + " vdd 0 timing",
         "xdec ra1 ra2 ra3 ra4 wle " + " ".join(f"row{row}" for row in range(ROWS)) + " vdd 0 row_decoder",
     ]
     for row in range(ROWS):
@@ -468,7 +461,7 @@ def timing_deck(vdd, sense_wiring_ff):
     nodeset = {}
     for column in range(ROWS):
         lines.append(f"xcell{column} vdd vdd wl15 c{column}_a c{column}_c vdd 0 bitcell")
-        nodeset.update(cell_levels_named(column, column % 2))
+        nodeset.update(make_rw.latch_levels(cell_nodes(f"c{column}", f"xcell{column}"), column % 2))
     lines.append(f"cwire_wl15 wl15 0 {wire}")
     for row in range(ROWS - 1):
         lines += [f"xlump_wl{row} vdd wl{row} vdd 0 sg13_lv_nmos {ACCESS} m={lump.group(1)}",
@@ -479,12 +472,12 @@ def timing_deck(vdd, sense_wiring_ff):
         f"cq q 0 {DOUT_LOAD}",
         f"cready ready 0 {DOUT_LOAD}",
     ] + sense_loads("sae", sense_wiring_ff)
-    ready = make_rw.latch_levels(READY_LATCH, 1)
+    ready = make_rw.latch_levels(make_rw.ready_latch(), 1)
     lines += [
         "",
         "* ready latch set, row 15 at a checkerboard",
-        "\n".join(make_rw.ic_lines(ready)),
-        ic_text(nodeset, vdd, ".ic"),
+        *make_rw.ic_lines(ready),
+        *make_rw.ic_lines(nodeset),
         ".save v(clk) v(wl15) v(sae)",
         ".control",
         f"tran 10p {TIMING_READ_NS + PERIOD_NS / 2:.1f}n 0 0.1n",
@@ -497,10 +490,9 @@ def timing_deck(vdd, sense_wiring_ff):
     return bench_head("timing path to word line 15 and the sense enable") + "\n".join(lines) + "\n"
 
 
-def cell_levels_named(column, value):
-    high = {"a": value, "b": 1 - value, "c": value, "d": 1 - value}
-    names = {"a": f"c{column}_a", "b": f"xcell{column}.b", "c": f"c{column}_c", "d": f"xcell{column}.d"}
-    return {names[node]: high[node] for node in "abcd"}
+def cell_nodes(port, instance):
+    """Nodes a to d of a bitcell whose a and c are the nets port_a and port_c."""
+    return {"a": f"{port}_a", "b": f"{instance}.b", "c": f"{port}_c", "d": f"{instance}.d"}
 
 
 def clock_levels(stop):
@@ -597,10 +589,10 @@ def resolve_deck(vdd, code, sense_wiring_ff):
         "xnext  dout dout_next vdd vss drive",
     ] + sense_loads("sae", sense_wiring_ff)
     first_q = 0 if splits[0] > 0 else 1
-    levels.update({"q": first_q, "xsl.qb": 1 - first_q})
+    levels.update({"q": "{vdd}" if first_q else "0", "xsl.qb": "0" if first_q else "{vdd}"})
     stop = len(splits) * FIRING_NS
     lines += [
-        ic_text(levels, vdd, ".ic"),
+        *make_rw.ic_lines(levels),
         ".save v(sae) v(q) v(dout)",
         ".control",
         f"tran 5p {stop:.1f}n 0 20p",
@@ -656,23 +648,6 @@ def measure_resolve(vdd, folder, code, balance_mv, sense_wiring_ff):
 # Critical read on the datapath
 # ------------------------------------------------------------------------------
 
-def trim_latch(bit, amp):
-    column = f"xdp.xarray.xbit{amp}"
-    return {"a": f"{column}.t{bit}", "b": f"{column}.xstore.xlatch{bit}.b",
-            "c": f"{column}.xstore.c{bit}", "d": f"{column}.xstore.xlatch{bit}.d"}
-
-
-def array_cell(bit, side, row):
-    column = f"xdp.xarray.xbit{bit}"
-    return {"a": f"{column}.s{side}_{row}_a", "b": f"{column}.xcell{side}_{row}.b",
-            "c": f"{column}.s{side}_{row}_c", "d": f"{column}.xcell{side}_{row}.d"}
-
-
-def transistor_cells():
-    return [(bit, side, ROW) for bit in range(BITS) for side in (0, 1)] \
-        + [(BITS - 1, 1, row) for row in range(ROWS - 1)]
-
-
 def critical_deck(codes):
     signals = {"en": [], "we": []}
     address = {f"a{bit}": [] for bit in range(5)}
@@ -706,7 +681,7 @@ def critical_deck(codes):
         lines.append(f"xdrive_{name} {name}_s {name} vdrv 0 drive")
     outputs = [f"dout{bit}" for bit in range(BITS)]
     ports = inputs + outputs + [f"q{bit}" for bit in range(BITS)] + CONTROLLER + ["ready", "half", "vdd", "0"]
-    lines += ["", "xdp " + " ".join(ports) + " datapath", "", "* 20 fF and the next stage on every output"]
+    lines += ["", f"{DATAPATH} " + " ".join(ports) + " datapath", "", "* 20 fF and the next stage on every output"]
     for name in outputs + ["ready"]:
         lines += [f"cload_{name} {name} 0 {DOUT_LOAD}", f"xnext_{name} {name} {name}_next vdrv 0 drive"]
 
@@ -716,22 +691,22 @@ def critical_deck(codes):
     start = {}
     for amp, code in enumerate(codes):
         for bit in range(TRIM_BITS):
-            start.update(make_rw.latch_levels(trim_latch(bit, amp), (code >> bit) & 1))
-    start.update(make_rw.latch_levels({key: "xdp.xtiming" + name[4:] for key, name in READY_LATCH.items()}, 0))
+            start.update(make_rw.latch_levels(make_rw.trim_latch(DATAPATH, amp, bit), (code >> bit) & 1))
+    start.update(make_rw.latch_levels(make_rw.ready_latch(DATAPATH), 0))
     first = ACCESSES[0][2] ^ 0xFF
-    for bit, side, row in transistor_cells():
+    for bit, side, row in make_rw.transistor_cells():
         value = (first >> bit) & 1 if (row, side) == (ROW, 1) else 1 - (row + side) % 2
-        start.update(make_rw.latch_levels(array_cell(bit, side, row), value))
+        start.update(make_rw.latch_levels(make_rw.array_cell(DATAPATH, bit, side, row), value))
     for bit in range(BITS):
         value = (DOUT_START >> bit) & 1
         start[f"q{bit}"] = "{vdd}" if value else "0"
-        start[f"xdp.xarray.xbit{bit}.xsense.qb"] = "0" if value else "{vdd}"
+        start[f"{DATAPATH}.xarray.xbit{bit}.xsense.qb"] = "0" if value else "{vdd}"
 
-    latches = [trim_latch(bit, amp) for amp in range(BITS) for bit in range(TRIM_BITS)]
+    latches = [make_rw.trim_latch(DATAPATH, amp, bit) for amp in range(BITS) for bit in range(TRIM_BITS)]
     watched = [latch[node] for latch in latches for node in "abcd"]
-    watched += [array_cell(bit, 1, ROW)[node] for bit in range(BITS) for node in "abcd"]
-    column = f"xdp.xarray.xbit{BITS - 1}"
-    saved = ["clk", "xdp.wl15", "xdp.sae", f"{column}.bl1", f"{column}.blb1"] + outputs
+    watched += [make_rw.array_cell(DATAPATH, bit, 1, ROW)[node] for bit in range(BITS) for node in "abcd"]
+    column = f"{DATAPATH}.xarray.xbit{BITS - 1}"
+    saved = ["clk", f"{DATAPATH}.wl15", f"{DATAPATH}.sae", f"{column}.bl1", f"{column}.blb1"] + outputs
     window = round(ACCESSES[0][0] * 1000 / CRITICAL_STEP_PS)
     lines += ["", *make_rw.ic_lines(start), "",
               "* The direct Newton attempt at the operating point can meet a singular",
@@ -759,7 +734,7 @@ def measure_critical(vdd, folder, codes):
     stuck = rw_post.mid_rail(rw_post.read_points(folder / "critical_nodes.txt"), vdd)
     if stuck:
         raise BenchError("storage nodes mid-rail when the first access opens: " + ", ".join(stuck[:6]))
-    latches = [[trim_latch(bit, amp) for bit in range(TRIM_BITS)] for amp in range(BITS)]
+    latches = [[make_rw.trim_latch(DATAPATH, amp, bit) for bit in range(TRIM_BITS)] for amp in range(BITS)]
     held, unclean = rw_post.stored_codes(rw_post.read_points(folder / "critical_codes.txt"), latches, vdd)
     if unclean or held != list(codes):
         raise BenchError(f"trim latches moved during the critical read: {held} against {list(codes)}")
