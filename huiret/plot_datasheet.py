@@ -28,6 +28,16 @@ def figure(width=6.4, height=3.4):
     return plt.subplots(figsize=(width, height), dpi=100)
 
 
+def finish(fig, axis, out, xlabel, ylabel, title, which="major", where="best", title_size=None):
+    axis.set_xlabel(xlabel)
+    axis.set_ylabel(ylabel)
+    axis.set_title(title, **({"fontsize": title_size} if title_size else {}))
+    axis.grid(alpha=0.3, which=which)
+    axis.legend(fontsize=7, loc=where)
+    fig.tight_layout()
+    fig.savefig(out)
+
+
 # ------------------------------------------------------------------------------
 # Offset before and after trim
 # ------------------------------------------------------------------------------
@@ -65,13 +75,8 @@ def plot_offset(sources, out):
     axis.annotate("limit after trim, 5 mV", (4.4, 5.0), xytext=(0, 3), textcoords="offset points",
                   fontsize=7, ha="right")
     axis.set_xticks(range(len(CORNERS)), CORNERS)
-    axis.set_xlabel("corner, 20 mismatch samples each")
-    axis.set_ylabel("|offset| (mV)")
-    axis.set_title("Sense amplifier offset before and after power-up trim")
-    axis.grid(alpha=0.3)
-    axis.legend(fontsize=7)
-    fig.tight_layout()
-    fig.savefig(out)
+    finish(fig, axis, out, "corner, 20 mismatch samples each", "|offset| (mV)",
+           "Sense amplifier offset before and after power-up trim")
 
 
 # ------------------------------------------------------------------------------
@@ -104,15 +109,9 @@ def plot_butterfly(sources, out):
     axis.plot(forward["v-sweep"], forward["v(x1.b)"], label="b from a and c")
     axis.plot(backward["v(x1_a)"], backward["v-sweep"], label="a from b and d")
     axis.set_aspect("equal")
-    axis.set_xlabel("a (V)")
-    axis.set_ylabel("b (V)")
     upper, lower = lobes["ab"]
-    axis.set_title(f"Hold butterfly, pair a-b, {folder.name}\n"
-                   f"lobes {upper:.0f} and {lower:.0f} mV, worst pair {worst:.0f} mV", fontsize=9)
-    axis.grid(alpha=0.3)
-    axis.legend(fontsize=7)
-    fig.tight_layout()
-    fig.savefig(out)
+    finish(fig, axis, out, "a (V)", "b (V)", f"Hold butterfly, pair a-b, {folder.name}\n"
+           f"lobes {upper:.0f} and {lower:.0f} mV, worst pair {worst:.0f} mV", title_size=9)
 
 
 # ------------------------------------------------------------------------------
@@ -142,13 +141,8 @@ def plot_strike(sources, out):
     for node, start in times.items():
         axis.axvline(start, color="black", linestyle=":", linewidth=0.8)
         axis.annotate(f"10 fC on {node}", (start, 0.5), xytext=(4, 0), textcoords="offset points", fontsize=7)
-    axis.set_xlabel("time (ns)")
-    axis.set_ylabel("V")
-    axis.set_title(f"10 fC strikes on b then a of a cell holding a=1, {pathlib.Path(sources[0]).name}")
-    axis.grid(alpha=0.3)
-    axis.legend(fontsize=7, loc="center right")
-    fig.tight_layout()
-    fig.savefig(out)
+    finish(fig, axis, out, "time (ns)", "V",
+           f"10 fC strikes on b then a of a cell holding a=1, {pathlib.Path(sources[0]).name}", where="center right")
 
 
 # ------------------------------------------------------------------------------
@@ -176,13 +170,8 @@ def plot_leakage(sources, out):
     axis.axhline(2.0, color="black", linestyle="--", linewidth=0.8)
     axis.annotate("limit at 27 C, 2 nA", (-40, 2.0), xytext=(0, 3), textcoords="offset points", fontsize=7)
     axis.set_yscale("log")
-    axis.set_xlabel("temperature (C)")
-    axis.set_ylabel("hold leakage a bit (nA)")
-    axis.set_title("Hold leakage of the macro a bit, sequencer asleep")
-    axis.grid(alpha=0.3, which="both")
-    axis.legend(fontsize=7)
-    fig.tight_layout()
-    fig.savefig(out)
+    finish(fig, axis, out, "temperature (C)", "hold leakage a bit (nA)",
+           "Hold leakage of the macro a bit, sequencer asleep", which="both")
 
 
 # ------------------------------------------------------------------------------
