@@ -9,7 +9,7 @@ RTL     := rtl/trim_ctrl.sv
 export TMPDIR := /tmp
 
 .PHONY: all deps rtl synth model flow flow-picture generated layout layout-rules pictures check sim signoff ci \
-        offset-tail ctl-power crossings trim-coverage datasheet-runs datasheet-plots clean
+        offset-tail offset-macro ctl-power crossings trim-coverage datasheet-runs datasheet-plots clean
 
 all: rtl synth generated layout
 
@@ -129,6 +129,12 @@ offset-tail: all
 	signoff sim signoff/huiret.toml trim -j $(CORES) --corner sf --samples 200 --out build/offset_tail/sf
 	signoff sim signoff/huiret.toml trim -j $(CORES) --corner fs --samples 200 --out build/offset_tail/fs
 
+# The offset that the trim leaves in the macro, with three mismatch samples at
+# the corners where CI runs the macro without mismatch; too long for CI, so
+# its result is recorded in a note.
+offset-macro: all
+	signoff sim signoff/huiret.toml rw -j $(CORES) --corner ss,ff,sf,fs --samples 3 --out build/offset_macro
+
 # The synthesised sequencer run through its trim on its power switch at the
 # slow corner, where the switch drops most; recorded in the leak note.
 ctl-power: all
@@ -167,7 +173,7 @@ datasheet-runs: all
 
 datasheet-plots:
 	$(PYTHON) -m huiret.plot_read $(RUN)/rw/ss doc/read_ss.png
-	$(PYTHON) -m huiret.plot_datasheet offset $(RUN)/values.csv doc/offset_trim.png
+	$(PYTHON) -m huiret.plot_datasheet offset $(wildcard $(RUN)/rw/*) doc/offset_trim.png
 	$(PYTHON) -m huiret.plot_datasheet butterfly $(wildcard $(RUN)/snm/*_sample_*) doc/hold_butterfly.png
 	$(PYTHON) -m huiret.plot_datasheet strike $(RUN)/strike/ss doc/strike.png
 	$(PYTHON) -m huiret.plot_datasheet leakage $(foreach corner,$(subst $(comma), ,$(LEAK_TEMPS)),$(SHEET)/leak/spec/leak/$(corner)) \

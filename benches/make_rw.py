@@ -42,6 +42,23 @@ IDD_WORDS = 2
 # trim's last firing had left at the other value.
 LEAD_IN = (CRITICAL_ROW, 1)
 
+# After the pattern, word 0 is read six more times while a split is held on
+# column 0 of every bit, and a bisection on the bench side moves each split
+# toward the point where that amplifier's read balances. The split is set by
+# sources through about 100 ohm of rsil while the precharge is on and is
+# released with it, so the bitlines float through each read as they do in
+# every read. The first read is at no split and the first move 4 mV, so the
+# search spans 7.75 mV either side and ends within 0.25 mV.
+OFFSET_READS = 6
+OFFSET_FIRST_MV = 4.0
+
+# The bisection's charge pulses: 1 ns long, 1 ns after the falling edge that
+# follows each read, into 1 pF, scaled so that 1 V on the pulse source is 1 uA.
+SEARCH_AFTER_NS = 6.0
+SEARCH_PULSE_NS = 1.0
+SEARCH_FARAD = 1e-12
+SEARCH_AMPERE = 1e-6
+
 # Hostile trim codes at power-up: the mid code's neighbour 01111 in slices 0
 # to 3, and codes of an earlier trim far from the mid code in slices 4 to 7.
 START_CODES = [0b01111] * 4 + [0b10111, 0b01000, 0b11011, 0b00100]
@@ -131,6 +148,47 @@ def schedule():
 # Stimulus
 # ------------------------------------------------------------------------------
 
+def offset_search(prefix, edges, start_ns, stop_ns):
+    """Bench lines that hold a split on column 0 of every bit during the
+    offset reads and move it after each read by half the previous move, down
+    if that amplifier's dout was 1 and up if it was 0."""
+    pulses = [(0.0, 0.0)]
+    for index, edge in enumerate(edges[:-1]):
+        step = OFFSET_FIRST_MV * 1e-3 / 2 ** index
+        amplitude = step * SEARCH_FARAD / ((SEARCH_PULSE_NS + EDGE_NS) * 1e-9) / SEARCH_AMPERE
+        start = edge + SEARCH_AFTER_NS
+        pulses += [(start, 0.0), (start + EDGE_NS, amplitude), (start + EDGE_NS + SEARCH_PULSE_NS, amplitude),
+                   (start + 2 * EDGE_NS + SEARCH_PULSE_NS, 0.0)]
+    lines = [
+        *ruled("Held splits for the offset reads"),
+        "* Each amplifier's split is the charge on its own capacitor. A current",
+        "* pulse after each read, after dout has settled and before the next read,",
+        "* adds or takes half the charge of the pulse before. The sources reach",
+        "* the bitlines only while the search runs and the precharge is on.",
+        "vstep step 0 pwl(" + " ".join(f"{time:.3f}n {level:.6g}" for time, level in pulses) + ")",
+        pwl([(start_ns, 1), (stop_ns, 0)], "search"),
+        "xdrive_search search_s search vdrv 0 drive",
+        ".model hold sw vt={vdd/2} vh={vdd/10} ron=1 roff=1e12",
+    ]
+    for amp in range(BITS):
+        column = f"{prefix}.xarray.xbit{amp}"
+        lines += [
+            "",
+            f"bsplit{amp} 0 split{amp} i = {SEARCH_AMPERE:g}*v(step)*(1 - 2*v(dout{amp})/{{vdd}})",
+            f"csplit{amp} split{amp} 0 {SEARCH_FARAD:g}",
+            f"rsplit{amp} split{amp} 0 1e15",
+            f"bbl{amp}  bl_src{amp}  0 v = {{vdd}} + min(0, v(split{amp}))",
+            f"bblb{amp} blb_src{amp} 0 v = {{vdd}} - max(0, v(split{amp}))",
+            f"xrbl{amp}  bl_src{amp}  bl_r{amp}  0 rsil w=0.5u l=7u",
+            f"xrblb{amp} blb_src{amp} blb_r{amp} 0 rsil w=0.5u l=7u",
+            f"son_bl{amp}  bl_r{amp}  bl_s{amp}  search 0 hold",
+            f"son_blb{amp} blb_r{amp} blb_s{amp} search 0 hold",
+            f"spre_bl{amp}  bl_s{amp}  {column}.bl0  vdd {prefix}.pre_n hold",
+            f"spre_blb{amp} blb_s{amp} {column}.blb0 vdd {prefix}.pre_n hold",
+        ]
+    return lines
+
+
 def pwl(levels, name):
     """levels: list of (time of change in ns, logic value); starts at 0."""
     value = 1 if levels and levels[0][0] == 0.0 and levels[0][1] else 0
@@ -149,7 +207,7 @@ def deck():
     stop = FIRST_ACCESS_NS + PERIOD_NS * len(accesses)
     edges = []
     time = PERIOD_NS
-    while time <= stop:
+    while time <= stop + PERIOD_NS * OFFSET_READS:
         edges.append(time)
         time += PERIOD_NS
 
@@ -159,7 +217,6 @@ def deck():
 
     # en and we stay high from power-up, so every edge before ready is an
     # attempted write of the first word that the macro must ignore
-    first = accesses[0]
     signals = {"en": [(0.0, 1)], "we": [(0.0, 1)]}
     address = {f"a{bit}": [] for bit in range(5)}
     data = {f"d{bit}": [] for bit in range(BITS)}
@@ -179,6 +236,13 @@ def deck():
         else:
             reads.append({"edge_ns": edge, "row": row, "select": select, "value": value,
                           "bits": held_bits(row, select)})
+
+    # offset reads of word 0
+    offset_edges = [stop + PERIOD_NS * index for index in range(OFFSET_READS)]
+    change = stop - PERIOD_NS / 2 - EDGE_NS / 2
+    for bit in range(5):
+        address[f"a{bit}"].append((change, 0))
+    end = offset_edges[-1] + PERIOD_NS
 
     lines = [
         "* huiret read and write bench",
@@ -217,12 +281,15 @@ def deck():
         lines += [f"cload_{name} {name} 0 20f", f"xnext_{name} {name} {name}_next vdrv 0 drive"]
 
     prefix = "xdut.xdatapath"
+    lines += offset_search(prefix, offset_edges, stop - PERIOD_NS / 2 + 1.0, offset_edges[-1] + PERIOD_NS / 2 + 1.0)
     cells = transistor_cells()
     window = FIRST_ACCESS_NS + PERIOD_NS * len(words()) - PERIOD_NS / 2
     nodes = [array_cell(prefix, bit, side, row)[node] for bit, side, row in cells for node in "abcd"]
     nodes += [f"xdut.q{bit}" for bit in range(BITS)]
     saved = ["clk", "rst_n", "ready"] + outputs + [f"{prefix}.wl{row}" for row in range(ROWS)] + [
-        f"{prefix}.sae", f"{prefix}.xarray.xbit{BITS - 1}.bl1", f"{prefix}.xarray.xbit{BITS - 1}.blb1"]
+        f"{prefix}.sae", f"{prefix}.xarray.xbit{BITS - 1}.bl1", f"{prefix}.xarray.xbit{BITS - 1}.blb1",
+        f"{prefix}.pre_n"] + [f"{prefix}.xarray.xbit{bit}.{line}" for bit in range(BITS) for line in ("bl0", "blb0")] \
+        + [f"split{amp}" for amp in range(BITS)]
     codes = [trim_latch(prefix, amp, bit)[node] for amp in range(BITS) for bit in range(TRIM_BITS) for node in "abcd"]
     start = {}
     for amp, code in enumerate(START_CODES):
@@ -250,7 +317,7 @@ def deck():
         "* The step limit would otherwise default to the print step. At 2 ns it",
         "* binds only between the edges, where 1 ns gave the same figures with 1.5%",
         "* more time points.",
-        f"tran {STEP_PS}p {stop + PERIOD_NS:.1f}n 0 2n",
+        f"tran {STEP_PS}p {end:.1f}n 0 2n",
         "",
         "* storage nodes when the first read opens its window, and the trim codes",
         "* at the end, read off a uniform time grid",
@@ -279,6 +346,11 @@ def deck():
             "idd_from_ns": FIRST_ACCESS_NS + PERIOD_NS * (len(words()) + 1),
             "idd_to_ns": FIRST_ACCESS_NS + PERIOD_NS * (len(words()) + 1 + 2 * IDD_WORDS),
             "critical": {"row": CRITICAL_ROW, "select": 1, "bit": BITS - 1},
+            "offset": {"edges_ns": offset_edges, "sample_after_ns": PERIOD_NS / 2,
+                       "release": f"v({prefix}.pre_n)",
+                       "bitlines": [[f"v({prefix}.xarray.xbit{bit}.{line})" for line in ("bl0", "blb0")]
+                                    for bit in range(BITS)],
+                       "meant": [f"v(split{amp})" for amp in range(BITS)]},
             "latches": [[trim_latch(prefix, amp, bit) for bit in range(TRIM_BITS)] for amp in range(BITS)]}
     (HERE / "rw_schedule.json").write_text(json.dumps(meta, indent=1) + "\n")
 

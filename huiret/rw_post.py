@@ -241,6 +241,61 @@ def trim_errors(stored, meant, unclean, bits=5):
 
 
 # ------------------------------------------------------------------------------
+# Offset after the trim
+# ------------------------------------------------------------------------------
+
+def thresholds(decisions, splits):
+    """Split at which each amplifier's read changes, in mV.
+
+    decisions and splits map (read, amp) to dout and to the split held on the
+    bitlines (bl - blb) when that read released them. The threshold lies
+    between the largest split read as 0 and the smallest read as 1; a
+    bisection that never saw both values, or saw them out of order, has none.
+    """
+    found = {}
+    for amp in sorted({amp for _, amp in decisions}):
+        zeros = [splits[key] for key, dout in decisions.items() if key[1] == amp and dout == 0]
+        ones = [splits[key] for key, dout in decisions.items() if key[1] == amp and dout == 1]
+        if not zeros or not ones:
+            raise BenchError(f"amplifier {amp} read {'1' if ones else '0'} at every split, "
+                             "so its offset lies beyond the search")
+        if max(zeros) >= min(ones):
+            raise BenchError(f"amplifier {amp} read 0 at {max(zeros):.3f} mV and 1 at {min(ones):.3f} mV")
+        found[amp] = (max(zeros) + min(ones)) / 2
+    return found
+
+
+def held_splits(waves, offset, vdd):
+    """Each offset read's dout and the split held on its amplifier's
+    bitlines as the read starts, keyed (read, amp).
+
+    The split is taken at the read's clock edge, with the precharge still on,
+    and must be the one the search meant; the precharge must then release
+    the bitlines. dout is taken on the falling edge after the read, where
+    the search takes it, and must sit at a rail.
+    """
+    time = waves["time"]
+    splits, decisions = {}, {}
+    for read, edge_ns in enumerate(offset["edges_ns"]):
+        edge = edge_ns * 1e-9
+        if crossing(time, waves[offset["release"]], vdd / 2, edge, edge + 2e-9) is None:
+            raise BenchError(f"the precharge was not released after the offset read at {edge_ns:.0f} ns")
+        sample = edge + offset["sample_after_ns"] * 1e-9
+        for amp, (bitline, bitline_bar) in enumerate(offset["bitlines"]):
+            split = (value_at(time, waves[bitline], edge) - value_at(time, waves[bitline_bar], edge)) * 1e3
+            meant = value_at(time, waves[offset["meant"][amp]], edge) * 1e3
+            if abs(split - meant) > 0.2 * abs(meant) + 0.05:
+                raise BenchError(f"amplifier {amp} held {split:.3f} mV at offset read {read}, "
+                                 f"where the search meant {meant:.3f} mV")
+            level = value_at(time, waves[f"v(dout{amp})"], sample)
+            if GUARD_LOW * vdd < level < GUARD_HIGH * vdd:
+                raise BenchError(f"dout{amp} between 10% and 90% of VDD after offset read {read}")
+            splits[(read, amp)] = split
+            decisions[(read, amp)] = int(level > vdd / 2)
+    return decisions, splits
+
+
+# ------------------------------------------------------------------------------
 # Bench
 # ------------------------------------------------------------------------------
 
@@ -271,6 +326,18 @@ def main():
     }
     for amp, code in enumerate(stored):
         figures[f"code{amp}"] = code
+
+    # An offset that cannot be found leaves the offset rows without a value,
+    # so they fail, and the other figures of the run still count.
+    try:
+        residual = thresholds(*held_splits(waves, meta["offset"], vdd))
+    except BenchError as error:
+        print(f"rw: no offset figure: {error}", file=sys.stderr)
+    else:
+        figures["offset_mv"] = max(abs(value) for value in residual.values())
+        for amp, value in residual.items():
+            figures[f"offset{amp}_mv"] = value
+
     for name, value in figures.items():
         print(f"{name} = {value:.4g}" if isinstance(value, float) else f"{name} = {value}")
 

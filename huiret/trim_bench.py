@@ -119,7 +119,8 @@ def start_code(seed):
 def search(vdd):
     """The controller's search with the trial code on the code sources.
 
-    Precharge, equalize and the half step are on. For bit 4 to 0 a majority
+    The half step is on and, as the timing block does for each trim firing,
+    the precharge is released. For bit 4 to 0 a majority
     of three firings with q = 1 says the code is too high and the trial bit
     is cleared, then the next bit is set as the next trial. Each decision is
     printed as keep<bit>, and the code as code.
@@ -130,9 +131,8 @@ def search(vdd):
     the clock rate instead, and the tail's memory makes its second and third
     firings differ from the first.
     """
-    lines = ["* trim search", "setplot const", "let dv = 0"] + offset.set_dv(vdd) + [
-        "alter vpre_n dc = 0",
-    ] + offset.set_code(vdd, MID, 1) + ["let code = 0"]
+    lines = ["* trim search", "setplot const", "let dv = 0"] + offset.set_dv(vdd) \
+        + offset.set_code(vdd, MID, 1) + ["let code = 0"]
     for bit in range(BITS - 1, -1, -1):
         lines += [f"* bit {bit}"] + offset.firing(vdd, strict=False) + [f"let votes = {VOTES} * decision"]
         lines += [
@@ -149,7 +149,6 @@ def search(vdd):
     return lines + [
         "print code",
         "alter vhalf dc = 0",
-        f"alter vpre_n dc = {vdd}",
     ]
 
 

@@ -246,13 +246,21 @@ xfin_r   we_b   r3     finish_r_n vdd vss timing_nand2
 xfin_w   we_q   c15    finish_w_n vdd vss timing_nand2
 xfinish  finish_r_n finish_w_n finish vdd vss timing_nand2
 
-* precharge off while busy, ahead of the word line
-xpre1    busy   pre_b         vdd vss timing_inv   wn=0.5u wp=1.2u lp=0.13u
+* Precharge off while busy, ahead of the word line, and for each trim firing.
+* The amplifier's inputs stay on the bitlines while it evaluates, so where it
+* balances depends on the bitlines' network, and the trim must fire on
+* released bitlines as a read does (note on the trim decided away from a
+* read).
+xfire_t  sae_t_n fire_t       vdd vss timing_inv
+xpre1    busy   fire_t pre_b  vdd vss timing_nor2  wn=0.5u wp=2.4u lp=0.13u
 xpre2    pre_b  pre_n         vdd vss timing_inv   wn=1u   wp=6u   lp=0.15u
 
-* column select: column 0 also in trim mode
+* Column select. Column 0 stays selected between accesses and in trim mode,
+* and is released only by an access to column 1 or a write, so the
+* amplifier's inputs rest on the precharged bitlines. Left floating between
+* reads, they were lifted well above VDD by the mux's gate.
 xsel0_a  go_r   a0_b   sel0_a vdd vss timing_nand2
-xsel0_b  ready_s sel0_a sel0_b vdd vss timing_nand2
+xsel0_b  c01    sel0_a sel0_b vdd vss timing_nand2
 xsel0    sel0_b sel0_n        vdd vss timing_inv   wn=1u   wp=2u
 xsel1_a  go_r   a0_q   sel1_a vdd vss timing_nand2
 xsel1_b  sel1_a sel1_b        vdd vss timing_inv
@@ -268,12 +276,16 @@ xwen1    wen1_n wen1          vdd vss timing_inv   wn=0.8u wp=3u
 * Sense enable, from the delay chain in an access and from fire while the
 * ready latch is clear. In trim mode the amplifier evaluates in the clock's
 * low half and resets in its high half, so fire can stay high through the
-* three firings of a bit.
+* three firings of a bit. The trim firing waits two inverters after the
+* precharge has been told to release, so the bitlines are free before the
+* tail draws, as in a read.
 * The chain stage on the xsae_r line sets the sense time (about 0.12 ns a
 * stage at ss).
 xsae_r   we_b   c03    sae_r_n vdd vss timing_nand2 wn=1u   wp=0.6u
 xsae_t   rck_b  fire   rdy_n  sae_t_n vdd vss timing_nand3
-xsae_or  sae_r_n sae_t_n sae_a vdd vss timing_nand2 wn=0.8u wp=1.2u lp=0.13u
+xsae_td1 sae_t_n sae_t1       vdd vss timing_inv
+xsae_td2 sae_t1 sae_t2_n      vdd vss timing_inv
+xsae_or  sae_r_n sae_t2_n sae_a vdd vss timing_nand2 wn=0.8u wp=1.2u lp=0.13u
 xsae1    sae_a  sae_b         vdd vss timing_inv   wn=1.2u wp=1.6u lp=0.15u
 xsae2    sae_b  sae           vdd vss timing_inv   wn=1u   wp=8u
 

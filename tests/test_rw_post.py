@@ -181,3 +181,89 @@ def test_garbled_files_fail(tmp_path):
     table.write_text("time v(clk)\n0 0\n1e-9 oops\n")
     with pytest.raises(rw_post.BenchError):
         rw_post.read_waves(table)
+
+
+# ------------------------------------------------------------------------------
+# Offset after the trim
+# ------------------------------------------------------------------------------
+
+def bisection(threshold_mv, reads=6, first_mv=4.0):
+    """(read, dout, split) of a search on one amplifier whose read changes
+    at threshold_mv, moving as the rw bench's charge pulses do."""
+    split, found = 0.0, []
+    for read in range(reads):
+        dout = int(split > threshold_mv)
+        found.append((read, dout, split))
+        split += first_mv / 2 ** read * (-1 if dout else 1)
+    return found
+
+
+def search(thresholds, scale=1.0):
+    decisions, splits = {}, {}
+    for amp, threshold in enumerate(thresholds):
+        for read, dout, split in bisection(threshold):
+            decisions[(read, amp)] = dout
+            splits[(read, amp)] = scale * split
+    return decisions, splits
+
+
+def test_offset_known_thresholds():
+    found = rw_post.thresholds(*search([1.1, -3.3]))
+    assert found[0] == pytest.approx(1.125, abs=0.13)
+    assert found[1] == pytest.approx(-3.375, abs=0.13)
+
+
+def test_offset_follows_the_held_split():
+    plain = rw_post.thresholds(*search([4.0]))[0]
+    assert rw_post.thresholds(*search([4.0], 0.5))[0] == pytest.approx(plain / 2)
+
+
+def test_offset_worst_magnitude_in_both_orders():
+    for order in ([6.2, -1.0], [-1.0, 6.2], [1.0, -6.2]):
+        found = rw_post.thresholds(*search(order))
+        assert max(abs(value) for value in found.values()) == pytest.approx(6.2, abs=0.13)
+
+
+def test_offset_beyond_the_search_fails():
+    for threshold in (9.0, -9.0):
+        with pytest.raises(rw_post.BenchError, match="beyond the search"):
+            rw_post.thresholds(*search([threshold]))
+
+
+def test_offset_out_of_order_decisions_fail():
+    decisions = {(0, 0): 1, (1, 0): 0}
+    splits = {(0, 0): 0.0, (1, 0): 2.0}
+    with pytest.raises(rw_post.BenchError, match="read 0 at"):
+        rw_post.thresholds(decisions, splits)
+
+
+OFFSET = {"edges_ns": [10.0], "sample_after_ns": 5.0, "release": "v(pre_n)",
+          "bitlines": [["v(bl)", "v(blb)"]], "meant": ["v(split)"]}
+
+
+def offset_waves(held_mv, meant_mv, dout_level, vdd=VDD, release=True):
+    """One offset read at 10 ns with held_mv on the bitlines: the precharge
+    released at 10.5 ns, when the bitlines jump apart by 5 mV as the read
+    starts, and dout at dout_level from 12 ns."""
+    time = np.linspace(0, 20e-9, 2001)
+    return {"time": time,
+            "v(pre_n)": ramp(time, 10.4e-9, 10.6e-9, 0, vdd if release else 0),
+            "v(bl)": np.full_like(time, vdd),
+            "v(blb)": vdd - held_mv * 1e-3 - ramp(time, 10.45e-9, 10.55e-9, 0, 5e-3),
+            "v(split)": np.full_like(time, meant_mv * 1e-3),
+            "v(dout0)": ramp(time, 11.9e-9, 12.1e-9, 0, dout_level)}
+
+
+def test_held_split_read_at_release_and_checked():
+    decisions, splits = rw_post.held_splits(offset_waves(0.9, 1.0, VDD), OFFSET, VDD)
+    assert splits[(0, 0)] == pytest.approx(0.9, abs=1e-3)
+    assert decisions[(0, 0)] == 1
+    assert rw_post.held_splits(offset_waves(-0.9, -1.0, 0.0), OFFSET, VDD)[0][(0, 0)] == 0
+    with pytest.raises(rw_post.BenchError, match="meant"):
+        rw_post.held_splits(offset_waves(0.2, 1.0, VDD), OFFSET, VDD)
+    with pytest.raises(rw_post.BenchError, match="meant"):
+        rw_post.held_splits(offset_waves(-0.9, 1.0, VDD), OFFSET, VDD)
+    with pytest.raises(rw_post.BenchError, match="between 10% and 90%"):
+        rw_post.held_splits(offset_waves(0.9, 1.0, VDD / 2), OFFSET, VDD)
+    with pytest.raises(rw_post.BenchError, match="not released"):
+        rw_post.held_splits(offset_waves(0.9, 1.0, VDD, release=False), OFFSET, VDD)
