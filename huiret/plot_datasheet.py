@@ -3,11 +3,10 @@
 # ==============================================================================
 """python3 -m huiret.plot_datasheet KIND SOURCE... OUT.png
 
-KIND is offset (SOURCE: the run's values.csv), butterfly (an snm run folder),
+KIND is offset (rw run folders), butterfly (an snm run folder),
 strike (a strike run folder) or leakage (leak run folders, one a temperature).
 """
 
-import csv
 import pathlib
 import re
 import sys
@@ -39,44 +38,48 @@ def finish(fig, axis, out, xlabel, ylabel, title, which="major", where="best", t
 
 
 # ------------------------------------------------------------------------------
-# Offset before and after trim
+# Offset after the trim in the macro
 # ------------------------------------------------------------------------------
 
-def offsets(values):
-    """{corner: (before, after)} of the trim rows, each a list by sample."""
-    found = {corner: ({}, {}) for corner in CORNERS}
-    with open(values, newline="") as table:
-        for row in csv.DictReader(table):
-            side = {"offset_untrimmed": 0, "offset": 1}.get(row["row"])
-            match = re.fullmatch(r"(\w+) sample (\d+)", row["where"])
-            if side is None or match is None or match.group(1) not in found:
-                continue
-            found[match.group(1)][side][int(match.group(2))] = float(row["value"])
-    result = {}
-    for corner, (before, after) in found.items():
-        if not before or sorted(before) != sorted(after):
-            raise PlotError(f"{values}: no matching trim samples at {corner}")
-        samples = sorted(before)
-        result[corner] = ([before[n] for n in samples], [after[n] for n in samples])
-    return result
+AMPLIFIER = re.compile(r"^offset(\d+)_mv = (\S+)$", re.M)
+
+
+def amplifier_offsets(folder):
+    """Each amplifier's offset after the trim, in mV, from an rw run's post
+    output, in slice order."""
+    path = pathlib.Path(folder) / "post.log"
+    if not path.is_file():
+        raise PlotError(f"{path}: missing")
+    found = {int(slice_): float(value) for slice_, value in AMPLIFIER.findall(path.read_text())}
+    if sorted(found) != list(range(8)):
+        raise PlotError(f"{path}: offsets of slices {sorted(found)}")
+    return [found[slice_] for slice_ in range(8)]
+
+
+def run_label(folder):
+    """Corner, and the sample where there is one, of an rw run folder."""
+    corner, _, sample = pathlib.Path(folder).name.partition("_sample_")
+    if corner not in CORNERS:
+        raise PlotError(f"{folder}: not a run folder of a corner")
+    return corner, int(sample) if sample else 0
 
 
 def plot_offset(sources, out):
-    found = offsets(sources[0])
+    runs = sorted((CORNERS.index(run_label(folder)[0]), run_label(folder)[1], folder) for folder in sources)
     fig, axis = figure()
-    for index, corner in enumerate(CORNERS):
-        before, after = found[corner]
-        spread = [index + 0.6 * (n / max(len(before) - 1, 1) - 0.5) for n in range(len(before))]
-        axis.scatter(spread, before, s=12, marker="o", facecolors="none", edgecolors="tab:red",
-                     label="before trim" if index == 0 else None)
-        axis.scatter(spread, after, s=12, marker="s", color="tab:blue",
-                     label="after trim" if index == 0 else None)
-    axis.axhline(5.0, color="black", linestyle="--", linewidth=0.8)
-    axis.annotate("limit after trim, 5 mV", (4.4, 5.0), xytext=(0, 3), textcoords="offset points",
+    for kind, label, colour in ((False, "no mismatch", "tab:blue"), (True, "mismatch samples", "tab:orange")):
+        places = [place for place, run in enumerate(runs) if bool(run[1]) == kind]
+        points = [(place, value) for place in places for value in amplifier_offsets(runs[place][2])]
+        if points:
+            axis.scatter(*zip(*points), s=14, marker="s", color=colour, label=label)
+    for limit in (5.0, -5.0):
+        axis.axhline(limit, color="black", linestyle="--", linewidth=0.8)
+    axis.annotate("limit, 5 mV", (len(runs) - 0.5, 5.0), xytext=(0, 3), textcoords="offset points",
                   fontsize=7, ha="right")
-    axis.set_xticks(range(len(CORNERS)), CORNERS)
-    finish(fig, axis, out, "corner, 20 mismatch samples each", "|offset| (mV)",
-           "Sense amplifier offset before and after power-up trim")
+    labels = [CORNERS[corner] + (f" {sample}" if sample else "") for corner, sample, _ in runs]
+    axis.set_xticks(range(len(runs)), labels, fontsize=8)
+    finish(fig, axis, out, "rw run, corner and mismatch sample", "offset (mV)",
+           "Offset of each amplifier after the power-up trim, in the macro")
 
 
 # ------------------------------------------------------------------------------

@@ -7,45 +7,33 @@ import pytest
 from huiret import plot_datasheet
 
 
-def values(tmp_path, rows):
-    path = tmp_path / "values.csv"
-    lines = ["row,where,value,unit,netlist"] + [",".join(row) + ",mV,schematic" for row in rows]
-    path.write_text("\n".join(lines) + "\n")
-    return path
+def run_folder(tmp_path, name, offsets, extra=""):
+    folder = tmp_path / name
+    folder.mkdir()
+    lines = ["errors = 0"] + [f"offset{index}_mv = {value}" for index, value in offsets.items()]
+    (folder / "post.log").write_text("\n".join(lines) + "\n" + extra)
+    return folder
 
 
-def every_corner(before, after):
-    rows = []
-    for corner in plot_datasheet.CORNERS:
-        for sample in (2, 1):
-            rows.append(("offset_untrimmed", f"{corner} sample {sample}", str(before[sample])))
-            rows.append(("offset", f"{corner} sample {sample}", str(after[sample])))
-    return rows
+def test_amplifier_offsets_in_slice_order(tmp_path):
+    offsets = {index: value for index, value in zip((3, 0, 1, 2, 7, 4, 5, 6), (0.5, -1.25, 2, 3, 4, -5, 6, 7))}
+    folder = run_folder(tmp_path, "ff", offsets, "offset_mv = 7\n")
+    assert plot_datasheet.amplifier_offsets(folder) == [-1.25, 2, 3, 0.5, -5, 6, 7, 4]
 
 
-def test_offsets_pair_samples_in_order(tmp_path):
-    found = plot_datasheet.offsets(values(tmp_path, every_corner({1: 12.5, 2: 3.0}, {1: 0.4, 2: 1.1})))
-    assert found["sf"] == ([12.5, 3.0], [0.4, 1.1])
-
-
-def test_offsets_ignore_other_rows(tmp_path):
-    rows = every_corner({1: 2.0, 2: 4.0}, {1: 0.5, 2: 0.25})
-    rows.append(("offset_typical", "tt sample 1", "9.0"))
-    found = plot_datasheet.offsets(values(tmp_path, rows))
-    assert found["tt"] == ([2.0, 4.0], [0.5, 0.25])
-
-
-def test_offsets_missing_corner_fails(tmp_path):
-    rows = [row for row in every_corner({1: 2.0, 2: 4.0}, {1: 0.5, 2: 0.25}) if not row[1].startswith("fs")]
+def test_amplifier_offsets_missing_slice_or_file_fails(tmp_path):
+    folder = run_folder(tmp_path, "tt_sample_2", {index: 1.0 for index in range(7)})
     with pytest.raises(plot_datasheet.PlotError):
-        plot_datasheet.offsets(values(tmp_path, rows))
-
-
-def test_offsets_unpaired_sample_fails(tmp_path):
-    rows = every_corner({1: 2.0, 2: 4.0}, {1: 0.5, 2: 0.25})
-    rows.remove(("offset", "ss sample 2", "0.25"))
+        plot_datasheet.amplifier_offsets(folder)
     with pytest.raises(plot_datasheet.PlotError):
-        plot_datasheet.offsets(values(tmp_path, rows))
+        plot_datasheet.amplifier_offsets(tmp_path / "absent")
+
+
+def test_run_label_corner_and_sample(tmp_path):
+    assert plot_datasheet.run_label(tmp_path / "tt_sample_3") == ("tt", 3)
+    assert plot_datasheet.run_label(tmp_path / "fs") == ("fs", 0)
+    with pytest.raises(plot_datasheet.PlotError):
+        plot_datasheet.run_label(tmp_path / "post")
 
 
 def test_leakage_point_reads_run(tmp_path):
