@@ -113,17 +113,21 @@ and output stage than the data and ready registers.
 
 The outputs in each mode are given in the following table.
 
-===========  =====  ===  ==============  ==============  ===========  ==========
-mode         pre_n  wle  sel0_n          sel1_n          wen0, wen1   sae
-===========  =====  ===  ==============  ==============  ===========  ==========
-trim         0      0    0               1               0            fire
-idle         0      0    1               1               0            0
-read         1      1    0 if a0 = 0     0 if a0 = 1     0            chain
-write        1      1    1               1               wen<a0> = 1  0
-===========  =====  ===  ==============  ==============  ===========  ==========
+===========  ============  ===  ==============  ==============  ===========  ==========
+mode         pre_n         wle  sel0_n          sel1_n          wen0, wen1   sae
+===========  ============  ===  ==============  ==============  ===========  ==========
+trim         1 with fire   0    0               1               0            fire
+idle         0             0    0               1               0            0
+read         1             1    0 if a0 = 0     0 if a0 = 1     0            chain
+write        1             1    1               1               wen<a0> = 1  0
+===========  ============  ===  ==============  ==============  ===========  ==========
 
 Trim mode holds while ready_s is low, which includes reset, and every
-access is ignored. In trim mode sae is fire through two gates and a buffer.
+access is ignored. In trim mode sae is fire through four gates and a
+buffer, and the precharge is released through three gates from the same
+point, so each trim firing sees released bitlines as a read does. Column 0
+is selected except past c01 of a write or of a read of column 1, so the
+amplifier's inputs rest on precharged bitlines.
 
 5.4 Access sequence
 -------------------

@@ -125,7 +125,7 @@ step        code       half  method
 untrimmed   16         off   bisection over +-80 mV to 0.1 mV, after
                              firings at -80 mV and +80 mV that must give
                              q = 0 and q = 1
-search      trial      on    three firings a bit at zero input, precharge on
+search      trial      on    three firings a bit at zero input, precharge off
 final       searched   off   bisection over +-80 mV to 0.1 mV
 end         31 or 0    off   bisection over +-200 mV to 0.5 mV, code 31 for
                              a positive untrimmed offset
