@@ -130,10 +130,10 @@ offset-tail: all
 	signoff sim signoff/huiret.toml trim -j $(CORES) --corner fs --samples 200 --out build/offset_tail/fs
 
 # The offset that the trim leaves in the macro, with three mismatch samples at
-# the corners where CI runs the macro without mismatch; too long for CI, so
-# its result is recorded in a note.
+# ff and fs, where the DAC step is largest; too long for CI, so its result is
+# recorded in a note.
 offset-macro: all
-	signoff sim signoff/huiret.toml rw -j $(CORES) --corner ss,ff,sf,fs --samples 3 --out build/offset_macro
+	signoff sim signoff/huiret.toml rw -j $(CORES) --corner ff,fs --samples 3 --out build/offset_macro
 
 # The synthesised sequencer run through its trim on its power switch at the
 # slow corner, where the switch drops most; recorded in the leak note.

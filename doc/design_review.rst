@@ -20,7 +20,16 @@ on sae, ck, ready_s, busy, the word-line enable or the column selects at tt,
 ss and sf, the first access on the first edge after ready, a reset with the
 clock running that starts no access before the next ready, a 10 fC strike on
 either node of the ready sampler at tt that flips nothing, and every code
-right under 109 single upsets of fire in the sequencer's Icarus bench. The last column names the test or run that covers
+right under 109 single upsets of fire in the sequencer's Icarus bench. Finding
+45 came from a whole-macro run of the offset that the trim leaves, and its
+fix (the precharge released for each trim firing, column 0 selected between
+accesses) went to a reviewer who saw only the specification and a
+description of the change (findings 46 to 48). That reviewer found no read
+error and no trim that balanced more than 2.2 mV of input split away from a
+read, at ss, 1.08 V, -40 C and fs, and no path that releases the precharge
+after ready. The whole CI of the change then failed the model bench, whose
+timing deck's operating point met a singular matrix; that deck now starts
+the timing block's registers at their levels after the trim. The last column names the test or run that covers
 each finding. Since the bitcell and the sense slice are drawn, every bench of
 the macro that names them simulates their extracted netlists. The planted
 faults in both cells patch the layout script as well as the schematic.
@@ -425,3 +434,41 @@ faults in both cells patch the layout script as well as the schematic.
      - Not built yet: comes with the sharp sense enable of the slice at its
        column pitch. rw trims with the macro's own driver and reads every
        bit right, with codes 6 to 20 over the tt samples.
+   * - 45
+     - Trim fired with the precharge on, reads with it off, so reads
+       balanced 5.2 to 5.7 mV off at ff and fs.
+     - serious
+     - Precharge released for each trim firing, column 0 selected between
+       accesses.
+     - Rows offset_macro, offset_macro_tt; ``make offset-macro``.
+   * - 46
+     - Column 0's select now switches around every write and every read of
+       column 1, 170 to 190 fC a write and 290 to 330 fC a read of column 1
+       at tt, about 20 uA more in the rw window (319.1 against 307.0 uA in
+       a short access deck of the reviewer's).
+     - medium (a listed miss moves 6% further)
+     - Hold the amplifier's inputs at VDD with two small PMOS on pre_n in
+       each slice and select column 0 for its reads only, so no select
+       switches for writes.
+     - Not built yet: a change of the drawn slice, which comes with the slice
+       at its column pitch. rw ``idd_ua`` at tt, listed in pending.
+   * - 47
+     - Column 1's mux turns on about 0.12 ns before the sense enable at ss,
+       so a read of column 1 meets 17 to 69 mV at the amplifier's inputs at
+       the sense enable's midpoint (bits 0 and 7), against about 190 mV for
+       column 0. Before the change it met -12 to 235 mV, by what the
+       previous read had left on the floating inputs.
+     - medium (no read error shown)
+     - Select the column from the address register ahead of c01, or sense
+       later, so the inputs follow the selected bitlines first.
+     - Not built yet: comes with the sense timing of the replica word line.
+       rw reads every bit right at five corners and three samples; the
+       offset rows read column 0 only.
+   * - 48
+     - At ss, 1.08 V, -40 C rw stops with a time step too small 5.6 ns into
+       the first offset read, as the sense enable ends its fall, after the
+       pattern read every bit right (2.312 ns access).
+     - medium (no offset figure at that crossing)
+     - Not found: with a start split of 0.13 mV it stops alike, and
+       without the bisection's bitline switches 5.6 ns into the second.
+     - Listed in pending (crossing_rw_ss_cold); not a CI corner.

@@ -71,9 +71,11 @@ write driver.
 
 After rst_n is released, the sequencer (SystemVerilog, `rtl/trim_ctrl.sv`)
 clears every trim latch to the mid code, then searches each of the eight
-DAC codes MSB first. The amplifier inputs are shorted to the precharged
-bitlines during the search, and each trial bit is decided by the majority of
-three firings, one a clock cycle. The sequencer writes each decision into the
+DAC codes MSB first. Column 0's mux holds the amplifier inputs on its
+bitlines, and each trial bit is decided by the majority of three firings,
+one a clock cycle. Each firing releases the precharge and the equalize, as
+a read does, so the trimmed code balances the amplifier where a read
+balances. The sequencer writes each decision into the
 trim store through write lines that the ready latch gates. It sets the ready
 latch on the 42nd rising edge after the reset release (limit 64 cycles), then
 gates its own clock and is switched off by a header PMOS. From then on the
