@@ -49,14 +49,18 @@ tt_best_passives    0       1.231       214.6     903.4     all 16
 Every crossing reads every bit right, with done on the 52nd edge after the
 reset release, and meets the access and supply limits.
 
-Once the rw bench gained its six offset reads and the timing block
-released the precharge for each trim firing, one run at ss_cold stopped
-with a time step too small 5.6 ns into the first offset read. A copy of
-the deck that stops just before it read every bit right there, with a
-2.312 ns access, 276.6 uA and every code 19 (``signoff/pending``, row
-crossing_rw_ss_cold). A design reviewer's run at ff_hot_low with this bench
-read every bit right and found an offset after the trim of 1.41 mV; the
-typical crossings were not rerun with it.
+Once the rw bench gained its six offset reads and the timing block released
+the precharge for each trim firing, one run at ss_cold stopped with a time
+step too small 5.6 ns into the first offset read. A copy of the deck that
+stops just before it read every bit right there, with a 2.312 ns access,
+276.6 uA and every code 19 (``signoff/pending``, row crossing_rw_ss_cold).
+The timing block before that change stops with this bench as well, 5.6 ns
+into the second offset read. With ngspice's default truncation tolerance in
+place of the configuration's xtrtol=7 the whole deck runs through at
+ss_cold, with no error, a 2.236 ns access, every code 19 and an offset
+after the trim of 0.81 mV. A design reviewer's run at ff_hot_low with this
+bench read every bit right and found an offset after the trim of 1.41 mV;
+the typical crossings were not rerun with it.
 
 3 Blocks
 ========

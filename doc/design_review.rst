@@ -435,7 +435,7 @@ faults in both cells patch the layout script as well as the schematic.
        column pitch. rw trims with the macro's own driver and reads every
        bit right, with codes 6 to 20 over the tt samples.
    * - 45
-     - Trim fired with the precharge on, reads with it off, so reads
+     - Trim fired with precharge on, reads with it off, so reads
        balanced 5.2 to 5.7 mV off at ff and fs.
      - serious
      - Precharge released for each trim firing, column 0 selected between
@@ -469,6 +469,8 @@ faults in both cells patch the layout script as well as the schematic.
        the first offset read, as the sense enable ends its fall, after the
        pattern read every bit right (2.312 ns access).
      - medium (no offset figure at that crossing)
-     - Not found: with a start split of 0.13 mV it stops alike, and
-       without the bisection's bitline switches 5.6 ns into the second.
+     - None in the circuit: it stops alike with a 0.13 mV start split, and
+       5.6 ns into the second read without the bisection's switches or with
+       the timing block before the change, and runs through (0.81 mV) with
+       the solver's default xtrtol in place of 7.
      - Listed in pending (crossing_rw_ss_cold); not a CI corner.

@@ -107,29 +107,31 @@ matrix in the direct Newton attempt and in both gmin steppings.
 The figures of the run below come from
 ``signoff sim signoff/huiret.toml model --corner tt --out build/runs/model_tt``
 at commit 7c314ce, with the bitcell and the sense slice extracted and every
-other block from its schematic.
+other block from its schematic. The timing block changed after it (note on
+the trim decided away from a read), and the model bench of the whole CI run
+of commit 0bbc12b gave the figures of the last column.
 
-======================  ========  ==========================================
-figure                  value     note
-======================  ========  ==========================================
-i_cell_ua               106.17    blb; bl gives the same current
-c_bl_ff                 86.40     blb; bl 80.41 fF
-t_wl_ns                 0.6153
-t_sae_ns                0.8691
-t_0_ns                  0.3322    decision 1; decision 0 0.2563
-tau_ns                  0.0539    decision 1; decision 0 0.0414
-resolve_residual_ns     0.0138    worst residual of the fit
-t_out_ns                0.1631    decision 1; decision 0 0.1785
-dac_step_mv             2.30
-dac_reach_mv            30.31
-offset_mv               1.00      offset(15) -0.15 mV, offset(16) 2.15 mV
-trim_code               15        all eight slices
-transistor_access_ns    1.5065
-icarus_access_ns        1.3996
-verilator_access_ns     1.3996
-icarus_error_pct        7.10      limit 15
-verilator_error_pct     7.10      limit 15
-======================  ========  ==========================================
+======================  ========  ========  =====================================
+figure                  7c314ce   0bbc12b   note
+======================  ========  ========  =====================================
+i_cell_ua               106.17    106.17    blb; bl gives the same current
+c_bl_ff                 86.40     86.40     blb; bl 80.41 fF
+t_wl_ns                 0.6153    0.6220
+t_sae_ns                0.8691    0.8842
+t_0_ns                  0.3322    0.3322    decision 1; decision 0 0.2563
+tau_ns                  0.0539    0.0539    decision 1; decision 0 0.0414
+resolve_residual_ns     0.0138    0.0138    worst residual of the fit
+t_out_ns                0.1631    0.1631    decision 1; decision 0 0.1785
+dac_step_mv             2.30      2.30
+dac_reach_mv            30.31     30.31
+offset_mv               1.00      1.00      offset(15) -0.15 mV, offset(16) 2.15 mV
+trim_code               15        15        all eight slices
+transistor_access_ns    1.5065    1.4810
+icarus_access_ns        1.3996    1.4129
+verilator_access_ns     1.3996    1.4129
+icarus_error_pct        7.10      4.60      limit 15
+verilator_error_pct     7.10      4.60      limit 15
+======================  ========  ========  =====================================
 
 The run used 280 s of CPU on one core (278 s user and 3 s system, from
 ``/usr/bin/time`` around the command above), within the 6 minutes allowed.
@@ -148,6 +150,12 @@ model in Icarus and Verilator      11
 
 5 Error
 =======
+
+The analysis below is of the run at 7c314ce. In the CI run of 0bbc12b the
+model is 0.068 ns early (1.413 ns against 1.481 ns): with the timing
+block's change, T_WL_NS and T_SAE_NS moved 7 ps and 15 ps later and the
+transistors' critical read 25 ps earlier. How that difference splits over
+the parts below was not measured again.
 
 The model is 0.107 ns early. The critical read measured the word line at
 0.614 ns and the sense enable at 0.870 ns after the clock, so the timing

@@ -56,9 +56,10 @@ released only past c01 of a write or of a read of column 1, so the inputs
 rest on the precharged bitlines and never float between reads. The sense
 slice, its drawing and the sequencer are unchanged.
 
-The figures of the rw bench after the fix are given below, from
-``signoff sim signoff/huiret.toml rw`` (extracted slice and bitcell, no
-mismatch at the five corners, three samples at tt). The offset is that of
+The figures of the rw bench after the fix are given below, from the rw
+runs of the whole CI of commit 0bbc12b (``signoff run
+signoff/huiret.toml``, extracted slice and bitcell, no mismatch at the five
+corners, three samples at tt). The offset is that of
 the worst of the eight amplifiers. Every run read every bit right, and every
 trim latch held the code that the sequencer meant.
 
@@ -70,7 +71,7 @@ ss                2.12 mV    2.388       282.4            all 17
 ff                3.65 mV    1.008       364.4            17 and 18
 sf                1.48 mV    1.881       285.1            all 18
 fs                0.77 mV    1.372       371.3            all 18
-tt, samples 1-3   1.89 mV    1.506 to    320.8 to 321.5   13 to 23
+tt, samples 1-3   1.89 mV    1.506 to    320.8 to 321.7   13 to 23
                   to 2.56    1.528
 ================  =========  ==========  ===============  ==============
 
@@ -89,7 +90,12 @@ neighbouring column's discharge.
 
 At ss, 1.08 V, -40 C, a crossing outside CI, the bench stops with a
 time step too small 5.6 ns into the first offset read, after the pattern
-has read every bit right; ``signoff/pending`` lists it.
+has read every bit right. The timing block before the fix stops with this
+bench as well, 5.6 ns into the second offset read, so the fix did not
+bring it in. With ngspice's default truncation tolerance in place of the
+configuration's xtrtol=7 the whole deck runs through there, with no error
+and an offset after the trim of 0.81 mV, so the stop is the solver's at
+that setting; ``signoff/pending`` lists it.
 
 The timing block's change also made the operating point of the model
 bench's timing deck meet a singular matrix, and that deck now starts the

@@ -54,28 +54,28 @@ project's own rows as they stand. The bitcell and the sense slice are
 simulated from their extracted netlists wherever the macro uses them, and
 every other block from its schematic. The figures come from the whole CI
 run pinned to two cores (`taskset -c 0,1 bash .ci/run` on a clean clone of
-commit b112061 beside the project, empty HOME, 2026-12-25), which ended with
-exit 0. Its macro check was SIGNOFF OPEN with 22 of 23 rows met, the one
+commit 0bbc12b beside the project, empty HOME, 2026-12-26), which ended with
+exit 0. Its macro check was SIGNOFF OPEN with 24 of 25 rows met, the one
 failed row being listed in `signoff/pending`, its fault check caught all
-four planted faults, and the drawn core's check was SIGNOFF PASS. The
-transistor figures are the same as in the CI run of b2c6ea6 before the
-model, logic, reset and flow benches were added.
+four planted faults, and the drawn core's check was SIGNOFF PASS.
 
 | row | limit | figure | corners | source | run |
 |---|---|---|---|---|---|
 | function_tt (errors) | 0 bits | 0 in every sample | tt, 3 samples | extracted | CI |
 | function (errors) | 0 bits | 0 at every corner | tt ss ff sf fs | extracted | CI |
-| access | 4.0 ns at ss | 2.461 ns (stretch 2.5 ns met) | ss | extracted | CI |
-| supply_current | 300 uA at tt | 302.8 uA, missed and listed | tt | extracted | CI |
-| offset (after trim) | 5 mV | 1.70 mV worst (ff sample 9) | 5 corners x 20 samples | extracted | CI |
+| access | 4.0 ns at ss | 2.388 ns (stretch 2.5 ns met) | ss | extracted | CI |
+| supply_current | 300 uA at tt | 321.8 uA, missed and listed | tt | extracted | CI |
+| offset (after trim, trim bench) | 5 mV | 1.70 mV worst (ff sample 9) | 5 corners x 20 samples | extracted | CI |
 | trim_range | 0 mV | 9.75 mV least (sf sample 17) | 5 corners x 20 samples | extracted | CI |
 | offset_untrimmed (reported) | none | 17.5 mV worst | 5 corners x 20 samples | extracted | CI |
 | hold_snm | 200 mV | 419.2 mV worst (ss sample 19) | 5 corners x 20 samples | extracted bitcell | CI |
 | read_snm_stretch | 100 mV | 128.6 mV worst (fs sample 14) | 5 corners x 20 samples | extracted bitcell | CI |
 | strike (flips) | 0 | 0 at every corner | 5 corners | extracted bitcell | CI |
-| leakage | 2 nA a bit at ff 27 C | 1.352 nA | ff, 27 C | extracted bitcell | CI |
-| leakage_hot (reported) | none | 1.09 nA at ss, 11.71 nA at fs | ss, fs | extracted bitcell | CI |
+| leakage | 2 nA a bit at ff 27 C | 1.366 nA | ff, 27 C | extracted bitcell | CI |
+| leakage_hot (reported) | none | 1.10 nA at ss, 11.72 nA at fs | ss, fs | extracted bitcell | CI |
 | offset_typical (own) | 5 mV | 1.5 mV worst (sample 9) | tt, 20 samples | extracted | CI |
+| offset_macro (own, after trim in the macro) | 5 mV | 3.65 mV worst (ff, slice 7) | tt ss ff sf fs | extracted | CI |
+| offset_macro_tt (own) | 5 mV | 2.56 mV worst (sample 3) | tt, 3 samples | extracted | CI |
 | guard (own) | 0 events | 0 at every corner | tt ss ff sf fs | extracted slice | CI |
 | lu_b (own) | 0 areas | 0 | no corner | drawn GDS | CI |
 | wide_spacing (own) | 0 gaps | 0 | no corner | drawn GDS | CI |
@@ -84,8 +84,8 @@ model, logic, reset and flow benches were added.
 | trim_cycles | 64 cycles | 42 | logic bench | model | CI |
 | logic_bench (errors) | 0 | 0 | logic bench | model | CI |
 | reset_test (unknown outputs) | 0 | 0 | Icarus | model | CI |
-| model_icarus | 15% at tt | 7.10% | tt | model, extracted | CI |
-| model_verilator | 15% at tt | 7.10% | tt | model, extracted | CI |
+| model_icarus | 15% at tt | 4.60% | tt | model, extracted | CI |
+| model_verilator | 15% at tt | 4.60% | tt | model, extracted | CI |
 | flow_violations | 0 | 0 | slow, fast | routed sequencer | CI |
 | flow_setup_slow / flow_hold_slow | 0 ns | 2.732 / 0.450 ns | 1.08 V, 125 C | routed sequencer | CI |
 | flow_setup_fast / flow_hold_fast | 0 ns | 2.906 / 0.189 ns | 1.32 V, -40 C | routed sequencer | CI |
@@ -102,28 +102,41 @@ sequencer's inverted comparator decision by 48 errors (logic_bench).
 
 The supply window opens after a read of the critical row's second word, so
 both of its reads toggle all eight outputs, as a steady alternation of the
-checkerboard does. The row is missed by 2.8 uA and is listed as open (note on
-the supply current window, section 4). It was 302.1 uA before the register
-clock gate and the firing every cycle (note on where the rw bench's time
-goes, section 6).
+checkerboard does. The row is missed by 21.8 uA and is listed as open (note on
+the supply current window, section 4). It was 302.8 uA before column 0 was
+kept selected between accesses, whose select now switches around every
+write and every read of column 1 (note on the trim decided away from a
+read, section 3).
 
 The rw figures at each corner are listed below (CI run). Every run read
 every bit right, and every trim latch held the code that the sequencer
-meant, with done on the 42nd edge after the reset release. The samples are
-other mismatch draws than those of earlier runs, because the timing block
-ahead of the array gained eight devices.
+meant, with done on the 42nd edge after the reset release. The offset is
+that of the worst of the eight amplifiers after the sequencer's own trim.
 
-| corner | access_ns | idd_ua | split_mv | codes |
-|---|---|---|---|---|
-| tt | 1.549 | 302.8 | 179.4 | all 15 |
-| ss | 2.461 | 267.7 | 133.3 | all 15 |
-| ff | 1.028 | 342.6 | 238.4 | all 16 |
-| sf | 1.926 | 268.9 | 108.0 | all 15 |
-| fs | 1.397 | 350.8 | 262.9 | all 15 |
-| tt, samples 1 to 3 | 1.542 to 1.557 | 301.7 to 302.5 | 180.2 to 190.6 | 6 to 20 |
+| corner | access_ns | idd_ua | split_mv | offset_mv | codes |
+|---|---|---|---|---|---|
+| tt | 1.512 | 321.8 | 220.9 | 0.78 | all 18 |
+| ss | 2.388 | 282.4 | 173.3 | 2.12 | all 17 |
+| ff | 1.008 | 364.4 | 255.1 | 3.65 | 18, slice 7 17 |
+| sf | 1.881 | 285.1 | 169.4 | 1.48 | all 18 |
+| fs | 1.372 | 371.3 | 276.2 | 0.77 | all 18 |
+| tt, samples 1 to 3 | 1.506 to 1.528 | 320.8 to 321.7 | 195.6 to 231.9 | 1.89 to 2.56 | 13 to 23 |
 
-The offset rows come from the trim bench. Its search is the sequencer's
-algorithm, a successive approximation MSB first, written in the bench's
+The offset_macro rows take the offset that the sequencer's trim leaves in
+the macro. After the rw pattern, word 0 is read six times with a split held
+on column 0's bitlines while the precharge is on and released with it, so
+the bitlines float through each read as in any read, and a bisection finds
+where each amplifier's read balances to 0.25 mV. The trim fires on released
+bitlines as a read does; when it fired with the precharge on, the reads
+balanced 5.2 mV to 5.7 mV off at ff and fs (note on the trim decided away
+from a read). The whole-macro run has room for mismatch at tt alone in CI;
+`make offset-macro` took three samples at ff and at fs, 1.22 mV to 2.54 mV
+and 0.99 mV to 1.64 mV.
+
+The specification's offset row comes from the trim bench, which trims one
+slice alone with its bitlines on sources and, as the macro's trim does,
+releases the precharge for each firing of its search. Its search is the
+sequencer's algorithm, a successive approximation MSB first, written in the bench's
 ngspice control script. Each firing starts from its own operating point and
 repeats itself exactly, so the bench fires once a trial bit and counts that
 firing for each of the sequencer's three votes. Each of its row writes goes
@@ -147,8 +160,8 @@ ss, 1.08 V, -40 C they reach 166.6 mV, over the leak bench's own 10%
 check, and the standby current there is 0.0076 nA a bit (note on the
 sequencer outputs while it sleeps).
 
-The critical read at ss of the CI run of b2c6ea6, whose circuits are the
-same, a read that toggles dout7, is plotted below (`make datasheet-plots`, which runs `python3 -m
+The critical read at ss of the CI run above, a read that toggles dout7, is
+plotted below (`make datasheet-plots`, which runs `python3 -m
 huiret.plot_read` on the run's folder).
 
 ![critical read](doc/read_ss.png)
@@ -226,12 +239,13 @@ the core, runs pytest, and runs `signoff run` whole on
 d_cosim, Icarus Verilog, Verilator, Yosys, OpenROAD with its flow scripts
 and KLayout are used as installed.
 
-Five longer records are make targets outside CI, and their results are in
+Six longer records are make targets outside CI, and their results are in
 the documents named below.
 
 | command | does | note |
 |---|---|---|
 | `make offset-tail` | trim bench with 200 samples at sf and at fs | offset tail |
+| `make offset-macro` | rw with three mismatch samples at ff and at fs | trim decided away from a read |
 | `make ctl-power` | the synthesised sequencer through its trim on its power switch at ss | standby current of the controller |
 | `make crossings` | each block's shortest bench at the corners that cross the ranges | `doc/crossings.rst` |
 | `make trim-coverage` | trim of 10,000 amplifiers a corner on the model | trim coverage of the model |
@@ -265,33 +279,36 @@ hand.
 ## 7 CI time
 
 The whole CI was run pinned to two cores (`taskset -c 0,1 bash .ci/run` on
-a clean clone of commit b112061 beside the project, empty HOME, 2026-12-25,
-with no other simulation on the machine). It ended with exit 0 and printed
-6,702 s (112 minutes) of wall time and 13,056 s of CPU time. That is within
-the 120 minutes that CI allows but over the 100 minutes aimed at, and
-`signoff/pending` keeps the CPU budget open with its attempts. signoff gave
-the macro's row check 6,303 s and its fault check 361 s of wall time, and
-the drawn core's checks under a minute. The benches took the CPU times
-below, read from the run's folders.
+a clean clone of commit 0bbc12b beside the project, empty HOME, 2026-12-26).
+It ended with exit 0 and printed 7,490 s (125 minutes) of wall time and
+14,577 s of CPU time. That is over the 120 minutes that CI allows on a
+machine of two cores and over the 100 minutes aimed at, and
+`signoff/pending` keeps the CPU budget open with its attempts. One or two
+single-thread simulations of the project's ran on other cores of the
+machine for about 70 of its minutes. signoff gave the macro's row check
+7,018 s and its fault check 422 s of wall time, and the drawn core's checks
+under a minute. The benches took the CPU times below, read from the run's
+folders.
 
 | bench | runs | CPU time | content |
 |---|---|---|---|
-| rw | 8 | 9,699 s (1,125 s to 1,261 s a run) | whole macro, two runs at a time |
-| trim | 100 | 1,936 s (14.5 s to 30.4 s a sample) | 16.6 minutes of wall time |
-| model | 1 | 272 s | block runs, critical read, Icarus and Verilator |
-| leak | 3 | 295 s | |
-| guard | 5 | 187 s | |
-| flow | 1 | 78 s | OpenROAD flow of the sequencer on two threads |
-| snm, strike | 105 | 106 s | |
+| rw | 8 | 10,925 s (1,285 s to 1,497 s a run) | whole macro, two runs at a time |
+| trim | 100 | 2,056 s (15.9 s to 34.5 s a sample) | |
+| leak | 3 | 329 s | |
+| model | 1 | 300 s | block runs, critical read, Icarus and Verilator |
+| guard | 5 | 203 s | |
+| flow | 1 | 82 s | OpenROAD flow of the sequencer on two threads |
+| snm, strike | 105 | 118 s | |
 | logic, reset | 2 | under 1 s | |
 
-The faults' 361 s are mostly the DAC weight fault's 20 trim samples, run one
-at a time. The model, logic, reset and flow benches added about 350 CPU s
-to the CI of b2c6ea6 (6,829 s of wall time), and the rw runs were 5% shorter
-in this run on unchanged circuits, so the wall time fell by 127 s.
-rw takes 1,125 s to 1,261 s a run against the budget of 900 s (note on where
-the rw bench's time goes, section 6) and the trim bench about 19 s a sample
-against 15 s (note on the trim bench's firings and CPU time, section 5).
-The largest lever left is the extracted slice's 147 devices, 92 of them in
-the DAC and its code lines, which the slice redrawn at its column pitch
-takes up.
+The faults' 422 s are mostly the DAC weight fault's 20 trim samples, run one
+at a time. The CI of b112061 took 6,702 s on a quiet machine, with rw at
+1,125 s to 1,261 s a run. The six offset reads that rw gained add about
+90 s to a run (1,478 s against 1,388 s at tt for the deck without them,
+both run beside this CI); how the rest of the rise splits between the
+column select that now switches around accesses and the machine's load was
+not measured. rw stays over its budget of 900 s a run (note on where the rw
+bench's time goes, section 6) and the trim bench over its 15 s a sample
+(note on the trim bench's firings and CPU time, section 5). The largest
+lever left is the extracted slice's 147 devices, 92 of them in the DAC and
+its code lines, which the slice redrawn at its column pitch takes up.

@@ -97,32 +97,42 @@ The rows of the specification are given first.
 | row                          | limit                 | figure                          | corners                | source            |
 |------------------------------|-----------------------|---------------------------------|------------------------|-------------------|
 | checkerboard and inverse     | 0 bit errors          | 0                               | 5 corners, 3 samples   | extracted         |
-| read access, clock to data   | 4.0 ns at ss          | 2.461 ns (stretch 2.5 ns met)   | ss                     | extracted         |
-| supply current, 100 MHz      | 300 uA at tt          | 302.8 uA, missed                | tt                     | extracted         |
-| offset after trim            | 5 mV                  | 1.70 mV worst (ff sample 9)     | 5 x 20 samples         | extracted         |
+| read access, clock to data   | 4.0 ns at ss          | 2.388 ns (stretch 2.5 ns met)   | ss                     | extracted         |
+| supply current, 100 MHz      | 300 uA at tt          | 321.8 uA, missed                | tt                     | extracted         |
+| offset after trim, in macro  | 5 mV                  | 3.65 mV worst (ff, slice 7)     | 5 corners, 3 at tt     | extracted         |
+| offset after trim, slice     | 5 mV                  | 1.70 mV worst (ff sample 9)     | 5 x 20 samples         | extracted         |
 | offset before trim, reported | none                  | 17.5 mV worst                   | 5 x 20 samples         | extracted         |
 | trim range margin            | 0 mV                  | 9.75 mV least (sf sample 17)    | 5 x 20 samples         | extracted         |
 | hold SNM                     | 200 mV                | 419.2 mV worst (ss sample 19)   | 5 x 20 samples         | extracted bitcell |
 | read SNM, stretch            | 100 mV                | 128.6 mV worst (fs sample 14)   | 5 x 20 samples         | extracted bitcell |
 | 10 fC strike on b then a     | 0 upsets              | 0                               | 5 corners              | extracted bitcell |
-| hold leakage a bit           | 2 nA at ff, 27 C      | 1.352 nA                        | ff, 1.32 V, 27 C       | extracted         |
-| hold leakage a bit, 125 C    | none                  | 1.09 nA (ss), 11.71 nA (fs)     | ss, fs                 | extracted         |
+| hold leakage a bit           | 2 nA at ff, 27 C      | 1.366 nA                        | ff, 1.32 V, 27 C       | extracted         |
+| hold leakage a bit, 125 C    | none                  | 1.10 nA (ss), 11.72 nA (fs)     | ss, fs                 | extracted         |
 | trim cycles                  | 64                    | 42                              | logic bench            | model             |
-| model against transistors    | 15% at tt             | 7.10% (Icarus and Verilator)    | tt                     | model, extracted  |
+| model against transistors    | 15% at tt             | 4.60% (Icarus and Verilator)    | tt                     | model, extracted  |
+
+The offset after trim in the macro is that of each of the eight
+amplifiers after the sequencer's own power-up trim, where its read of word
+0 balances: the split on column 0's bitlines is set while the precharge is
+on and floats through the read as in any read, and a bisection finds it to
+0.25 mV. The slice figure is that of the trim bench, one slice trimmed and
+measured alone with its bitlines on sources. Three mismatch samples at ff
+and at fs (`make offset-macro`, outside CI) gave 1.22 mV to 2.54 mV and
+0.99 mV to 1.64 mV.
 
 The whole-macro figures at each corner are listed below. Every run read
 every bit right and every trim latch held the code that the sequencer meant.
 The split is the smallest bitline split of the critical column at the sense
-enable.
+enable, and the offset the worst of the eight amplifiers.
 
-| corner             | access, ns     | supply, uA     | split, mV      | codes   |
-|--------------------|----------------|----------------|----------------|---------|
-| tt                 | 1.549          | 302.8          | 179.4          | all 15  |
-| ss                 | 2.461          | 267.7          | 133.3          | all 15  |
-| ff                 | 1.028          | 342.6          | 238.4          | all 16  |
-| sf                 | 1.926          | 268.9          | 108.0          | all 15  |
-| fs                 | 1.397          | 350.8          | 262.9          | all 15  |
-| tt, samples 1 to 3 | 1.542 to 1.557 | 301.7 to 302.5 | 180.2 to 190.6 | 6 to 20 |
+| corner             | access, ns     | supply, uA     | split, mV      | offset, mV   | codes          |
+|--------------------|----------------|----------------|----------------|--------------|----------------|
+| tt                 | 1.512          | 321.8          | 220.9          | 0.78         | all 18         |
+| ss                 | 2.388          | 282.4          | 173.3          | 2.12         | all 17         |
+| ff                 | 1.008          | 364.4          | 255.1          | 3.65         | 18, slice 7 17 |
+| sf                 | 1.881          | 285.1          | 169.4          | 1.48         | all 18         |
+| fs                 | 1.372          | 371.3          | 276.2          | 0.77         | all 18         |
+| tt, samples 1 to 3 | 1.506 to 1.528 | 320.8 to 321.7 | 195.6 to 231.9 | 1.89 to 2.56 | 13 to 23       |
 
 The supply figure is that of the transistors alone, because the sequencer
 runs in Icarus in the whole-macro bench. The sequencer draws 409.9 uW at
@@ -134,18 +144,21 @@ figure.
 ## 5 Curves
 
 The curves below were drawn by `make datasheet-plots` from the run folders
-of the whole CI run of commit b2c6ea6, whose transistor figures are those of
-section 4, and the leakage curve from the runs of `make datasheet-runs`.
+of whole CI runs: the read at ss and the offset from the run of section 10,
+the butterfly and the strike from the run of commit b2c6ea6, whose bitcell
+figures are those of section 4, and the leakage curve from the runs of
+`make datasheet-runs`.
 
 The read at ss that toggles dout7, with the clock-to-data time marked, is
 plotted below (rw bench, row 15 column 15).
 
 ![read at ss](read_ss.png)
 
-The offset of every amplifier sample before and after the power-up trim is
-plotted below (trim bench, 20 samples a corner).
+The offset of each of the eight amplifiers after the sequencer's power-up
+trim in the macro is plotted below (rw bench, rows offset_macro and
+offset_macro_tt: five corners without mismatch and three samples at tt).
 
-![offset before and after trim](offset_trim.png)
+![offset after trim in the macro](offset_trim.png)
 
 The hold butterfly of the node pair a-b in the sample with the worst hold
 margin is plotted below (snm bench). Each curve is one whole inverter half,
@@ -253,23 +266,22 @@ the trim store's write lines are gated by the ready latch, and the real
 sequencer runs inside it. The model bench measures every parameter on its
 own block and simulates the transistors' critical read in the same run
 (the model bench of the CI run of section 10, extracted bitcell and sense
-slice; `signoff sim signoff/huiret.toml model --corner tt` at commit
-a2beba1 gave the same figures). Its figures at tt are listed below.
+slice). Its figures at tt are listed below.
 
 | parameter      | value     | block                                                   |
 |----------------|-----------|---------------------------------------------------------|
 | I_cell         | 106.2 uA  | column 15 with its 16 cells, read current over 200 mV   |
 | C_bl           | 86.4 fF   | the same column, AC at the slower bitline (blb)         |
-| t_wl           | 0.615 ns  | timing block, decoder, drivers, row 15's cells          |
-| t_sae          | 0.869 ns  | the same run, sense enable at the far slice             |
+| t_wl           | 0.622 ns  | timing block, decoder, drivers, row 15's cells          |
+| t_sae          | 0.884 ns  | the same run, sense enable at the far slice             |
 | t_0            | 0.332 ns  | sense slice on column 15, fit over 10 mV to 300 mV      |
 | tau            | 0.054 ns  | the same fit (worst residual 0.014 ns)                  |
 | t_out          | 0.163 ns  | output buffer into 20 fF and the next stage             |
 | DAC step       | 2.30 mV   | offset at code 16 less offset at code 15                |
 | DAC reach      | 30.3 mV   | half the offset change from code 0 to code 31           |
 
-The model's read access is 1.400 ns in Icarus and in Verilator against
-1.507 ns on the transistors, an error of 7.10% (limit 15%). The DAC weight
+The model's read access is 1.413 ns in Icarus and in Verilator against
+1.481 ns on the transistors, an error of 4.60% (limit 15%). The DAC weight
 fault moves the measured step from 2.30 mV to -31.35 mV (note on the model
 bench's parameters). A trim of 10,000 amplifiers a corner on the model, their
 offsets drawn from the spread that the CI's trim bench measured, left no
@@ -325,12 +337,14 @@ in `signoff/pending`, which CI prints. The supply current at tt is one of
 them, and the slice at its column pitch is another.
 
 The whole CI run that made the figures of sections 4, 6 and 8 was pinned to
-two cores (`taskset -c 0,1 bash .ci/run` on a clean clone of commit b112061,
-2026-12-25) and ended with exit 0. It took 6,702 s of wall time and
-13,056 s of CPU time, within the 120 minutes that CI allows and over the
-100 minutes aimed at. The model bench took 272 CPU s of it, the flow 78 s
-and the logic and reset benches under 1 s. All four planted faults were
-caught: a DICE cell that loses its feedback (1 upset at ss), a swapped DAC
-weight (16.64 mV in 4 of 20 samples at tt), a bitcell tile without substrate
-ties (10 areas against LU.b) and an inverted comparator decision in the
-sequencer (48 logic bench errors).
+two cores (`taskset -c 0,1 bash .ci/run` on a clean clone of commit
+0bbc12b, 2026-12-26) and ended with exit 0. Its macro check was SIGNOFF
+OPEN with 24 of 25 rows met, the supply current being the listed miss. It
+took 7,490 s of wall time and 14,577 s of CPU time, over the 120 minutes
+that CI allows on two cores and the 100 minutes aimed at, which
+`signoff/pending` keeps open. The model bench took 300 CPU s of it, the
+flow 82 s and the logic and reset benches under 1 s. All four planted
+faults were caught: a DICE cell that loses its feedback (1 upset at ss), a
+swapped DAC weight (16.64 mV in 4 of 20 samples at tt), a bitcell tile
+without substrate ties (10 areas against LU.b) and an inverted comparator
+decision in the sequencer (48 logic bench errors).
