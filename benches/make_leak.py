@@ -34,9 +34,6 @@ PREFIX = "xdut.xdatapath"
 
 # Timing registers that hold 0 after a trim with en low. The ready sampler
 # holds the set latch.
-REGISTERS = ["we", "a0", "a1", "a2", "a3", "a4"] + [f"d{bit}" for bit in range(BITS)] + ["acc"]
-
-
 # ------------------------------------------------------------------------------
 # Pieces
 # ------------------------------------------------------------------------------
@@ -152,11 +149,7 @@ def deck():
     for bit in range(BITS):
         start.update({f"xdut.q{bit}": "0", f"{PREFIX}.xarray.xbit{bit}.xsense.qb": "{vdd}"})
 
-    # timing registers as a trim leaves them
-    timing = f"{PREFIX}.xtiming"
-    for name in REGISTERS:
-        start.update({f"{timing}.xreg_{name}.master": "0", f"{timing}.xreg_{name}.slave": "{vdd}"})
-    start.update({f"{timing}.xreg_rdy.master": "{vdd}", f"{timing}.xreg_rdy.slave": "0"})
+    start.update(make_rw.trimmed_registers(PREFIX))
     references = {"xref1": ("ref1_a", "xref1.b", "ref1_c", "xref1.d"), "xref0": ("ref0_a", "xref0.b", "ref0_c", "xref0.d")}
     for name, value in (("xref1", 1), ("xref0", 0)):
         start.update(make_rw.latch_levels(dict(zip("abcd", references[name])), value))

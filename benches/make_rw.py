@@ -87,6 +87,24 @@ def ready_latch(prefix=""):
             "c": f"{timing}.xguard.ready_c", "d": f"{timing}.xguard.xready.d"}
 
 
+# The timing block's access and data registers; the ready sampler is xreg_rdy.
+TIMING_REGISTERS = ["we", "a0", "a1", "a2", "a3", "a4"] + [f"d{bit}" for bit in range(BITS)] + ["acc"]
+
+
+def trimmed_registers(prefix=""):
+    """Initial levels of the timing block's registers as a trim leaves them:
+    every access and data register holding 0 (master low, slave high) and the
+    ready sampler holding 1. With the clock still, their holding loops give
+    the operating point no state to find; with no prefix the timing block is
+    top level."""
+    timing = f"{prefix}.xtiming" if prefix else "xtiming"
+    levels = {}
+    for name in TIMING_REGISTERS:
+        levels.update({f"{timing}.xreg_{name}.master": "0", f"{timing}.xreg_{name}.slave": "{vdd}"})
+    levels.update({f"{timing}.xreg_rdy.master": "{vdd}", f"{timing}.xreg_rdy.slave": "0"})
+    return levels
+
+
 def array_cell(prefix, bit, side, row):
     column = f"{prefix}.xarray.xbit{bit}"
     return {"a": f"{column}.s{side}_{row}_a", "b": f"{column}.xcell{side}_{row}.b",

@@ -478,7 +478,7 @@ def timing_deck(vdd, sense_wiring_ff):
         "* ready latch set, the registers idle as after the trim, row 15 at a",
         "* checkerboard",
         *make_rw.ic_lines(ready),
-        *make_rw.ic_lines(idle_registers()),
+        *make_rw.ic_lines(make_rw.trimmed_registers()),
         *make_rw.ic_lines(nodeset),
         ".save v(clk) v(wl15) v(sae)",
         ".control",
@@ -490,21 +490,6 @@ def timing_deck(vdd, sense_wiring_ff):
         ".end",
     ]
     return bench_head("timing path to word line 15 and the sense enable") + "\n".join(lines) + "\n"
-
-
-def idle_registers():
-    """Slave latches of the timing block's registers as after the trim: every
-    access and data register at 0 and the ready sampler at 1.
-
-    The clock is low at the start, so each slave latch holds only by its own
-    feedback and the operating point has no state to find there; left open,
-    the solver met a singular matrix on the way to one.
-    """
-    levels = {}
-    for name in ["we", "acc"] + [f"a{bit}" for bit in range(5)] + [f"d{bit}" for bit in range(BITS)]:
-        levels.update({f"xtiming.xreg_{name}.slave": "{vdd}", f"xtiming.xreg_{name}.sback": "{vdd}"})
-    levels.update({"xtiming.xreg_rdy.slave": "0", "xtiming.xreg_rdy.sback": "0"})
-    return levels
 
 
 def cell_nodes(port, instance):

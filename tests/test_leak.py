@@ -133,7 +133,7 @@ def test_every_timing_register_starts_as_a_trim_leaves_it():
     timing = read("spice/timing.sp")
     initial = dict(re.findall(r"v\(([^)]+)\)=(\{vdd\}|0)", "\n".join(re.findall(r"^\.ic .*$", deck, re.M))))
     registers = re.findall(r"^xreg_(\w+) .* timing_dff\b", timing, re.M)
-    assert "rdy" in registers and len(registers) == len(make_leak.REGISTERS) + 1
+    assert "rdy" in registers and len(registers) == len(make_rw.TIMING_REGISTERS) + 1
     prefix = f"{make_leak.PREFIX}.xtiming.xreg_"
     for name in registers:
         held = (initial.get(f"{prefix}{name}.master"), initial.get(f"{prefix}{name}.slave"))

@@ -93,10 +93,11 @@ With reset high from the start, the operating point of the unreset
 registers failed every stepping, and the transient operating point took
 several minutes. The deck also sets ``rshunt=1e12 noopiter``, as the offset
 bisection does, because the direct Newton attempt met a singular matrix
-before gmin stepping. The timing path's deck starts the slave latches of
-the timing block's registers at their levels after the trim (the ready
-sampler high, every other register low). With the clock low they hold only
-by their own feedback, and once the timing block released the precharge
+before gmin stepping. The timing path's deck starts the masters and slaves
+of the timing block's registers at their levels after the trim (the ready
+sampler high, every other register low), from the helper that the leak
+bench uses too. With the clock still their loops hold only by their own
+feedback, and once the timing block released the precharge
 for each trim firing and kept column 0 selected between accesses (note on
 the trim decided away from a read), the operating point met a singular
 matrix in the direct Newton attempt and in both gmin steppings.

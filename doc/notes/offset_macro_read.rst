@@ -99,7 +99,7 @@ that setting; ``signoff/pending`` lists it.
 
 The timing block's change also made the operating point of the model
 bench's timing deck meet a singular matrix, and that deck now starts the
-registers' slave latches at their levels after the trim (note on the model
+registers at their levels after the trim, as the leak bench does (note on the model
 bench's parameters and accuracy, section 3).
 
 The fix costs supply current, because column 0's select now switches
