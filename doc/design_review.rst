@@ -474,3 +474,9 @@ faults in both cells patch the layout script as well as the schematic.
        the timing block before the change, and runs through (0.81 mV) with
        the solver's default xtrtol in place of 7.
      - Listed in pending (crossing_rw_ss_cold); not a CI corner.
+   * - 49
+     - Slice 7's read of word 0 balances over 5 mV off when the critical
+       column's row-0 cell discharges blb1 (coupling into inn).
+     - medium
+     - None: a neighbouring column's read disturbance.
+     - Datasheet section 4 states it.

@@ -111,14 +111,19 @@ The rows of the specification are given first.
 | trim cycles                  | 64                    | 42                              | logic bench            | model             |
 | model against transistors    | 15% at tt             | 4.60% (Icarus and Verilator)    | tt                     | model, extracted  |
 
-The offset after trim in the macro is that of each of the eight
-amplifiers after the sequencer's own power-up trim, where its read of word
-0 balances: the split on column 0's bitlines is set while the precharge is
-on and floats through the read as in any read, and a bisection finds it to
-0.25 mV. The slice figure is that of the trim bench, one slice trimmed and
-measured alone with its bitlines on sources. Three mismatch samples at ff
-and at fs (`make offset-macro`, outside CI) gave 1.22 mV to 2.54 mV and
-0.99 mV to 1.64 mV.
+The offset after trim in the macro is that of each of the eight amplifiers
+after the sequencer's own power-up trim, where its read of word 0 balances:
+the split on column 0's bitlines is set while the precharge is on and
+floats through the read as in any read, and a bisection finds it to 0.25
+mV. Slice 7's figure is for the data that the rw pattern leaves in the
+critical column's row-0 cell. With that cell discharging blb1, the slice's
+coupling of blb1 into inn moves where slice 7's read of word 0 balances by
+more than 5 mV. That is a read disturbance from the neighbouring column,
+not the amplifier's offset, and the trim does not remove it. In a full
+array every slice meets it. The slice figure is that of the trim bench, one
+slice trimmed and measured alone with its bitlines on sources. Three
+mismatch samples at ff and at fs (`make offset-macro`, outside CI) gave
+1.22 mV to 2.54 mV and 0.99 mV to 1.64 mV.
 
 The whole-macro figures at each corner are listed below. Every run read
 every bit right and every trim latch held the code that the sequencer meant.
