@@ -84,12 +84,14 @@ after the first run was cut off).
 Slice 7 balances 1.1 mV to 1.6 mV above the other slices at the same code at
 tt and ss. Its odd column is the critical column, whose row-0 cell
 discharges one of its bitlines in every read of word 0, and the drawn slice
-couples blb1 to inn by 1.78 fF and bl1 to inp by 0.56 fF. The 1.1 mV to 1.6
-mV hold for the data that the rw pattern leaves in that cell; with the cell
-discharging blb1, slice 7's read balances more than 5 mV away, a read
-disturbance from the neighbouring column that the trim does not remove. The
-other slices read lumped cells there, so in the real array every slice will
-see the neighbouring column's discharge.
+couples blb1 to inn by 1.78 fF and bl1 to inp by 0.56 fF. The 1.1 mV to
+1.6 mV hold for the data that the rw pattern leaves in that cell; with the
+cell discharging blb1, slice 7's read balances more than 5 mV away
+(whole-macro runs of a filed finding at sf, ff and fs with that cell's data
+inverted, not in the project), a read disturbance from the neighbouring
+column that the trim does not remove. The other slices read lumped cells
+there, so in the real array every slice will see the neighbouring column's
+discharge.
 
 At ss, 1.08 V, -40 C, a crossing outside CI, the bench stops with a
 time step too small 5.6 ns into the first offset read, after the pattern

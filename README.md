@@ -278,11 +278,22 @@ hand.
 
 ## 7 CI time
 
-The whole CI was run pinned to two cores (`taskset -c 0,1 bash .ci/run` on
-a clean clone of commit 0bbc12b beside the project, empty HOME, 2026-12-26).
-It ended with exit 0 and printed 7,490 s (125 minutes) of wall time and
-14,577 s of CPU time. That is over the 120 minutes that CI allows on a
-machine of two cores and over the 100 minutes aimed at, and
+The last whole CI ran pinned to two cores (`taskset -c 0,1 bash .ci/run` on
+a clean clone of commit 278ecd2 beside the project, empty HOME, 2026-12-26,
+on a quiet machine). Its circuits and benches are those of 0bbc12b, and it
+gave the figures of section 2 again. It ended with exit 0 and printed
+6,612 s (110 minutes) of wall time and 12,884 s of CPU time: within the 120
+minutes that CI allows on a machine of two cores, over the 100 minutes aimed
+at. signoff gave the macro's row check 6,224 s and its fault check 347 s of
+wall time. The rw runs took 1,140 s to 1,335 s each, and the trim bench's
+100 samples 1,685 s (14.1 s to 21.2 s a sample), both as wall time read
+from their folders' file times.
+
+The whole CI before it was run pinned to two cores (`taskset -c 0,1 bash
+.ci/run` on a clean clone of commit 0bbc12b beside the project, empty HOME,
+2026-12-26). It ended with exit 0 and printed 7,490 s (125 minutes) of wall
+time and 14,577 s of CPU time. That is over the 120 minutes that CI allows
+on a machine of two cores and over the 100 minutes aimed at, and
 `signoff/pending` keeps the CPU budget open with its attempts. One or two
 single-thread simulations of the project's ran on other cores of the
 machine for about 70 of its minutes. signoff gave the macro's row check

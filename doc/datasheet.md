@@ -114,8 +114,8 @@ The rows of the specification are given first.
 The offset after trim in the macro is that of each of the eight amplifiers
 after the sequencer's own power-up trim, where its read of word 0 balances:
 the split on column 0's bitlines is set while the precharge is on and
-floats through the read as in any read, and a bisection finds it to 0.25
-mV. Slice 7's figure is for the data that the rw pattern leaves in the
+floats through the read as in any read, and a bisection finds it to
+0.25 mV. Slice 7's figure is for the data that the rw pattern leaves in the
 critical column's row-0 cell. With that cell discharging blb1, the slice's
 coupling of blb1 into inn moves where slice 7's read of word 0 balances by
 more than 5 mV. That is a read disturbance from the neighbouring column,
@@ -352,4 +352,8 @@ flow 82 s and the logic and reset benches under 1 s. All four planted
 faults were caught: a DICE cell that loses its feedback (1 upset at ss), a
 swapped DAC weight (16.64 mV in 4 of 20 samples at tt), a bitcell tile
 without substrate ties (10 areas against LU.b) and an inverted comparator
-decision in the sequencer (48 logic bench errors).
+decision in the sequencer (48 logic bench errors). The whole CI of commit
+278ecd2, whose circuits and benches are those of 0bbc12b, gave the same
+figures on a quiet machine, pinned to two cores, with exit 0 after 6,612 s
+(110 minutes) of wall time and 12,884 s of CPU time: within CI's 120
+minutes and over the 100 aimed at.
